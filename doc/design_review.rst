@@ -1,0 +1,200 @@
+Design review
+=============
+
+This document is the project's own table of design-review findings.
+Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+Rows R1 to R13 come from the plan's design review, whose figures were taken from short pre-layout ngspice runs on the kit's models and serve as worked examples rather than as the project's own figures.
+
+Findings of the plan's design review
+------------------------------------
+
+The column "Covered by" gives the state at the landing of the issue "Slice template, Magic device driver and dff_tgms_x1 through sign-off in CI".
+A row whose test is not built yet names the issue and the step that will build it.
+Steps are numbered as in the plan's section "Order of work".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the crossing from the word clock to the half-rate clock, the first-stage outputs move 197 to 287 ps after the half-rate rise at typical and 299 to 452 ps after it at slow 125 C.
+       No single retiming edge therefore works at both corners.
+       An unbuffered TSPC divider drives the 45 fF word-clock net to only 0.28 V at slow.
+     - high
+     - div2 has a buffered output stage sized for the word-clock net.
+       OpenSTA times the demonstrator with the project's Liberty at every corner, with a generated clock on div2, and that run chooses each retiming phase.
+       A specification row requires its setup and hold slack to be zero or more.
+     - Not built yet.
+       The drive of div2 is built by the issue "dff_tspc_x1 and div2, with their retention at 125 C" (item 2).
+       The timing bench and the error count come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+   * - R2
+     - The word-clock stage of the deserialiser samples stream A while it changes.
+       At typical and fast the sample falls within 12 ps of a change of A, and at slow it falls between A's two edges.
+     - high
+     - A latch on the opposite phase retimes stream A before the word-clock stage.
+       Its phase is chosen by the same timing run as in R1.
+     - Not built yet.
+       The timing bench and the error count come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+   * - R3
+     - The loopback sampling phase had not been designed.
+       When samples are taken on the edges that switch the last mux2_ser, the captured bit moves by one unit interval between the two CI corners, and a counter with a fixed latency fails at one of them.
+     - medium
+     - The loopback path is a timed path of the demonstrator's timing run, through the select-to-output arcs of mux2_ser, with a slack row of its own.
+       The clock phase of the deserialiser is stated.
+     - Not built yet.
+       The timing bench and the error count at both CI corners come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+   * - R4
+     - Characterisation as first planned, with 7 x 7 constraint tables and transients carrying many copies, would take about 10 hours on 2 cores.
+       A single transient with 40 copies took 25.8 s.
+     - high
+     - Delay, slew and energy tables remain 7 x 7, with one transient per input slew that carries every load.
+       Setup and hold tables are 3 x 3, and each point is found by bisection on one copy.
+       The whole characterisation has a budget of 25 minutes on 2 cores, measured with ``taskset -c 0,1``.
+       A fault that patches a layout rebuilds only its own cell.
+     - Not built yet.
+       The issue "Characterise dff_tgms_x1: Liberty, Verilog timing, study metrics, stopped clock and the kit comparison" builds the characteriser and times it on 2 cores (item 1).
+   * - R5
+     - 5 Gb/s fails at slow 1.08 V 125 C.
+       The last stage has 200 ps per half-rate phase, and the flip-flop clock-to-output there is 248 to 312 ps into a fan-out of four.
+       Selecting an input in the following phase instead fails at fast -40 C.
+     - high
+     - Each mux2_ser input is selected only in the phase after its flip-flop has settled, so every select constraint is one-sided.
+       The stated rate is 4 Gb/s at every corner, which gives 250 ps per phase.
+       5 Gb/s at every corner and 8 Gb/s at typical are stretch rows.
+     - Not built yet.
+       The demonstrator rows at every corner come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+   * - R6
+     - The routed block loses cells.
+       Yosys and the flow's dead-logic removal delete a spare instance whose outputs are unloaded, and endcap has no output and is never placed.
+       The five-corner configuration had no routed block at all.
+     - medium
+     - Every output of a spare instance is wired to a block port, and the project's tap-cell script places endcap.
+       One full block serves every library configuration.
+     - Not built yet.
+       The routed check of each configuration comes with the routed blocks, the central block in step 5 and the full block in step 8.
+       No issue is filed for them yet.
+   * - R7
+     - Wherever a TopMetal1 strap crosses a rail, the block's power grid drops a via stack with 2.2 x 0.44 um pads on Metal2 to Metal5.
+       A Metal2 pin that ends 0.105 um from the cell edge, or a Metal4 line across the rail, overlaps such a pad.
+       The router, its checker and DRC all stay silent about it.
+     - medium
+     - No row cell draws Metal2, Metal3 or Metal4 within 0.43 um of its top or bottom edge.
+       The Metal4 bias track is drawn only by the demonstrator's tiler, and only over a column where no via stack stands.
+     - In part.
+       The build refuses a shape drawn into the keep-out (``keepout_faults`` in ``ogee/template.py``, tested by ``tests/test_template.py``).
+       The routed DRC and LVS of the block are not built yet and come with "The central routed block", step 5.
+   * - R8
+     - The negative control for retention fails on a correct TSPC.
+       At typical 27 C its QN = 0 node holds for 113 us, longer than the 100 us bench, and at -40 C it never loses data.
+       Where the two off devices nearly balance, C x dV / I_leak predicts 12 us for a node that never flips.
+       The cross-check then fails a correct cell, and the planted 27 C fault cannot count as caught.
+     - high
+     - The clock is stopped for 1 ms, and the negative control runs at 125 C only.
+       Retention is also found by integrating C dV / I_net(V), with I_net from a DC sweep of the node's net current.
+       A node whose net current changes sign before the next stage's trip point is reported as holding.
+       On the node with the shortest retention the transient and the integral agree within a factor of 2.
+     - Not built yet.
+       The issue "dff_tspc_x1 and div2, with their retention at 125 C" builds the retention method, its own tests and the planted fault ``retention_from_27C`` (items 3, 5 and 6).
+   * - R9
+     - The 125 C retention figure came from the corner that leaks least.
+       At ss 1.08 V the leakage is 13 times lower than at tt and 97 times lower than at ff 1.32 V, so the datasheet would print 40 kHz where a fast die needs 1.33 MHz.
+     - medium
+     - Retention rows run at 125 C at every process corner, with tt and ss in CI and ff under ``make corners``.
+       The datasheet prints the worst figure together with its corner.
+     - Not built yet.
+       The issue "dff_tspc_x1 and div2, with their retention at 125 C" builds the retention rows at each process corner (item 4).
+   * - R10
+     - ``make corners`` ran no demonstrator, so nothing showed error-free operation at -40 C, where hold margins are smallest.
+     - medium
+     - A five-corner demonstrator configuration runs under ``make corners``.
+     - Not built yet.
+       The five-corner demonstrator comes with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+   * - R11
+     - The LFSR seed was set only by .ic, which Icarus lacks, so div2 and the LFSR stay at x there.
+       A missing or zero seed passed unnoticed, because all zeros is a fixed point of x^7 + x^6 + 1 and the model emits zeros as well.
+     - medium
+     - One seed file feeds the ngspice .ic, an Icarus deposit at time zero and the Python model, and a missing, garbled or zero seed is refused.
+       The error counter fails unless the expected stream holds 64 ones in every 127 bits.
+       The start state of div2 is set in .ic, in signoff's start key and in its Verilog model.
+     - Not built yet.
+       The own tests with a zero and a garbled seed come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+   * - R12
+     - A locked folder without a pending file counts as an empty locked list.
+       The open rows of the first landing would then be refused, and CI would stop.
+     - medium
+     - signoff/pending is locked with the open rows of each stage and renewed as rows close.
+     - The lock check of ``signoff run signoff/central.toml`` (item lock/pending), which ``make check`` runs in CI.
+   * - R13
+     - Energy at activity 0.25 could mean a toggle every second cycle or every fourth cycle.
+       The two readings differ by 17 %, which a factor-of-2 check does not catch.
+     - low
+     - Activity is counted against the clock's own activity, as in Comparative study on low-power high-performance flip-flops, Section 1.7.
+       The data pattern is 0011, and the result must agree with the mean of clock energy and energy per transition within 5 %.
+     - Not built yet.
+       The issue "Characterise dff_tgms_x1: Liberty, Verilog timing, study metrics, stopped clock and the kit comparison" builds the metrics and their own test (item 4).
+
+Cases from the second review
+----------------------------
+
+The four cases below come from the issue "Cases from a second review of the plan", where they were found by reading the plan and the specification.
+The severity is the project's own judgement, and the rule adopted is the fix that the issue suggests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Case
+     - Severity
+     - Rule adopted
+     - Status
+   * - 1
+     - No cell has a reset, and the seed is loaded only by the ngspice .ic, the Icarus deposit and the Python model.
+       On silicon the seven alike LFSR flip-flops may all power up at 0, which is a fixed point, so the serial output never changes until power is cycled.
+       Every loopback, Icarus and timing run still passes, because each starts from a legal state that the circuit cannot reach by itself.
+     - high
+     - A start input forces a 1 into one LFSR bit through an OR gate.
+       A loopback run begins with every LFSR bit at 0 and is started by that input alone.
+     - Not built yet.
+       Neither the PRBS generator nor the demonstrator exists.
+       The pending row ``unbuilt:demonstrator:loopback`` stands for them.
+   * - 2
+     - In Liberty dff_tspc_x1 looks like a plain rising-edge D flip-flop, as dff_tgms_x1 does, and with nine transistors it is likely the smallest.
+       A flip-flop mapper in a user's OpenROAD flow may then choose it for ordinary registers behind a clock gate, and those registers lose their data when the clock is gated off for 1 ms at 125 C.
+       Timing, DRC, LVS and logic simulation all pass, and the project's routed block does not show it because it instantiates its cells by name.
+     - high
+     - Every cell with dynamic storage carries ``dont_use : true`` in Liberty, so it is used only where a netlist names it.
+       Its datasheet states its minimum clock rate.
+     - Not built yet.
+       The Liberty of dff_tspc_x1 does not exist.
+       The pending row ``unbuilt:cell:dff_tspc_x1`` stands for it.
+   * - 3
+     - In the 9T TSPC with D = 1 captured and the clock stopped high, a bench that holds D at 1 keeps node A driven low, and the floating node B lasts long.
+       If D falls after the edge, A floats as well and leaks upwards through the clocked PMOS.
+       At 125 C, 0.2 V on A raises B's discharge current about 100 times, so B falls and Q flips while the sign-change rule reports a hold.
+       The stated minimum clock is then too low, and the transient at 1.25 times that rate misses it if D changes only while the clock is low.
+     - high
+     - The retention and minimum-clock transients switch D to the opposite value just after the hold time and let all nodes float together.
+       Retention is judged by Q.
+       Both data values and both clock phases are run.
+     - Not built yet.
+       The retention benches do not exist.
+       The pending row ``unbuilt:retention:dynamic_min_clock`` stands for them.
+   * - 4
+     - D0 of mux2_ser has no latch and must hold until the select has moved away, yet the plan checks only setup.
+       If a routed block's flip-flop clock arrives 100 ps before the mux's and clock-to-output is 60 ps, the next D0 arrives 40 ps before the select moves, and the last 40 ps of a 250 ps bit can carry the wrong value.
+       Liberty has no check for this, so hold slack passes, and the loopback samples away from the end of the bit and passes too while the link sees a smaller eye.
+     - medium
+     - The hold of D0 of mux2_ser is characterised against the CK edge that deselects it, with a limit on the output glitch.
+       It is written in Liberty as a hold constraint and included in the hold_slack run.
+     - Not built yet.
+       mux2_ser does not exist.
+       The pending row ``unbuilt:cell:mux2_ser`` stands for it.
+
+Because signoff/pending is locked and takes no new rows other than ``tool:`` rows, these cases are carried by the existing rows named above and by this table until their parts are built.
+Nothing was simulated for them, since none of the parts exists yet.

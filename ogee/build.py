@@ -1,0 +1,58 @@
+import argparse
+import importlib
+import shutil
+import sys
+from pathlib import Path
+
+from ogee import draw, kit, lef, magic
+
+FAMILIES = ["dff_tgms"]
+
+
+def registry():
+    root = Path(__file__).resolve().parent.parent
+    if str(root) not in sys.path:
+        sys.path.insert(0, str(root))
+    cells = {}
+    for family in FAMILIES:
+        module = importlib.import_module(f"layout.{family}")
+        for name, (width, ports, sizes) in module.CELLS.items():
+            cells[name] = (module, width, ports, sizes)
+    return cells
+
+
+def build(name, root, sizes=None, kit_name=kit.KIT):
+    cells = registry()
+    if name not in cells:
+        raise SystemExit(f"unknown cell {name}; the cells are {', '.join(sorted(cells))}")
+    module, width, ports, default = cells[name]
+    sizes = sizes or default
+    root = Path(root)
+    layers = kit.layers(kit_name)
+    wanted = [d for pair in module.devices(sizes).values() for d in pair]
+    made = magic.generate(wanted, root / "build" / "devices" / name, kit_name)
+    canvas = draw.Canvas(name, width, layers, made, list(ports))
+    module.draw(canvas, sizes)
+    gds = canvas.finish(root / "build" / "gds" / f"{name}.gds")
+    text = lef.abstract(gds, name, ports, layers)
+    built = root / "build" / "lef" / f"{name}.lef"
+    built.parent.mkdir(parents=True, exist_ok=True)
+    built.write_text(text)
+    return gds, built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ogee.build", description="draws cells and writes their LEF")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--publish", action="store_true", help="copy each LEF into lef/")
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        gds, built = build(name, args.root)
+        if args.publish:
+            shutil.copyfile(built, Path(args.root) / "lef" / built.name)
+        print(f"{name}: {gds} {built}")
+
+
+if __name__ == "__main__":
+    main()
