@@ -119,6 +119,12 @@ def gate_crossed(canvas, x, n, p):
     canvas.poly_contact(x + SIDE, T1)
 
 
+def transmission_gate(canvas, x, pair, crossed):
+    n, p = column(canvas, x, pair)
+    (gate_crossed if crossed else gate_straight)(canvas, x, n, p)
+    return n, p
+
+
 def gap_strap(canvas, x, n_left, n_right, p_left, p_right, *tracks):
     """Bridges two facing pad pairs of one net and joins the rows with Metal2 at x."""
     n_low, n_high = bridge(canvas, n_left, n_right, "n")
@@ -157,18 +163,14 @@ def draw(canvas, sizes):
     pad_strap(canvas, x["clock2"] + 0.24, c2n, c2p, T4)
 
     # master latch
-    tg1n, tg1p = column(canvas, x["tg1"], pairs["tg1"])
-    gate_straight(canvas, x["tg1"], tg1n, tg1p)
-    tg2n, tg2p = column(canvas, x["tg2"], pairs["tg2"])
-    gate_crossed(canvas, x["tg2"], tg2n, tg2p)
+    tg1n, tg1p = transmission_gate(canvas, x["tg1"], pairs["tg1"], crossed=False)
+    tg2n, tg2p = transmission_gate(canvas, x["tg2"], pairs["tg2"], crossed=True)
     i2n, i2p = inverter(canvas, x["inv2"], pairs["inv2"], T3, "left")
     i1n, i1p = inverter(canvas, x["inv1"], pairs["inv1"], T2, "right")
 
     # slave latch and output
-    tg3n, tg3p = column(canvas, x["tg3"], pairs["tg3"])
-    gate_crossed(canvas, x["tg3"], tg3n, tg3p)
-    tg4n, tg4p = column(canvas, x["tg4"], pairs["tg4"])
-    gate_straight(canvas, x["tg4"], tg4n, tg4p)
+    tg3n, tg3p = transmission_gate(canvas, x["tg3"], pairs["tg3"], crossed=True)
+    tg4n, tg4p = transmission_gate(canvas, x["tg4"], pairs["tg4"], crossed=False)
     i4n, i4p = inverter(canvas, x["inv4"], pairs["inv4"], T3, "left")
     i3n, i3p = inverter(canvas, x["inv3"], pairs["inv3"], T2, "left")
     on, op = inverter(canvas, x["out"], pairs["out"], T2, "right")
