@@ -46,7 +46,6 @@ class Canvas:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(self.name)
-        self.drawn = []
         self.libraries = {}
 
     def layer(self, name, purpose="drawing"):
@@ -61,7 +60,6 @@ class Canvas:
         if shape.empty() or shape.width() == 0 or shape.height() == 0:
             raise DrawError(f"{self.name}: empty {name} box at ({x1}, {y1}, {x2}, {y2})")
         self.cell.shapes(self.layer(name, purpose)).insert(shape)
-        self.drawn.append((name, Box(x1, y1, x2, y2)))
         return Box(x1, y1, x2, y2)
 
     def label(self, name, text, x, y):
@@ -179,8 +177,22 @@ class Canvas:
     def metal2(self, x, y1, y2):
         self.box("Metal2", x - 0.1, y1, x + 0.1, y2)
 
+    def upper_metal(self):
+        """The merged Metal2 to Metal4 of the whole cell, devices included, as (layer, Box) pairs.
+
+        A merged shape that is not a rectangle is given as its bounding box, which
+        the track check then refuses for its width."""
+        shapes = []
+        for name in template.KEEPOUT_LAYERS:
+            region = db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()
+            for polygon in region.each():
+                box = polygon.bbox()
+                shapes.append((name, Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)))
+        return shapes
+
     def finish(self, gds_path):
-        faults = template.keepout_faults(self.width, self.drawn) + template.track_faults(self.width, self.drawn)
+        shapes = self.upper_metal()
+        faults = template.keepout_faults(self.width, shapes) + template.track_faults(self.width, shapes)
         if faults:
             layer, box, why = faults[0]
             raise template.TemplateError(

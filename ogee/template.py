@@ -16,6 +16,7 @@ TAP_ACTIV_VDD = (3.63, 3.93)
 TAP_CONTACT_VSS = -0.08
 TAP_CONTACT_VDD = 3.70
 PIN_SPAN = (0.69, 3.09)
+METAL2_WIDTH = 0.2
 KEEPOUT_EDGE = 0.43
 KEEPOUT_SIDE = 0.105
 KEEPOUT_LAYERS = ("Metal2", "Metal3", "Metal4")
@@ -59,7 +60,9 @@ def keepout_faults(width, shapes):
 
 
 def track_faults(width, shapes):
-    """Metal2 shapes whose centre is not on one of the slice's Metal2 tracks."""
+    """Metal2 shapes that are not one strap's width centred on one of the slice's tracks.
+
+    shapes are the merged Metal2 shapes, so a strap with its vias is one box."""
     tracks = metal2_tracks(width)
     faults = []
     for layer, box in shapes:
@@ -68,4 +71,6 @@ def track_faults(width, shapes):
         centre = (box.x1 + box.x2) / 2
         if not any(abs(centre - x) < 1e-6 for x in tracks):
             faults.append((layer, box, "off the Metal2 tracks"))
+        elif abs(box.x2 - box.x1 - METAL2_WIDTH) > 1e-6:
+            faults.append((layer, box, f"not {METAL2_WIDTH} um wide"))
     return faults

@@ -7,6 +7,7 @@ import pytest
 
 from ogee import template
 from ogee.draw import Canvas
+from ogee.magic import Device
 from ogee.template import Box, TemplateError
 
 WIDTH = 2 * template.SITE
@@ -68,6 +69,31 @@ def test_finish_refuses_off_track(layers, tmp_path):
     canvas.template()
     canvas.metal2(0.5, 1.0, 2.0)
     with pytest.raises(TemplateError, match="off the Metal2 tracks"):
+        canvas.finish(tmp_path / "probe.gds")
+
+
+@pytest.mark.parametrize("width, faults", [(0.2, 0), (0.205, 1), (0.195, 1)])
+def test_strap_width_limits(width, faults):
+    box = Box(0.48 - width / 2, 1.0, 0.48 + width / 2, 2.0)
+    assert len(template.track_faults(WIDTH, [("Metal2", box)])) == faults
+
+
+def test_finish_sees_device_metal(layers, tmp_path):
+    # a device whose GDS carries Metal2 in the keep-out
+    library = db.Layout()
+    library.dbu = 0.001
+    device = Device("sg13_lv_nmos", 0.42)
+    cell = library.create_cell(device.name)
+    for name, box in [("Activ", (-405, -210, 405, 210)), ("GatPoly", (-65, -390, 65, 390)),
+                      ("Metal1", (-385, -140, -125, 140)), ("Metal1", (125, -140, 385, 140)),
+                      ("Metal2", (-100, -300, 100, 300))]:
+        cell.shapes(library.layer(db.LayerInfo(*layers.number(name)))).insert(db.Box(*box))
+    library.write(str(tmp_path / "device.gds"))
+
+    canvas = Canvas("probe", WIDTH, layers, {device.name: tmp_path / "device.gds"}, [])
+    canvas.template()
+    canvas.place(device, 0.48, bottom=0.3)
+    with pytest.raises(TemplateError, match="Metal2"):
         canvas.finish(tmp_path / "probe.gds")
 
 
