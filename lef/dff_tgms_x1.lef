@@ -12,6 +12,7 @@ MACRO dff_tgms_x1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3604 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 3.26 0.515 3.46 3.105 ;
@@ -20,6 +21,8 @@ MACRO dff_tgms_x1
   PIN CLK
     DIRECTION INPUT ;
     USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0988 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.38 0.69 0.58 3.09 ;
@@ -28,6 +31,7 @@ MACRO dff_tgms_x1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 15.26 0.69 15.46 3.09 ;

@@ -4,15 +4,15 @@ import shutil
 import sys
 from pathlib import Path
 
-from ogee import draw, kit, lef, magic
+from ogee import antenna, draw, kit, lef, magic
 
 FAMILIES = ["dff_tgms"]
+SOURCES = Path(__file__).resolve().parent.parent
 
 
 def registry():
-    root = Path(__file__).resolve().parent.parent
-    if str(root) not in sys.path:
-        sys.path.insert(0, str(root))
+    if str(SOURCES) not in sys.path:
+        sys.path.insert(0, str(SOURCES))
     cells = {}
     for family in FAMILIES:
         module = importlib.import_module(f"layout.{family}")
@@ -21,12 +21,19 @@ def registry():
     return cells
 
 
-def build(name, root, sizes=None, kit_name=kit.KIT):
+def build(name, root, sizes=None, schematic=None, kit_name=kit.KIT):
+    """Draws a cell into ROOT/build/gds and writes its LEF into ROOT/build/lef.
+
+    A cell drawn at other sizes than its own needs a schematic of those sizes,
+    from which the LEF's antenna areas are taken."""
     cells = registry()
     if name not in cells:
         raise SystemExit(f"unknown cell {name}; the cells are {', '.join(sorted(cells))}")
     module, width, ports, default = cells[name]
+    if sizes is not None and schematic is None:
+        raise ValueError(f"{name} at sizes other than its own needs a schematic of those sizes")
     sizes = sizes or default
+    schematic = schematic or SOURCES / "cells" / f"{name}.cdl"
     root = Path(root)
     layers = kit.layers(kit_name)
     wanted = [d for pair in module.devices(sizes).values() for d in pair]
@@ -34,7 +41,10 @@ def build(name, root, sizes=None, kit_name=kit.KIT):
     canvas = draw.Canvas(name, width, layers, made, list(ports))
     module.draw(canvas, sizes)
     gds = canvas.finish(root / "build" / "gds" / f"{name}.gds")
-    text = lef.abstract(gds, name, ports, layers)
+    _, transistors = antenna.read_cdl(schematic, name)
+    geometry = {device: antenna.terminal_areas(path, layers) for device, path in made.items()}
+    areas = antenna.pin_areas(transistors, [p.name for p in ports if p.name not in lef.SUPPLIES], geometry)
+    text = lef.abstract(gds, name, ports, layers, areas)
     built = root / "build" / "lef" / f"{name}.lef"
     built.parent.mkdir(parents=True, exist_ok=True)
     built.write_text(text)

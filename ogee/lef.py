@@ -27,10 +27,11 @@ def _rects(region, dbu):
     return sorted(rects)
 
 
-def abstract(gds_path, cell_name, ports, layers=None):
+def abstract(gds_path, cell_name, ports, layers=None, antenna=None):
     """Pins from the labelled pin shapes, OBS over all other metal.
 
-    ports: Port records (name, direction, use) in the order of the schematic."""
+    ports: Port records (name, direction, use) in the order of the schematic.
+    antenna: gate and diffusion area in um2 on each signal pin's net."""
     layers = layers or kit.layers()
     gds_path = Path(gds_path)
     if not gds_path.is_file():
@@ -101,6 +102,15 @@ def abstract(gds_path, cell_name, ports, layers=None):
         lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {use} ;"]
         if port.name in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
+        elif antenna is not None:
+            if port.name not in antenna:
+                raise LefError(f"{cell_name}: no antenna areas for pin {port.name}")
+            gate, diffusion = antenna[port.name]
+            layer = pins[port.name][0][0]
+            if gate > 0:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate:g} LAYER {layer} ;"]
+            if diffusion > 0:
+                lines.append(f"    ANTENNADIFFAREA {diffusion:g} LAYER {layer} ;")
         lines.append("    PORT")
         for metal, shapes in pins[port.name]:
             taken[metal] += shapes

@@ -1,0 +1,105 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from ogee import antenna, lef, magic
+from ogee.antenna import SchematicError
+from ogee.build import build
+from ogee.draw import Port
+from ogee.lef import LefError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_read_project_schematic():
+    ports, transistors = antenna.read_cdl(ROOT / "cells" / "dff_tgms_x1.cdl", "dff_tgms_x1")
+    assert ports == ["D", "CLK", "Q", "VDD", "VSS"]
+    assert len(transistors) == 22
+    output = {t.name: t for t in transistors}["MPO"]
+    assert (output.drain, output.gate, output.device.w, output.device.l) == ("Q", "s1", 1.12, 0.13)
+
+
+@pytest.mark.parametrize("cell, says", [
+    ("short_line", "cannot read"),
+    ("bare_parameter", "cannot read parameter"),
+    ("bad_length", "not a length"),
+    ("no_width", "no w given"),
+    ("multiplied", "m other than 1"),
+    ("empty", "has no transistor"),
+    ("absent", "has no subcircuit"),
+])
+def test_garbled_schematic(cell, says):
+    with pytest.raises(SchematicError, match=says):
+        antenna.read_cdl(CASES / "garbled.cdl", cell)
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(SchematicError, match="does not exist"):
+        antenna.read_cdl(tmp_path / "none.cdl", "inverter")
+
+
+@pytest.fixture(scope="module")
+def devices(tmp_path_factory):
+    wanted = [magic.Device("sg13_lv_nmos", 0.15), magic.Device("sg13_lv_pmos", 1.12, nf=2),
+              magic.Device("sg13_lv_nmos", 0.74)]
+    return wanted, magic.generate(wanted, tmp_path_factory.mktemp("devices"))
+
+
+def test_dogbone_areas(devices, layers):
+    # Activ 0.87 x 0.15 plus four 0.30 x 0.075 ends, less the 0.13 x 0.15 gate, in halves
+    wanted, made = devices
+    drain, source = antenna.terminal_areas(made[wanted[0].name], layers)
+    assert drain == pytest.approx(0.1005, abs=1e-4)
+    assert source == pytest.approx(0.1005, abs=1e-4)
+
+
+def test_two_finger_areas(devices, layers):
+    # fingers of 0.56: two outer columns 0.34 wide are drain, the middle 0.38 is source
+    wanted, made = devices
+    drain, source = antenna.terminal_areas(made[wanted[1].name], layers)
+    assert drain == pytest.approx(2 * 0.34 * 0.56, abs=1e-4)
+    assert source == pytest.approx(0.38 * 0.56, abs=1e-4)
+
+
+def test_pin_areas_of_an_inverter(devices, layers):
+    wanted, made = devices
+    nmos = magic.Device("sg13_lv_nmos", 0.74)
+    _, transistors = antenna.read_cdl(CASES / "garbled.cdl", "inverter")
+    geometry = {nmos.name: antenna.terminal_areas(made[nmos.name], layers)}
+    with pytest.raises(SchematicError, match="MP0: device .* was not generated"):
+        antenna.pin_areas(transistors, ["A", "Y"], geometry)
+    geometry[transistors[1].device.name] = (0.1, 0.2)
+    areas = antenna.pin_areas(transistors, ["A", "Y"], geometry)
+    assert areas["A"] == pytest.approx(((0.74 + 1.12) * 0.13, 0))
+    assert areas["Y"] == pytest.approx((0, 0.74 * 0.34 + 0.1))
+
+
+def test_lef_antenna_by_hand(tmp_path):
+    # CLK drives the two clock-inverter gates; D and Q reach 0.34 um of diffusion per device
+    text = build("dff_tgms_x1", tmp_path)[1].read_text()
+
+    def figure(pin, key):
+        block = text[text.index(f"  PIN {pin}\n"):text.index(f"  END {pin}\n")]
+        found = re.findall(rf"{key} ([0-9.]+) LAYER Metal2", block)
+        return float(found[0]) if found else None
+
+    assert figure("CLK", "ANTENNAGATEAREA") == pytest.approx((0.30 + 0.46) * 0.13, abs=1e-4)
+    assert figure("CLK", "ANTENNADIFFAREA") is None
+    assert figure("D", "ANTENNADIFFAREA") == pytest.approx((0.42 + 0.64) * 0.34, abs=1e-4)
+    assert figure("D", "ANTENNAGATEAREA") is None
+    assert figure("Q", "ANTENNADIFFAREA") == pytest.approx((0.74 + 1.12) * 0.34, abs=1e-4)
+
+
+def test_lef_refuses_missing_antenna(tmp_path, layers):
+    gds = build("dff_tgms_x1", tmp_path)[0]
+    ports = [Port("D", "INPUT"), Port("CLK", "INPUT", "CLOCK"), Port("Q", "OUTPUT"),
+             Port("VDD", "INOUT"), Port("VSS", "INOUT")]
+    with pytest.raises(LefError, match="no antenna areas for pin Q"):
+        lef.abstract(gds, "dff_tgms_x1", ports, layers, {"D": (0, 0.36), "CLK": (0.1, 0)})
+
+
+def test_other_sizes_need_a_schematic(tmp_path):
+    with pytest.raises(ValueError, match="needs a schematic"):
+        build("dff_tgms_x1", tmp_path, sizes={"n1": 0.42})
