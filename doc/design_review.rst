@@ -198,3 +198,56 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
 
 Because signoff/pending is locked and takes no new rows other than ``tool:`` rows, these cases are carried by the existing rows named above and by this table until their parts are built.
 Nothing was simulated for them, since none of the parts exists yet.
+
+Findings on the slice template as built
+---------------------------------------
+
+The slice template as built departs from the plan in one way. Each cell also uses Metal2 for its own straps across the band between the device rows, on the same 0.48 um tracks as its pins and covered by OBS. One reviewer who had no part in the work was given the plan's template, routed-block and tiler requirements, the issue "Slice template, Magic device driver and dff_tgms_x1 through sign-off in CI" and the change. Findings 1 and 3 rest on commands the reviewer ran, among them a 16-cell OpenROAD placement and route on the PDK's platform that closed with no violation. Findings 2, 4 and 5 come from reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The OpenROAD platform's track script lays Metal2 at a 0.42 um pitch and Metal3 at 0.48 um, where the PDK's tech LEF gives 0.48 um and 0.42 um.
+       Over dff_tgms_x1, the 11 Metal2 shapes on the 0.48 um grid then leave 18 to 21 of the 37 or 38 router tracks unusable, where the template's grid loses 11 of 32.
+       The small block still routed, so the loss is capacity rather than a fault.
+     - medium
+     - The routed blocks give their own track file on the tech LEF's grid.
+       doc/slice.rst no longer claims whole-track loss for the platform's grid.
+     - Not built yet.
+       The routed block comes with step 5 of the plan's order of work and stands under the pending rows ``central:routed`` and ``unbuilt:block:central``.
+   * - T2
+     - The plan lets the tiler wire data on the template's Metal2 tracks, but the tracks that a cell's own straps take were not published.
+       A tiler run on x = 0.96 um over dff_tgms_x1 would short a data net to the inverted clock cn.
+     - medium
+     - doc/slice.rst lists the tracks that each cell's straps take.
+       The tiler refuses a Metal2 run on a track under a cell's OBS.
+     - The list is held to the committed LEF's OBS by ``tests/test_lef.py`` (``test_strap_tracks_in_slice_document``).
+       The tiler's refusal is not built yet and comes with the demonstrator in step 6.
+   * - T3
+     - The LEF carried no antenna figures, while the PDK's cells give them.
+       OpenROAD's antenna check and repair would then never count a long route to CLK, whose gates have 0.0988 um2, and sign-off does not check antennas either.
+     - medium
+     - The LEF writer gives ANTENNAGATEAREA on each pin that drives gates and ANTENNADIFFAREA on each pin that reaches diffusion.
+     - Fixed.
+       ``tests/test_antenna.py`` holds the figures of CLK, D and Q to hand calculations and the terminal areas of a narrow and a two-finger device to their drawn geometry.
+       An antenna check of a routed block with a long clock route comes with the routed block in step 5.
+   * - T4
+     - The plan asks for the Metal4 bias track at a fixed x, but doc/slice.rst let the tiler take any Metal4 track, so the power grid could not know where to leave out its via stacks.
+     - low
+     - The bias track stands at x = 0.48 um from the left edge of a column.
+     - Not built yet.
+       The tiler and the grid that must keep clear of the track come with the demonstrator in step 6.
+   * - T5
+     - The keep-out and track checks saw only the shapes that the layout source drew, not those inside the placed devices, and the track check took any width.
+       A device that came with Metal2, or a 0.6 um strap on a track, would have passed.
+     - low
+     - The build checks the merged Metal2 to Metal4 of the whole cell, devices included, and refuses a Metal2 shape that is not 0.2 um wide and centred on a track.
+     - Fixed.
+       ``tests/test_template.py`` (``test_finish_sees_device_metal`` and ``test_strap_width_limits``).

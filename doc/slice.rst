@@ -36,7 +36,7 @@ Properties
      - The band between the device rows carries four horizontal tracks for each cell's own wiring.
    * - Metal2
      - vertical, on tracks x = k x 0.48 um with k from 1 to n - 1
-     - The PDK's Metal2 pitch and offset. Signal pins are stubs on these tracks, and a cell's own Metal2 straps keep to them as well, so that the router loses only whole tracks over a slice.
+     - The Metal2 pitch and offset of the PDK's tech LEF. Signal pins are stubs on these tracks, and a cell's own Metal2 straps keep to them as well, so that a router on this grid loses only whole tracks over a slice. A Metal2 shape that is not 0.2 um wide and centred on a track is refused when the cell is built. The OpenROAD platform's own track script lays Metal2 at a 0.42 um pitch instead, so a routed block of OGEE cells gives its own track file on the tech LEF's grid.
    * - Pin stubs
      - each signal pin spans at least y 0.69 to 3.09
      - A via2 on any of the six Metal3 tracks lands on every pin with its Metal2 end cover.
@@ -44,8 +44,8 @@ Properties
      - horizontal, tracks at y = k x 0.42 um with k from 2 to 7, drawn only by the tiler
      - The PDK's Metal3 pitch. Tracks 0 and 1 and 8 and 9 fall into the keep-out. The clock runs on track 7 (y 2.94 um), so one straight Metal3 run with a via2 on each CLK pin clocks a row.
    * - Metal4
-     - one vertical bias track, drawn only by the tiler over a column of slices
-     - No row cell draws Metal4, so the tiler can place the bias line on any 0.48 um Metal4 track of a column, and no power-grid via stack stands under it.
+     - one vertical bias track at x = 0.48 um from the left edge of a column of slices, drawn only by the tiler
+     - No row cell draws Metal4. The bias track is the first Metal4 track of the column, so the block's power grid knows where to leave out its via stacks.
    * - Keep-out
      - no Metal2, Metal3 or Metal4 within 0.43 um of the top or bottom edge, nor within 0.105 um of a side
      - The power grid stands via stacks with 2.2 by 0.44 um pads on Metal2 to Metal5 on the rails wherever a TopMetal1 strap crosses. The side margin is half the Metal2 spacing, so that neighbours never meet. A shape in the keep-out is refused when the cell is built.
@@ -110,6 +110,13 @@ Pins
      - Metal1
      - rails
      - power, ground
+
+dff_tgms_x1 takes Metal2 tracks at x = 0.96, 2.40, 4.32, 5.76, 8.64, 10.08, 11.52 and 13.44 um for its own straps. Its LEF covers them with OBS, and the tiler keeps its Metal2 runs off them.
+
+Abstracts
+---------
+
+``ogee/lef.py`` writes each LEF abstract from the drawn layout. A pin is the merged pin shape under a port's label. All other metal is covered by OBS. Each signal pin carries the antenna figures of its net. The gate area is the sum of width times length of the gates that the pin drives, from the schematic. The diffusion area is the Activ of the drains and sources on the pin's net, less the gates, measured on the devices that Magic generated.
 
 dff_tgms_x1
 -----------

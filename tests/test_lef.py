@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from ogee import template
@@ -85,3 +88,17 @@ def test_cell_without_boundary(tmp_path, layers):
     canvas.pin("A", "Metal2", 0.38, 0.43, 0.58, 3.35)
     with pytest.raises(LefError, match="no prBoundary"):
         write(canvas, tmp_path, layers)
+
+
+def test_strap_tracks_in_slice_document():
+    # the tracks that doc/slice.rst gives for the flip-flop's own straps are those under its Metal2 OBS
+    root = Path(__file__).resolve().parent.parent
+    document = (root / "doc" / "slice.rst").read_text()
+    listed = re.search(r"dff_tgms_x1 takes Metal2 tracks at x = ([0-9., and]+) um", document).group(1)
+    tracks = sorted(float(x) for x in re.findall(r"[0-9.]+", listed))
+    text = (root / "lef" / "dff_tgms_x1.lef").read_text()
+    layers = dict(re.findall(r"LAYER (\w+) ;\n((?:\s+RECT .*\n)+)", text[text.index("  OBS"):]))
+    metal2 = layers["Metal2"]
+    centres = {round((float(a) + float(c)) / 2, 3)
+               for a, _, c, _ in re.findall(r"RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+)", metal2)}
+    assert tracks == sorted(centres)
