@@ -87,11 +87,8 @@ def terminal_areas(gds_path, layers):
     layout.read(str(gds_path))
     cell = layout.top_cell()
 
-    def region(name):
-        index = layout.find_layer(*layers.number(name))
-        return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
-
-    pieces = sorted((region("Activ") - region("GatPoly")).each(), key=lambda p: p.bbox().left)
+    activ = layers.region(layout, cell, "Activ").merged()
+    pieces = sorted((activ - layers.region(layout, cell, "GatPoly")).each(), key=lambda p: p.bbox().left)
     if len(pieces) < 2:
         raise SchematicError(f"{gds_path} has no source and drain either side of a gate")
     scale = layout.dbu ** 2
@@ -104,12 +101,13 @@ def pin_areas(transistors, pins, geometry):
     """Gate and diffusion area on each pin's net.
 
     geometry: device name to its (drain, source) areas."""
+    for t in transistors:
+        if t.device.name not in geometry:
+            raise SchematicError(f"{t.name}: device {t.device.name} was not generated for the layout")
     areas = {}
     for pin in pins:
         gate = diffusion = 0.0
         for t in transistors:
-            if t.device.name not in geometry:
-                raise SchematicError(f"{t.name}: device {t.device.name} was not generated for the layout")
             drain, source = geometry[t.device.name]
             if t.gate == pin:
                 gate += t.device.w * t.device.l

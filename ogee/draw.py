@@ -184,8 +184,7 @@ class Canvas:
         the track check then refuses for its width."""
         shapes = []
         for name in template.KEEPOUT_LAYERS:
-            region = db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()
-            for polygon in region.each():
+            for polygon in self.layers.region(self.layout, self.cell, name).merged().each():
                 box = polygon.bbox()
                 shapes.append((name, Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)))
         return shapes

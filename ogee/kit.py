@@ -95,6 +95,12 @@ class Layers:
         except KeyError:
             raise KitError(f"layer {name}.{purpose} is not in the kit's layer map") from None
 
+    def region(self, layout, cell, name, purpose="drawing"):
+        """All shapes of one layer under a cell, flattened; empty where the layout lacks the layer."""
+        import klayout.db as db
+        index = layout.find_layer(*self.number(name, purpose))
+        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
     def index(self, layout, name, purpose="drawing"):
         import klayout.db as db
         layer, datatype = self.number(name, purpose)

@@ -53,8 +53,7 @@ def abstract(gds_path, cell_name, ports, layers=None, antenna=None):
         raise LefError(f"{cell_name}: the boundary is not 0, 0 to W, {template.HEIGHT}")
 
     def region(name, purpose):
-        index = layout.find_layer(*layers.number(name, purpose))
-        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+        return layers.region(layout, cell, name, purpose)
 
     declared = {p.name: p for p in ports}
     pins = {}

@@ -12,3 +12,9 @@ if str(ROOT) not in sys.path:
 def layers():
     from ogee import kit
     return kit.layers()
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    from ogee.build import build
+    return build("dff_tgms_x1", tmp_path_factory.mktemp("root"))

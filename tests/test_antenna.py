@@ -76,9 +76,9 @@ def test_pin_areas_of_an_inverter(devices, layers):
     assert areas["Y"] == pytest.approx((0, 0.74 * 0.34 + 0.1))
 
 
-def test_lef_antenna_by_hand(tmp_path):
+def test_lef_antenna_by_hand(built):
     # CLK drives the two clock-inverter gates; D and Q reach 0.34 um of diffusion per device
-    text = build("dff_tgms_x1", tmp_path)[1].read_text()
+    text = built[1].read_text()
 
     def figure(pin, key):
         block = text[text.index(f"  PIN {pin}\n"):text.index(f"  END {pin}\n")]
@@ -92,8 +92,8 @@ def test_lef_antenna_by_hand(tmp_path):
     assert figure("Q", "ANTENNADIFFAREA") == pytest.approx((0.74 + 1.12) * 0.34, abs=1e-4)
 
 
-def test_lef_refuses_missing_antenna(tmp_path, layers):
-    gds = build("dff_tgms_x1", tmp_path)[0]
+def test_lef_refuses_missing_antenna(built, layers):
+    gds = built[0]
     ports = [Port("D", "INPUT"), Port("CLK", "INPUT", "CLOCK"), Port("Q", "OUTPUT"),
              Port("VDD", "INOUT"), Port("VSS", "INOUT")]
     with pytest.raises(LefError, match="no antenna areas for pin Q"):

@@ -6,7 +6,6 @@ import pytest
 
 from layout import dff_tgms
 from ogee import template
-from ogee.build import build
 from ogee.draw import DrawError, units
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,11 +30,6 @@ def test_fit_at_limit(name, width):
 def test_fit_past_limit(name, width):
     with pytest.raises(DrawError, match="reaches the band"):
         dff_tgms.check_fit(sized(name, width))
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    return build("dff_tgms_x1", tmp_path_factory.mktemp("root"))
 
 
 def test_build_writes_gds(built):
