@@ -1,0 +1,184 @@
+from pathlib import Path
+
+import pytest
+
+from ogee import spice
+from ogee.spice import Job, Moving, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "central.limits.toml"
+CASES = ROOT / "tests" / "cases"
+
+
+def test_corners_of_the_central_limits():
+    found = spice.corners(LIMITS)
+    assert [c.name for c in found] == ["typ_1p20V_27C", "slow_1p08V_125C"]
+    assert spice.corner(LIMITS, "slow_1p08V_125C") == spice.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "names no corner"),
+    ("[[corner]]\nname = 'x'\nprocess = 'tt'\nvdd = 1.2\n", "lacks"),
+    ("[[corner]]\nname = 'x'\nprocess = 'nokit'\nvdd = 1.2\ntemp = 27\n", "unknown process"),
+    ("[[corner]]\nname = 'x'\nprocess = 'tt'\nvdd = 12\ntemp = 27\n", "supply"),
+    ("[[corner]\nname = 'x'\n", "not TOML"),
+])
+def test_corners_refused(tmp_path, text, says):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=says):
+        spice.corners(path)
+
+
+def test_corners_missing_file(tmp_path):
+    with pytest.raises(SpiceError, match="does not exist"):
+        spice.corners(tmp_path / "none.toml")
+
+
+def test_corner_not_there():
+    with pytest.raises(SpiceError, match="no corner"):
+        spice.corner(LIMITS, "fast_1p32V_m40C")
+
+
+def test_header_names_the_corner():
+    text = spice.header(spice.Corner("slow", "ss", 1.08, 125))
+    assert "cornerMOSlv.lib mos_ss" in text
+    assert ".temp 125" in text
+    assert ".param vdd=1.08" in text
+
+
+def test_header_refuses_another_kit():
+    with pytest.raises(Exception, match="nokit"):
+        spice.header(spice.Corner("typ", "tt", 1.2, 27), kit_name="nokit")
+
+
+def test_parse_takes_the_last_value():
+    text = "x = 1\nsomething else\nY=2.5e-12 targ= 3\nx = 4\n"
+    assert spice.parse(text, ["x", "Y"]) == {"x": 4.0, "y": 2.5e-12}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("x = 1\n", "no value printed for y"),
+    ("x = 1\ny = failed\n", "not a number"),
+    ("x = 1\ny = 1.2.3\n", "not a number"),
+    ("x = 1\ny = nan\n", "not a number"),
+    ("x = 1\ny = 1e999\n", "not a finite number"),
+])
+def test_parse_refuses(text, says):
+    with pytest.raises(SpiceError, match=says):
+        spice.parse(text, ["x", "y"])
+
+
+def test_subcircuit_ports(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* extracted\n.subckt other A Y\n.ends\n.SUBCKT cell D CLK\n+ Q VDD VSS\n.ends\n")
+    assert spice.subcircuit_ports(path, "cell") == ["D", "CLK", "Q", "VDD", "VSS"]
+    with pytest.raises(SpiceError, match="no subcircuit"):
+        spice.subcircuit_ports(path, "missing")
+    with pytest.raises(SpiceError, match="signoff extract"):
+        spice.subcircuit_ports(tmp_path / "none.spice", "cell")
+
+
+def test_pwl_places_moving_times():
+    points = [(0, 0), (Moving(1e-9, -1), 0), (Moving(1.1e-9, -1), 1.2)]
+    assert spice.pwl(points, 0.2e-9) == "pwl(0 0 8e-10 0 9e-10 1.2)"
+    assert Moving(1e-9, -1).control() == "1e-09 + -1 * ($trial)"
+
+
+def test_pwl_refuses_times_that_do_not_rise():
+    with pytest.raises(SpiceError, match="do not rise"):
+        spice.pwl([(0, 0), (1e-9, 0), (1e-9, 1.2)])
+    with pytest.raises(SpiceError, match="do not rise"):
+        spice.pwl([(0, 0), (Moving(1e-9, -1), 0)], 2e-9)
+
+
+@pytest.mark.parametrize("low, high, tolerance, count", [(0, 1024e-12, 1e-12, 10), (0, 1025e-12, 1e-12, 11)])
+def test_steps(low, high, tolerance, count):
+    assert spice.steps(low, high, tolerance) == count
+
+
+@pytest.mark.parametrize("low, high, tolerance", [(1, 1, 0.1), (2, 1, 0.1), (0, 1, 0)])
+def test_steps_refused(low, high, tolerance):
+    with pytest.raises(SpiceError):
+        spice.steps(low, high, tolerance)
+
+
+def values(high, low, found=3e-11):
+    return {"ogee_reference": 2e-10, "ogee_high_passes": high, "ogee_low_passes": low, "ogee_boundary": found}
+
+
+def test_boundary():
+    assert spice.boundary(values(1, 0), "run") == 3e-11
+
+
+@pytest.mark.parametrize("high, low, says", [(0, 0, "passing end fails"), (1, 1, "failing end passes")])
+def test_boundary_refuses_a_bracket_that_does_not_hold(high, low, says):
+    with pytest.raises(SpiceError, match=says):
+        spice.boundary(values(high, low), "run")
+
+
+def test_boundary_at_its_floor():
+    assert spice.boundary(values(1, 1), "run", floor=2e-11) == 2e-11
+    with pytest.raises(SpiceError, match="passing end fails"):
+        spice.boundary(values(0, 1), "run", floor=2e-11)
+
+
+def test_bisection_block():
+    points = {"vd": [(0, 0), (Moving(1e-9, -1), 0), (Moving(1.1e-9, -1), 1.2)]}
+    text = spice.bisection(points, -1e-10, 1e-10, 1e-12, "tran 1p 2n", ["let ok = 1"], ["let reference = 1"])
+    assert "repeat 8" in text
+    assert "alter @vd[pwl] = [ 0 0 $&time1 0 $&time2 1.2 ]" in text
+    assert text.count("tran 1p 2n") == 3
+    assert text.index("let reference = 1") < text.index("ogee_high_passes")
+    assert text.rstrip().endswith(".endc")
+
+
+def test_bisection_refuses_a_bracket_whose_edges_cross():
+    points = {"vd": [(0, 0), (Moving(1e-9, -1), 0), (Moving(1.1e-9, -1), 1.2)]}
+    with pytest.raises(SpiceError, match="do not rise"):
+        spice.bisection(points, -1e-10, 2e-9, 1e-12, "tran 1p 2n", ["let ok = 1"], ["let reference = 1"])
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 nonsense\n.op\n.end\n"
+    with pytest.raises(SpiceError):
+        spice.run(Job(deck, tmp_path / "run", ["x"]))
+
+
+def test_run_fails_on_a_failed_measure(tmp_path):
+    deck = ("* no crossing\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.tran 10p 2n\n"
+            ".meas tran x when v(a)=2 rise=1\n.meas tran y find v(a) at=1n\n.end\n")
+    with pytest.raises(SpiceError, match="failed|out of interval"):
+        spice.run(Job(deck, tmp_path / "run", ["y"]))
+
+
+def test_run_lets_a_named_measure_fail(tmp_path):
+    deck = ("* no crossing\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.tran 10p 2n\n"
+            ".meas tran x when v(a)=2 rise=1\n.meas tran y find v(a) at=1n\n.end\n")
+    assert spice.run(Job(deck, tmp_path / "run", ["y"], may_fail=("x",)))["y"] == pytest.approx(1.0)
+    with pytest.raises(SpiceError, match="out of interval|failed"):
+        spice.run(Job(deck, tmp_path / "other", ["y"], may_fail=("z",)))
+
+
+def test_run_fails_on_a_warning(tmp_path):
+    deck = ("* a PWL that steps back\nv1 a 0 pwl(0 0 1n 1 1n 0 2n 0)\nr1 a 0 1k\n.tran 10p 2n\n"
+            ".meas tran y find v(a) at=1.5n\n.end\n")
+    with pytest.raises(SpiceError, match="(?i)warning"):
+        spice.run(Job(deck, tmp_path / "run", ["y"], may_fail=("y",)))
+
+
+def test_run_reads_a_measure(tmp_path):
+    deck = "* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 1k\n.tran 10p 1n\n.meas tran y find v(b) at=0.5n\n.end\n"
+    assert spice.run(Job(deck, tmp_path / "run", ["y"]))["y"] == pytest.approx(0.6)
+    assert (tmp_path / "run" / ".spiceinit").read_text().startswith("set num_threads=1")
+
+
+def test_run_all_raises_the_first_failure(tmp_path):
+    good = "* divider\nv1 a 0 1.2\nr1 a 0 1k\n.tran 10p 1n\n.meas tran y find v(a) at=0.5n\n.end\n"
+    jobs = [Job(good, tmp_path / "good", ["y"]), Job(good, tmp_path / "bad", ["z"])]
+    with pytest.raises(SpiceError, match="no value printed for z"):
+        spice.run_all(jobs, count=2)
+
+
+def test_workers_follow_the_affinity():
+    assert spice.workers() >= 1
