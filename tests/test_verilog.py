@@ -1,0 +1,81 @@
+from pathlib import Path
+
+import pytest
+
+from ogee import characterise, liberty, verilog
+from ogee.liberty import LibertyError
+from tests.test_characterise import TYPICAL, result
+
+ROOT = Path(__file__).resolve().parent.parent
+
+MODEL = """`timescale 1ns/1ps
+
+module dff_case_x1 (D, CLK, Q);
+  input D;
+  input CLK;
+  output reg Q;
+
+  always @(posedge CLK)
+    Q <= D;
+endmodule
+"""
+
+
+def library():
+    found = result()
+    found.tables["cell_rise"] = [[0.1 * (s + 1) + 0.01 * (l + 1) for l in range(7)] for s in range(7)]
+    found.setup = {"rise": [[0.011, 0.012, 0.013], [0.021, 0.022, 0.023], [0.031, 0.032, 0.033]],
+                   "fall": [[-0.05] * 3] * 3}
+    return liberty.parse(characterise.library("ogee_case_typ", TYPICAL, [found]))
+
+
+def test_specify_takes_the_stated_points():
+    lines = verilog.specify(library().one("cell", "dff_case_x1"))
+    assert "    (posedge CLK => (Q : D)) = (0.440, 0.100);" in lines
+    assert "    $setuphold(posedge CLK, posedge D, 0.022, 0.050);" in lines
+    assert "    $setuphold(posedge CLK, negedge D, -0.050, 0.050);" in lines
+    assert "    $width(posedge CLK, 0.100);" in lines
+
+
+def test_update_inserts_and_then_replaces(tmp_path):
+    path = tmp_path / "dff_case_x1.v"
+    path.write_text(MODEL)
+    first = verilog.update(path, library(), "lib/case.lib")
+    assert first.count("\n  specify\n") == 1
+    assert first.count("\n  endspecify\n") == 1
+    assert first.index("endspecify") < first.index("endmodule")
+    path.write_text(first)
+    assert verilog.update(path, library(), "lib/case.lib") == first
+
+
+@pytest.mark.parametrize("text, says", [
+    (MODEL + MODEL.replace("dff_case_x1", "other"), "2 modules"),
+    (MODEL.replace("dff_case_x1", "dff_none_x1"), "no cell dff_none_x1"),
+    (MODEL.replace("endmodule", ""), "no endmodule"),
+    (MODEL.replace("endmodule", verilog.BEGIN.format(source="x") + "\nendmodule"), "no end line"),
+])
+def test_update_refuses(tmp_path, text, says):
+    path = tmp_path / "model.v"
+    path.write_text(text)
+    with pytest.raises(LibertyError, match=says):
+        verilog.update(path, library(), "lib/case.lib")
+
+
+def test_update_of_a_missing_model(tmp_path):
+    with pytest.raises(LibertyError, match="does not exist"):
+        verilog.update(tmp_path / "none.v", library(), "lib/case.lib")
+
+
+def test_unknown_timing_type_is_refused():
+    cell = library().one("cell", "dff_case_x1")
+    cell.one("pin", "CLK").one("timing").attributes["timing_type"] = "recovery_rising"
+    with pytest.raises(LibertyError, match="no specify form"):
+        verilog.specify(cell)
+
+
+def test_committed_models_match_the_committed_library():
+    source = "lib/ogee_central_typ_1p20V_27C.lib"
+    committed = liberty.read(ROOT / source)
+    for cell in committed.find("cell"):
+        model = ROOT / "cells" / f"{cell.name}.v"
+        assert verilog.update(model, committed, source) == model.read_text(), f"make verilog rewrites {model.name}"
