@@ -1,0 +1,162 @@
+Characterisation
+================
+
+OGEE writes its Liberty from its own ngspice runs on the netlist that ``signoff extract`` gives for each cell (``build/extracted/CELL.spice``, extracted with ``parasitics = "rc"``). That is the netlist which ``signoff run`` simulates again in its arcs check, so the two agree to within the check's tolerance. ``make`` runs ``python -m ogee.characterise signoff/central.toml --library ogee_central`` after the extraction and writes ``build/lib/ogee_central_CORNER.lib``. The committed ``lib/`` holds the same files, and signoff's rebuilt check holds the two together. ``make publish`` copies a new characterisation into ``lib/`` and rewrites the specify blocks of the Verilog models from it.
+
+Corners and conditions
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+   * - typ_1p20V_27C
+     - tt
+     - 1.2 V
+     - 27 C
+   * - slow_1p08V_125C
+     - ss
+     - 1.08 V
+     - 125 C
+
+The corners come from the configuration's locked limits file, and the model sections are the ones that ``signoff`` loads (``mos_tt`` or ``mos_ss`` for the MOS devices, typical resistors and capacitors). Delays are taken at 50 % of the supply and slews from 20 % to 80 %, the PDK's thresholds. Every input edge is a straight ramp, whose full swing lasts the slew divided by 0.6.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Table
+     - Size
+     - Index
+   * - delay, output slew, output energy
+     - 7 x 7
+     - input slew 10, 20, 40, 80, 160, 320 and 640 ps, by load 1, 2, 5, 10, 20, 50 and 100 fF
+   * - input pin energy
+     - 7
+     - input slew as above
+   * - setup and hold
+     - 3 x 3
+     - data slew 10, 80 and 640 ps, by clock slew 10, 80 and 640 ps
+   * - minimum pulse width
+     - 3
+     - clock slew 10, 80 and 640 ps
+
+One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails. The largest time step is 20 ps, which keeps a clock-to-output delay within 0.5 ps of a run at 1 ps steps.
+
+Each constraint point is found by bisection on one copy loaded with 5 fF. One ngspice process runs the whole bisection, moving the data or clock edge for each trial without parsing the circuit again. The bisection runs until the bracket is under 1 ps, and the Liberty figure is the passing end. Before the search the run checks that the bracket's passing end passes and its failing end fails, and it stops with an error where either does not hold.
+
+Setup and hold criterion
+------------------------
+
+Setup time is the time from the data edge to the capturing clock edge, both at 50 %, at which clock-to-output has risen by 5 % over its value with early data. This is the first definition of Comparative study on low-power high-performance flip-flops, Section 1.2.2, which the thesis uses throughout. Early data ends its ramp 0.2 ns before the clock's ramp starts.
+
+Hold time is the time from the capturing clock edge to a later data edge, both at 50 %, at which clock-to-output has risen by 5 % over its value with late data. Late data starts its ramp 0.2 ns after the clock's ramp ends. The output must also end at the captured value, so a data edge that gets through the latch fails the trial however fast the output first moved.
+
+Each table entry is characterised for a rising and a falling data edge, and Liberty keeps the two as rise and fall constraints. A negative value means that the data may arrive after the clock edge (setup) or change before it (hold).
+
+The criterion is fixed once for every cell. The one exception is the hold of D0 of mux2_ser against the CK edge that deselects it, whose criterion is an output glitch limit. That constraint comes with mux2_ser.
+
+signoff's arcs check, run by ``signoff run signoff/central.toml``, simulates each setup and hold of dff_tgms_x1 at one grid point at both corners. It found that the cell works at the written value and is disturbed 30 % short of it, for both data edges, so the check agrees with this criterion on dff_tgms_x1.
+
+Minimum pulse width
+-------------------
+
+The minimum high and low pulse widths of CLK are found with the same 5 % rule. A clock pulse of the trial width, measured at 50 %, must let new data through with clock-to-output within 5 % of its value after a wide pulse, and the output must end at the new value. Both data values are run and the larger width is written. A pulse is never narrower than one full ramp plus 1 ps, so that it reaches the rail. At a clock slew of 640 ps that floor sets the figure, as it does in the PDK's own tables.
+
+Energy, capacitance and leakage
+-------------------------------
+
+Energies are taken from the supply of each copy over the window of an event, less the cell's mean leakage over the window. The energy of a rising output also has the load's C x VDD^2 taken off, so that what Liberty gives is internal energy. The clock pin's internal power is the energy of a clock edge that leaves the output as it is, the mean over stored 0 and 1. The output's internal power is the energy of a clock edge that switches the output less that clock-only energy, because a power tool adds the clock pin's energy to every clock edge. The data pin's internal power is given for each clock level, with a ``when`` condition. While CLK is high the master latch is shut and D's edge moves only the diffusion of its transmission gate. A rising D then returns a little charge to the supply, so that entry is slightly negative.
+
+Pin capacitance is the charge that the input's source delivers over an edge, divided by the supply, measured at an 80 ps slew. The rise and fall capacitances are the larger over the states measured. For D that is the state with CLK low, where D drives the master through its open transmission gate. With CLK high D sees only the gate's diffusion, about a quarter of that.
+
+Leakage is the mean supply current from 20 ns to 30 ns after each of the eight states of CLK, D and the stored value has been set up, one copy of the cell for each state. ``cell_leakage_power`` is the mean of the eight.
+
+Study bench
+-----------
+
+The flip-flop study and the comparison with the PDK's sg13g2_dfrbp_1 use the bench of Comparative study on low-power high-performance flip-flops (Chapter 3, Figure 29), built by ``ogee/study.py`` around the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Value
+   * - minimum inverter
+     - NMOS 0.15 um and PMOS 0.40 um, l = 0.13 um, the thesis's minimum inverter (Appendix A)
+   * - clock driver
+     - an inverter of 4 minimum inverters (Appendix A, Table 3, state 1)
+   * - data driver
+     - an inverter of 2 minimum inverters
+   * - load on Q
+     - the inputs of 4 minimum inverters, their outputs open, on a supply that is not counted
+   * - driver inputs
+     - straight ramps of 50 ps from 20 % to 80 %
+   * - clock
+     - 1 GHz, 50 % duty
+   * - energy counted
+     - VDD times the charge from the cell's supply and both drivers' supplies
+
+Each cycle begins with the clock driver's falling edge, the data driver's edge follows 0.1 ns later, and the rising edge comes at half the period. The data runs in segments: toggling every cycle, held at 0, held at 1, and the pattern 0011 repeated. Each segment's first cycles let the one before it settle, and only whole cycles of its repeating pattern are measured. At the slow corner an output edge runs past the end of its cycle, and this way its tail is still counted in its own segment. Q must reach its level before the next rising edge, or the run fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Metric
+     - Definition
+   * - clock-to-output
+     - from CLK at the pin to Q, both at 50 %, the larger of a rising and a falling Q (Section 1.2.1)
+   * - setup, hold
+     - the criterion above, with the data driver's edge moved by bisection and the time read at the pins, the larger of a rising and a falling D (Sections 1.2.2 and 1.2.3)
+   * - total delay
+     - clock-to-output plus setup
+   * - energy per transition
+     - the mean energy of a cycle in the toggling segment, where every cycle changes the output
+   * - clock energy
+     - the mean energy of a cycle with data held, the mean of the 0 and 1 segments
+   * - energy at activity 0.25
+     - the mean energy of a cycle over the repeated pattern 0011
+
+Activity counts data transitions against the clock's own, two a cycle, as in Section 1.7, so the pattern 0011 is activity 0.25. A run fails unless energy at activity 0.25 lies within 5 % of the mean of clock energy and energy per transition. The figures of a rising and a falling output cycle are also printed. Each single cycle also holds the tail of the edge before it, so only their mean is exact.
+
+Checks of the bench
+~~~~~~~~~~~~~~~~~~~
+
+``tests/test_study.py`` holds each kind of figure that the bench reports to a second calculation at one point, at typ_1p20V_27C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Compared with
+   * - energy
+     - C x VDD^2 a cycle for an inverter of 8 minimum inverters driving 100 fF, within 10 % (1.048 times)
+   * - clock-to-output
+     - dff_tgms_x1 driven by ideal ramps of the bench's clock slew at the pin into the same load, within 5 % for each edge (rise 227.8 ps on the bench, 225.7 ps with ramps, fall 199.1 ps and 198.0 ps)
+   * - setup and hold
+     - a sweep of nine data edges 4 ps apart across the figure, read where clock-to-output crosses 1.05 times its early or late value, within 2 ps, for setup of both data edges and hold of a rising D
+   * - energy at activity 0.25
+     - the mean of clock energy and energy per transition, within 5 % (within 0.01 % on dff_tgms_x1)
+
+The rising and falling clock-to-output differ by 13 % and the two setups by 33 ps, so a swapped edge or sense fails these tests.
+
+Dynamic cells
+-------------
+
+A cell with dynamic storage carries ``dont_use : true`` in Liberty, so that a synthesis flow that reads the library never maps an ordinary register onto it. No such cell is characterised yet.
+
+Workers and run time
+--------------------
+
+Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
+
+The characterisation of dff_tgms_x1 at both CI corners took 208 s under ``taskset -c 0,1`` (126 runs, ``make lib``). Of the run time at one corner, the 36 setup and hold searches take about half, the 12 pulse-width searches a fifth and the 7 delay transients a fifth.

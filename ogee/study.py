@@ -1,0 +1,513 @@
+import argparse
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ogee import kit, metrics, spice
+from ogee.metrics import MetricsError
+from ogee.spice import Job, Moving, SpiceError
+
+# The minimum inverter of Comparative study on low-power high-performance
+# flip-flops (Appendix A), in um, and the bench's sizes as multiples of it
+# (Appendix A, Table 3, state 1).
+NMOS_WIDTH = 0.15
+PMOS_WIDTH = 0.40
+LENGTH = 0.13
+CLOCK_DRIVER = 4
+DATA_DRIVER = 2
+LOAD_INVERTERS = 4
+
+PERIOD = 1e-9
+# driver inputs are straight ramps of 50 ps from 20 % to 80 %
+SLEW = 50e-12
+RAMP = SLEW / 0.6
+# Times of the driver input edges within each cycle; the pins follow a driver
+# delay later. Each cycle opens with the clock's falling edge and the data
+# follows at once, as early as a master latch takes it, so that the bench
+# measures clock-to-output with early data.
+CLOCK_FALL = 0.1e-9
+DATA_EDGE = 0.2e-9
+CLOCK_RISE = CLOCK_FALL + PERIOD / 2
+
+# Data captured in each cycle, in segments, and the cycles of each segment
+# that are measured. At a slow corner an output edge runs past the end of its
+# cycle, so each segment lets the one before it settle first, and measures
+# whole cycles of a repeating pattern, where the tail that leaves the first
+# measured cycle equals the one that enters it.
+SEGMENTS = (
+    ("warm", (0, 0), None),
+    ("toggle", (1, 0, 1, 0, 1, 0), (2, 6)),
+    ("state0", (0, 0, 0, 0), (1, 4)),
+    ("state1", (1, 1, 1, 1, 1), (2, 5)),
+    ("repeats", (0, 0, 1, 1) * 3, (4, 12)),
+)
+PATTERN = tuple(level for _, levels, _ in SEGMENTS for level in levels)
+
+
+def windows():
+    """The first and last cycle, counted over the whole pattern, that each segment measures."""
+    found, first = {}, 0
+    for name, levels, measured in SEGMENTS:
+        if measured is not None:
+            found[name] = (first + measured[0], first + measured[1])
+        first += len(levels)
+    return found
+
+
+WINDOWS = windows()
+# The cycles in which Q rises and falls, where clock-to-output is measured.
+RISE_CYCLE = WINDOWS["toggle"][0]
+FALL_CYCLE = RISE_CYCLE + 1
+# each toggling cycle alone, for the energies of a rising and a falling output
+EDGES = {edge: range(WINDOWS["toggle"][0] + k, WINDOWS["toggle"][1], 2) for k, edge in enumerate(("rise", "fall"))}
+ACTIVITY = 0.25
+# Each cycle's output must settle before the next rising edge, so the run
+# ends just before the rising edge after the last cycle.
+SETTLE_CHECK = CLOCK_RISE - RAMP
+STOP = len(PATTERN) * PERIOD + SETTLE_CHECK + 10e-12
+
+# Setup: the data driver's edge moves this far ahead of the clock driver's.
+# The passing end is the bench's own data edge.
+SETUP_LOW = -0.15e-9
+SETUP_HIGH = CLOCK_RISE - DATA_EDGE
+# Hold: the data driver's edge that undoes the captured value moves this far
+# after the clock driver's, up to the next cycle's data edge.
+HOLD_LOW = -0.3e-9
+HOLD_HIGH = PERIOD + DATA_EDGE - CLOCK_RISE
+SEARCH_STOP = 2.5 * PERIOD
+PUSHOUT = 1.05
+TOLERANCE = 1e-12
+
+# largest time step, as in the characterisation
+TMAX = "20p"
+
+# supplies whose energy is counted: the cell's and both drivers'
+COUNTED = ("vcell", "vclock", "vdata")
+# an output counts as settled within this share of the supply from its rail
+SETTLED = 0.05
+
+# ports other than D, CLK, Q, VDD and VSS, and where they go
+TIED = {"RESET_B": "vdd_cell", "SET_B": "vdd_cell"}
+OPEN = ("Q_N",)
+
+KIT_CELL = "sg13g2_dfrbp_1"
+KIT_NETLIST = Path("build") / "extracted" / f"{KIT_CELL}.spice"
+
+PS = 1e-12
+FJ = 1e-15
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def inverter():
+    """The bench's inverter as a subcircuit, sized by a multiple of the minimum inverter."""
+    return "\n".join([
+        ".subckt study_inverter in out vdd vss size=1",
+        f"xp out in vdd vdd sg13_lv_pmos w={{size*{PMOS_WIDTH * 1e-6:.6g}}} l={LENGTH * 1e-6:.6g}",
+        f"xn out in vss vss sg13_lv_nmos w={{size*{NMOS_WIDTH * 1e-6:.6g}}} l={LENGTH * 1e-6:.6g}",
+        ".ends study_inverter",
+    ])
+
+
+def energy_names(tag, supplies):
+    return [f"{tag}_{supply}" for supply in supplies]
+
+
+def energy_measures(tag, start, stop, supplies):
+    """Measures of the charge that each supply gives over a window, and their names."""
+    names = energy_names(tag, supplies)
+    lines = [f".meas tran {name} integ i({supply}) from={start:.9g} to={stop:.9g}"
+             for name, supply in zip(names, supplies)]
+    return lines, names
+
+
+def energy(values, tag, vdd, supplies, where):
+    """Energy in J over a window: VDD times the charge that the supplies give."""
+    # a source's current is positive into its positive node, so a supply gives negative charge
+    spent = -vdd * sum(values[f"{tag}_{supply}"] for supply in supplies)
+    if not spent > 0:
+        raise SpiceError(f"{where}: the supplies {', '.join(supplies)} gave {spent:.3g} J over {tag}")
+    return spent
+
+
+def deck(title, header, netlist, body, analysis):
+    lines = [f"* {title}", header.rstrip()]
+    if netlist is not None:
+        lines.append(f".include {Path(netlist).resolve()}")
+    return "\n".join([*lines, inverter(), *body, analysis, ".end"]) + "\n"
+
+
+def activity(pattern, start, stop):
+    """Data transitions over the clock's own, two a cycle, for the cycles from start to stop."""
+    if not 0 < start < stop <= len(pattern):
+        raise StudyError(f"cycles {start} to {stop} do not lie after the first of {len(pattern)}")
+    changes = sum(pattern[k] != pattern[k - 1] for k in range(start, stop))
+    return changes / (2 * (stop - start))
+
+
+def clock_points(vdd, cycles):
+    """The clock driver's input, which is low while the pin is high."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        for edge, level in ((CLOCK_FALL, vdd), (CLOCK_RISE, 0.0)):
+            middle = k * PERIOD + edge
+            points += [(middle - RAMP / 2, vdd - level), (middle + RAMP / 2, level)]
+    return points
+
+
+def data_points(vdd, pattern):
+    """The data driver's input for the value that each cycle captures."""
+    points = [(0.0, (1 - pattern[0]) * vdd)]
+    for k in range(1, len(pattern)):
+        if pattern[k] != pattern[k - 1]:
+            middle = k * PERIOD + DATA_EDGE
+            points += [(middle - RAMP / 2, pattern[k] * vdd), (middle + RAMP / 2, (1 - pattern[k]) * vdd)]
+    return points
+
+
+def connections(cell, netlist, ports):
+    """The bench's net for each port of the cell, in port order."""
+    nets = {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd_cell", "VSS": "0"}
+    missing = [port for port in nets if port not in ports]
+    if missing:
+        raise StudyError(f"{netlist}: {cell} has no port {', '.join(missing)}")
+    placed = []
+    for port in ports:
+        if port in nets:
+            placed.append(nets[port])
+        elif port in TIED:
+            placed.append(TIED[port])
+        elif port in OPEN:
+            placed.append(f"open_{port.lower()}")
+        else:
+            raise StudyError(f"{netlist}: the study bench has no place for port {port} of {cell}")
+    return placed
+
+
+def circuit(cell, netlist, ports, vdd, clock, data):
+    """Supplies, drivers, the cell and its load, with the drivers' inputs as given."""
+    lines = [f"{source} {net} 0 {vdd:g}" for source, net in
+             (("vcell", "vdd_cell"), ("vclock", "vdd_clock"), ("vdata", "vdd_data"), ("vload", "vdd_load"))]
+    lines += [f"vclk_in clk_in 0 {clock}", f"vd_in d_in 0 {data}",
+              f"xclock clk_in clk vdd_clock 0 study_inverter size={CLOCK_DRIVER}",
+              f"xdata d_in d vdd_data 0 study_inverter size={DATA_DRIVER}",
+              f"xcell {' '.join(connections(cell, netlist, ports))} {cell}"]
+    # the load inverters' outputs are left open
+    lines += [f"xload{k} q load{k} vdd_load 0 study_inverter size=1" for k in range(1, LOAD_INVERTERS + 1)]
+    return lines
+
+
+# the bench run: clock-to-output and energies
+
+def bench_names():
+    names = ["c2q_rise", "c2q_fall", "clk_low", "clk_high", "d_low", "d_high"]
+    names += [f"level{k}" for k in range(len(PATTERN))]
+    for tag in [*WINDOWS, *(f"cycle{k}" for cycles in EDGES.values() for k in cycles)]:
+        names += energy_names(f"e_{tag}", COUNTED)
+    return names
+
+
+def bench_job(cell, corner, netlist, ports, folder, header):
+    if activity(PATTERN, *WINDOWS["repeats"]) != ACTIVITY:
+        raise StudyError(f"the bench's repeated cycles have activity {activity(PATTERN, *WINDOWS['repeats'])}, "
+                         f"not {ACTIVITY}")
+    if PATTERN[RISE_CYCLE] != 1 or PATTERN[FALL_CYCLE] != 0 or PATTERN[RISE_CYCLE - 1] != 0:
+        raise StudyError("the bench's clock-to-output cycles do not rise and then fall")
+    vdd = corner.vdd
+    half = vdd / 2
+    body = circuit(cell, netlist, ports, vdd, spice.pwl(clock_points(vdd, len(PATTERN) + 1)),
+                   spice.pwl(data_points(vdd, PATTERN)))
+    body.append(".save v(clk) v(d) v(q) " + " ".join(f"i({supply})" for supply in COUNTED))
+    for edge, cycle in (("rise", RISE_CYCLE), ("fall", FALL_CYCLE)):
+        start = cycle * PERIOD
+        body.append(f".meas tran c2q_{edge} trig v(clk) val={half:.6g} rise=1 td={start:.9g} "
+                    f"targ v(q) val={half:.6g} {edge}=1 td={start:.9g}")
+    # the slews of clock and data at the pins, 20 % to 80 %, in the cycle that raises Q
+    start = RISE_CYCLE * PERIOD
+    for name, node in (("clk", "clk"), ("d", "d")):
+        body += [f".meas tran {name}_low when v({node})={0.2 * vdd:.6g} rise=1 td={start:.9g}",
+                 f".meas tran {name}_high when v({node})={0.8 * vdd:.6g} rise=1 td={start:.9g}"]
+    body += [f".meas tran level{k} find v(q) at={(k + 1) * PERIOD + SETTLE_CHECK:.9g}" for k in range(len(PATTERN))]
+    for tag, (first, last) in WINDOWS.items():
+        body += energy_measures(f"e_{tag}", first * PERIOD, last * PERIOD, COUNTED)[0]
+    for cycles in EDGES.values():
+        for k in cycles:
+            body += energy_measures(f"e_cycle{k}", k * PERIOD, (k + 1) * PERIOD, COUNTED)[0]
+    text = deck(f"{cell} on the study bench at {corner.name}", header, netlist, body,
+                f".tran 1p {STOP:.9g} 0 {TMAX}")
+    return Job(text, folder, bench_names())
+
+
+def bench_figures(values, vdd, where):
+    """Clock-to-output in s and mean cycle energies in J from the bench run's values."""
+    for k, level in enumerate(PATTERN):
+        found = values[f"level{k}"]
+        if abs(found - level * vdd) > SETTLED * vdd:
+            raise SpiceError(f"{where}: Q is at {found:.3f} V before the rising edge after cycle {k}, "
+                             f"not at {level * vdd:.2f} V")
+    figures = {"clock_to_output_rise": values["c2q_rise"], "clock_to_output_fall": values["c2q_fall"],
+               "clock_slew": values["clk_high"] - values["clk_low"],
+               "data_slew": values["d_high"] - values["d_low"]}
+    for tag, (first, last) in WINDOWS.items():
+        figures[f"energy_{tag}"] = energy(values, f"e_{tag}", vdd, COUNTED, where) / (last - first)
+    # A single cycle's energy also holds the tail of the edge before it, so
+    # only the mean of a rising and a falling cycle is exact.
+    for edge, cycles in EDGES.items():
+        figures[f"energy_{edge}"] = sum(energy(values, f"e_cycle{k}", vdd, COUNTED, where) for k in cycles) / len(cycles)
+    return figures
+
+
+def read_bench(text, vdd, where="ngspice"):
+    """The figures of a bench run from the text that ngspice printed."""
+    return bench_figures(spice.parse(text, bench_names(), where), vdd, where)
+
+
+# setup and hold: bisection on one copy
+
+def setup_job(cell, corner, netlist, ports, level, folder, header):
+    """Setup for D going to `level`: the data driver's edge comes `trial` before the clock driver's."""
+    vdd = corner.vdd
+    edge = PERIOD + CLOCK_RISE
+    data = [(0.0, level * vdd), (Moving(edge - RAMP / 2, -1), level * vdd),
+            (Moving(edge + RAMP / 2, -1), (1 - level) * vdd)]
+    # the data-to-clock time at the pins, from D's only edge
+    lead = [f"meas tran tdata when v(d)={vdd / 2:.6g} cross=1", "let found = tc - tdata"]
+    return search_job(cell, corner, netlist, ports, "setup", level, level, data, SETUP_LOW, SETUP_HIGH, lead,
+                      folder, header)
+
+
+def hold_job(cell, corner, netlist, ports, level, folder, header):
+    """Hold for D going to `level` `trial` after the clock driver's edge that captured the other value."""
+    vdd = corner.vdd
+    edge = PERIOD + CLOCK_RISE
+    before = 1 - level
+    change = PERIOD + DATA_EDGE
+    # the driver inverts, so its input is the other level
+    data = [(0.0, before * vdd), (change - RAMP / 2, before * vdd), (change + RAMP / 2, level * vdd),
+            (Moving(edge - RAMP / 2, 1), level * vdd), (Moving(edge + RAMP / 2, 1), before * vdd)]
+    # the clock-to-data time at the pins, from D's second edge
+    lag = [f"meas tran tdata when v(d)={vdd / 2:.6g} cross=2", "let found = tdata - tc"]
+    return search_job(cell, corner, netlist, ports, "hold", level, before, data, HOLD_LOW, HOLD_HIGH, lag,
+                      folder, header)
+
+
+def search_job(cell, corner, netlist, ports, kind, level, captured, data, low, high, found, folder, header):
+    vdd = corner.vdd
+    half = vdd / 2
+    edge = PERIOD + CLOCK_RISE
+    body = circuit(cell, netlist, ports, vdd, spice.pwl(clock_points(vdd, 2)), spice.pwl(data, high))
+    body.append(".save v(clk) v(d) v(q)")
+    sense = "rise" if captured else "fall"
+    final = "gt" if captured else "lt"
+    # Where Q never crosses, tq keeps its 1 s and the trial fails. Any other
+    # measure that finds nothing fails the run.
+    edges = [
+        "let tq = 1", f"meas tran tq when v(q)={half:.6g} {sense}=1 td={edge - RAMP / 2:.9g}",
+        f"meas tran tc when v(clk)={half:.6g} rise=1 td={PERIOD:.9g}",
+    ]
+    measure = edges + found + [
+        f"meas tran qend find v(q) at={SEARCH_STOP - 1e-12:.9g}",
+        f"let ok = ((tq - tc) le {PUSHOUT} * $reference) and (qend {final} {half:.6g})",
+        # the time at the pins of the last passing trial, which is the boundary
+        "if ok", f'echo "study_{kind} = $&found"', "end",
+    ]
+    reference = edges + ["let reference = tq - tc"]
+    control = spice.bisection({"vd_in": data}, low, high, TOLERANCE,
+                              f"tran 1p {SEARCH_STOP:.9g} 0 {TMAX}", measure, reference)
+    edge_name = "rise" if level else "fall"
+    text = deck(f"{cell} {kind} for a {edge_name} on D at {corner.name}", header, netlist, body, control)
+    return Job(text, folder, search_names(kind), may_fail=("tq",))
+
+
+def search_names(kind):
+    return [*spice.BISECTION_NAMES, f"study_{kind}"]
+
+
+def search_figure(values, kind, where):
+    """A setup or hold time in s at the pins, refused where the bisection did not hold it."""
+    spice.boundary(values, where)
+    reference = values["ogee_reference"]
+    if not 0 < reference < PERIOD / 2:
+        raise SpiceError(f"{where}: clock-to-output with {'early' if kind == 'setup' else 'late'} data "
+                         f"is {reference:.3g} s")
+    return values[f"study_{kind}"]
+
+
+def read_search(text, kind, where="ngspice"):
+    """The setup or hold time of a search from the text that ngspice printed."""
+    return search_figure(spice.parse(text, search_names(kind), where), kind, where)
+
+
+# one cell at one corner
+
+@dataclass
+class Result:
+    cell: str
+    corner: spice.Corner
+    figures: dict
+    metrics: dict
+
+
+SEARCHES = [("setup", "rise", 1), ("setup", "fall", 0), ("hold", "rise", 1), ("hold", "fall", 0)]
+
+
+def plan(corner, cell, netlist, folder, header=None):
+    """The bench run and the setup and hold searches of one cell, each in a folder of its own.
+
+    A header, such as the one that `signoff` hands to a bench command, takes the place of spice.header(corner)."""
+    header = spice.header(corner) if header is None else header
+    ports = spice.subcircuit_ports(netlist, cell)
+    folder = Path(folder)
+    jobs = [bench_job(cell, corner, netlist, ports, folder / "bench", header)]
+    for kind, edge, level in SEARCHES:
+        make = setup_job if kind == "setup" else hold_job
+        jobs.append(make(cell, corner, netlist, ports, level, folder / f"{kind}_{edge}", header))
+    return jobs
+
+
+def study_metrics(figures):
+    """The study's metrics, in s and J, from the measured figures."""
+    found = {
+        "clock_to_output": metrics.clock_to_output(figures["clock_to_output_rise"], figures["clock_to_output_fall"]),
+        "setup": metrics.setup(figures["setup_rise"], figures["setup_fall"]),
+        "hold": metrics.hold(figures["hold_rise"], figures["hold_fall"]),
+        "energy_per_transition": metrics.energy_per_transition(figures["energy_rise"], figures["energy_fall"]),
+        "clock_energy": metrics.clock_energy(figures["energy_state0"], figures["energy_state1"]),
+        "energy_025": figures["energy_repeats"],
+    }
+    found["total_delay"] = metrics.total_delay(found["clock_to_output"], found["setup"])
+    metrics.activity_check(found["energy_025"], found["clock_energy"], found["energy_per_transition"])
+    return found
+
+
+def collect(cell, corner, jobs, outputs):
+    figures = bench_figures(outputs[0], corner.vdd, str(jobs[0].folder))
+    for (kind, edge, _), job, values in zip(SEARCHES, jobs[1:], outputs[1:]):
+        figures[f"{kind}_{edge}"] = search_figure(values, kind, str(job.folder))
+    try:
+        found = study_metrics(figures)
+    except MetricsError as error:
+        raise MetricsError(f"{cell} at {corner.name}: {error}") from None
+    return Result(cell, corner, figures, found)
+
+
+def measure(corner, cell, netlist, folder, header=None, count=None):
+    """The study's figures and metrics of one cell at one corner."""
+    jobs = plan(corner, cell, netlist, folder, header)
+    return collect(cell, corner, jobs, spice.run_all(jobs, count=count))
+
+
+# printed name, key in the figures or metrics, unit
+REPORT = [
+    ("clock_to_output_ps", "clock_to_output", PS),
+    ("clock_to_output_rise_ps", "clock_to_output_rise", PS),
+    ("clock_to_output_fall_ps", "clock_to_output_fall", PS),
+    ("clock_slew_ps", "clock_slew", PS),
+    ("data_slew_ps", "data_slew", PS),
+    ("setup_ps", "setup", PS),
+    ("setup_rise_ps", "setup_rise", PS),
+    ("setup_fall_ps", "setup_fall", PS),
+    ("hold_ps", "hold", PS),
+    ("hold_rise_ps", "hold_rise", PS),
+    ("hold_fall_ps", "hold_fall", PS),
+    ("total_delay_ps", "total_delay", PS),
+    ("energy_per_transition_fj", "energy_per_transition", FJ),
+    ("energy_rise_fj", "energy_rise", FJ),
+    ("energy_fall_fj", "energy_fall", FJ),
+    ("clock_energy_fj", "clock_energy", FJ),
+    ("clock_energy_0_fj", "energy_state0", FJ),
+    ("clock_energy_1_fj", "energy_state1", FJ),
+    ("energy_025_fj", "energy_025", FJ),
+]
+
+
+def report(result):
+    """Every figure of a result as (name, value) in ps and fJ, each name led by the cell's."""
+    values = result.figures | result.metrics
+    return [(f"{result.cell}_{name}", values[key] / unit) for name, key, unit in REPORT]
+
+
+def versus(result, kit_result):
+    """The cell's total delay and energy per transition over the kit flip-flop's."""
+    cell = result.cell
+    return [(f"{cell}_total_delay_ratio", result.metrics["total_delay"] / kit_result.metrics["total_delay"]),
+            (f"{cell}_energy_ratio",
+             result.metrics["energy_per_transition"] / kit_result.metrics["energy_per_transition"])]
+
+
+# command line
+
+SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
+def signoff_corner(environ):
+    """The corner, header file, netlist and folder that `signoff` sets for a bench command."""
+    missing = [name for name in SIGNOFF if not environ.get(name)]
+    if missing:
+        raise StudyError(f"{', '.join(missing)} not set; `signoff` sets them when it runs a bench command")
+    numbers = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            numbers[name] = float(environ[name])
+        except ValueError:
+            raise StudyError(f"{name} is {environ[name]!r}, not a number") from None
+    # the process only picks models, which the header already holds
+    corner = spice.Corner(environ["SIGNOFF_CORNER"], environ.get("SIGNOFF_PROCESS", ""),
+                          numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"])
+    header = Path(environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise StudyError(f"SIGNOFF_HEADER {header} does not exist")
+    return corner, header.resolve(), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"])
+
+
+def versus_kit(cell, kit_netlist=KIT_NETLIST, environ=None, count=None):
+    """The ratios to the kit flip-flop and both cells' figures, as (name, value), at the corner that `signoff` sets."""
+    if cell == KIT_CELL:
+        raise StudyError(f"{cell} is the kit flip-flop that the cell is compared with")
+    corner, header, netlist, folder = signoff_corner(os.environ if environ is None else environ)
+    if not Path(kit_netlist).is_file():
+        raise StudyError(f"{kit_netlist} does not exist; `make` writes it with `signoff extract`")
+    included = f".include {header}\n"
+    jobs = (plan(corner, cell, netlist, folder / cell, included)
+            + plan(corner, KIT_CELL, kit_netlist, folder / KIT_CELL, included))
+    outputs = spice.run_all(jobs, count=count)
+    half = len(jobs) // 2
+    ours = collect(cell, corner, jobs[:half], outputs[:half])
+    theirs = collect(KIT_CELL, corner, jobs[half:], outputs[half:])
+    return versus(ours, theirs) + report(ours) + report(theirs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ogee.study", description="the flip-flop study bench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    against = commands.add_parser("versus-kit", help=f"a cell against {KIT_CELL}, as a bench command of `signoff`")
+    against.add_argument("--cell", default="dff_tgms_x1")
+    against.add_argument("--kit-netlist", default=str(KIT_NETLIST))
+    one = commands.add_parser("measure", help="one cell at one corner, with the project's own models")
+    one.add_argument("--cell", required=True)
+    one.add_argument("--netlist", required=True)
+    one.add_argument("--corner-limits", required=True, help="a limits file, such as signoff/central.limits.toml")
+    one.add_argument("--corner", required=True)
+    one.add_argument("--dir", help="run folder; build/study/CELL/CORNER unless given")
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        if args.command == "versus-kit":
+            lines = versus_kit(args.cell, args.kit_netlist)
+        else:
+            corner = spice.corner(args.corner_limits, args.corner)
+            folder = Path(args.dir or Path("build") / "study" / args.cell / corner.name)
+            lines = report(measure(corner, args.cell, args.netlist, folder))
+    except (SpiceError, MetricsError, StudyError, kit.KitError) as error:
+        raise SystemExit(f"ogee.study: {error}")
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    print(f"the study bench took {time.monotonic() - began:.0f} s on {spice.workers()} workers", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
