@@ -8,7 +8,7 @@ Rows R1 to R13 come from the plan's design review, whose figures were taken from
 Findings of the plan's design review
 ------------------------------------
 
-The column "Covered by" gives the state at the landing of the issue "Slice template, Magic device driver and dff_tgms_x1 through sign-off in CI".
+The column "Covered by" gives the state at the landing of the issue "Characterise dff_tgms_x1: Liberty, Verilog timing, study metrics, stopped clock and the kit comparison".
 A row whose test is not built yet names the issue and the step that will build it.
 Steps are numbered as in the plan's section "Order of work".
 
@@ -56,8 +56,12 @@ Steps are numbered as in the plan's section "Order of work".
        Setup and hold tables are 3 x 3, and each point is found by bisection on one copy.
        The whole characterisation has a budget of 25 minutes on 2 cores, measured with ``taskset -c 0,1``.
        A fault that patches a layout rebuilds only its own cell.
-     - Not built yet.
-       The issue "Characterise dff_tgms_x1: Liberty, Verilog timing, study metrics, stopped clock and the kit comparison" builds the characteriser and times it on 2 cores (item 1).
+     - In part.
+       ``ogee/characterise.py`` runs one transient per clock slew with a copy for each load, and finds each point of the 3 x 3 setup and hold tables by bisection on one copy inside one ngspice process (``tests/test_characterise.py``, ``tests/test_spice.py``).
+       The characterisation of dff_tgms_x1 at both CI corners took 208 s under ``taskset -c 0,1``, as doc/characterisation.rst records.
+       Twelve cells of that cost would take 42 minutes, over the budget, though the combinational and analog cells cost far less.
+       The budget for the whole kit is measured again as the cells land.
+       No layout fault is planted yet, so the rebuild of a single cell is not exercised.
    * - R5
      - 5 Gb/s fails at slow 1.08 V 125 C.
        The last stage has 200 ps per half-rate phase, and the flip-flop clock-to-output there is 248 to 312 ps into a fan-out of four.
@@ -135,8 +139,8 @@ Steps are numbered as in the plan's section "Order of work".
      - low
      - Activity is counted against the clock's own activity, as in Comparative study on low-power high-performance flip-flops, Section 1.7.
        The data pattern is 0011, and the result must agree with the mean of clock energy and energy per transition within 5 %.
-     - Not built yet.
-       The issue "Characterise dff_tgms_x1: Liberty, Verilog timing, study metrics, stopped clock and the kit comparison" builds the metrics and their own test (item 4).
+     - ``ogee/study.py`` measures energy at activity 0.25 over the repeated pattern 0011 and refuses a run where it lies more than 5 % from the mean of clock energy and energy per transition (``metrics.activity_check``).
+       ``tests/test_metrics.py`` takes cases just past 5 % on both sides, and ``tests/test_study.py`` runs dff_tgms_x1 on the bench, where the gap is under 0.01 %.
 
 Cases from the second review
 ----------------------------
@@ -162,7 +166,7 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
        A loopback run begins with every LFSR bit at 0 and is started by that input alone.
      - Not built yet.
        Neither the PRBS generator nor the demonstrator exists.
-       The pending row ``unbuilt:demonstrator:loopback`` stands for them.
+       The pending row ``unbuilt:case:prbs_zero_start`` stands for them.
    * - 2
      - In Liberty dff_tspc_x1 looks like a plain rising-edge D flip-flop, as dff_tgms_x1 does, and with nine transistors it is likely the smallest.
        A flip-flop mapper in a user's OpenROAD flow may then choose it for ordinary registers behind a clock gate, and those registers lose their data when the clock is gated off for 1 ms at 125 C.
@@ -171,8 +175,8 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
      - Every cell with dynamic storage carries ``dont_use : true`` in Liberty, so it is used only where a netlist names it.
        Its datasheet states its minimum clock rate.
      - Not built yet.
-       The Liberty of dff_tspc_x1 does not exist.
-       The pending row ``unbuilt:cell:dff_tspc_x1`` stands for it.
+       The characteriser writes ``dont_use : true`` for a cell marked as dynamic, and ``tests/test_characterise.py`` reads it back from the Liberty.
+       dff_tspc_x1 does not exist, and the pending row ``unbuilt:case:tspc_dont_use`` stands for it.
    * - 3
      - In the 9T TSPC with D = 1 captured and the clock stopped high, a bench that holds D at 1 keeps node A driven low, and the floating node B lasts long.
        If D falls after the edge, A floats as well and leaks upwards through the clocked PMOS.
@@ -184,7 +188,7 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
        Both data values and both clock phases are run.
      - Not built yet.
        The retention benches do not exist.
-       The pending row ``unbuilt:retention:dynamic_min_clock`` stands for them.
+       The pending row ``unbuilt:case:dynamic_worst_data`` stands for them.
    * - 4
      - D0 of mux2_ser has no latch and must hold until the select has moved away, yet the plan checks only setup.
        If a routed block's flip-flop clock arrives 100 ps before the mux's and clock-to-output is 60 ps, the next D0 arrives 40 ps before the select moves, and the last 40 ps of a 250 ps bit can carry the wrong value.
@@ -194,9 +198,9 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
        It is written in Liberty as a hold constraint and included in the hold_slack run.
      - Not built yet.
        mux2_ser does not exist.
-       The pending row ``unbuilt:cell:mux2_ser`` stands for it.
+       The pending row ``unbuilt:case:mux2_ser_d0_hold`` stands for it.
 
-Because signoff/pending is locked and takes no new rows other than ``tool:`` rows, these cases are carried by the existing rows named above and by this table until their parts are built.
+The renewed lock lets signoff/pending take a row ``unbuilt:case:NAME`` for each case whose part is not built, and each case now has one.
 Nothing was simulated for them, since none of the parts exists yet.
 
 Findings on the slice template as built
