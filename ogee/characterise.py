@@ -1,7 +1,6 @@
 import argparse
 import re
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -637,12 +636,7 @@ def library(name, corner, results):
 def configuration(path):
     """The cells of a sign-off configuration and the corners of the limits it includes."""
     path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"configuration {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"configuration {path} is not TOML: {error}") from None
+    data = spice.read_toml(path, "configuration")
     cells = data.get("library", {}).get("cells")
     if not cells:
         raise SpiceError(f"configuration {path} lists no cells")

@@ -28,15 +28,20 @@ class Corner:
     temp: float
 
 
+def read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{what} {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{what} {path} is not TOML: {error}") from None
+
+
 def corners(limits):
     """The [[corner]] tables of a limits file, in its order."""
     path = Path(limits)
-    if not path.is_file():
-        raise SpiceError(f"limits file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"limits file {path} is not TOML: {error}") from None
+    data = read_toml(path, "limits file")
     found = []
     for entry in data.get("corner", []):
         try:

@@ -193,7 +193,7 @@ def test_the_signoff_environment_gives_the_corner(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"SIGNOFF_HEADER": ""}, {"SIGNOFF_DIR": ""}, {"SIGNOFF_VDD": "1.2V"}, {"SIGNOFF_TEMP": "hot"},
-    {"SIGNOFF_HEADER": "/nonexistent/header.spice"},
+    {"SIGNOFF_HEADER": "missing/header.spice"},
 ])
 def test_a_missing_or_garbled_signoff_environment_fails(tmp_path, change):
     with pytest.raises(StudyError):
