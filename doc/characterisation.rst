@@ -152,7 +152,7 @@ The rising and falling clock-to-output differ by 13 % and the two setups by 33 p
 Stopped clock
 -------------
 
-The bench ``stopped_clock`` (``benches/stopped_clock.sp``) holds the specification row tgms_stopped_clock. Four copies of dff_tgms_x1 each capture a value, 1 or 0, and then have their clock stopped for 1 ms, two of them high and two low. D moves to the other value 0.5 ns after the capturing edge, so that every storage node holds its value against a driven input. A copy whose Q ends the 1 ms on the wrong side of VDD / 2 counts as a lost bit. ``signoff run signoff/central.toml`` found no lost bit at either CI corner.
+The bench ``stopped_clock`` (``benches/stopped_clock.sp``) holds the specification row tgms_stopped_clock. Four copies of dff_tgms_x1 each capture a value, 1 or 0, and then have their clock stopped for 1 ms, two of them high and two low. D moves to the other value 0.5 ns after the last clock edge, past the hold time, so that every storage node holds its value against a driven input. A copy whose Q ends the 1 ms on the wrong side of VDD / 2 counts as a lost bit. ``signoff run signoff/central.toml`` found no lost bit at either CI corner.
 
 ``tests/test_benches.py`` runs the same deck on two stand-in cells, one whose Q follows D and one whose Q is held low, and requires four and two lost bits from them. It also runs dff_tgms_x1 at slow_1p08V_125C and requires none. The control copy of dff_tspc_x1, which must lose data at 125 C, comes with that cell.
 
