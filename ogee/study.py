@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee import kit, metrics, spice
+from ogee.characterise import PUSHOUT, SETTLED, TMAX, TOLERANCE
 from ogee.metrics import MetricsError
 from ogee.spice import Job, Moving, SpiceError
 
@@ -77,16 +78,9 @@ SETUP_HIGH = CLOCK_RISE - DATA_EDGE
 HOLD_LOW = -0.3e-9
 HOLD_HIGH = PERIOD + DATA_EDGE - CLOCK_RISE
 SEARCH_STOP = 2.5 * PERIOD
-PUSHOUT = 1.05
-TOLERANCE = 1e-12
-
-# largest time step, as in the characterisation
-TMAX = "20p"
 
 # supplies whose energy is counted: the cell's and both drivers'
 COUNTED = ("vcell", "vclock", "vdata")
-# an output counts as settled within this share of the supply from its rail
-SETTLED = 0.05
 
 # ports other than D, CLK, Q, VDD and VSS, and where they go
 TIED = {"RESET_B": "vdd_cell", "SET_B": "vdd_cell"}
