@@ -1,19 +1,20 @@
 from ogee import template
-from ogee.draw import DrawError, Port, bridge, land, rail_strap, strap, via_height
+from ogee.draw import DrawError, Part, Port, bridge, land, strap, via_height
 from ogee.magic import Device
 
 # Transistor names follow the thesis's TGMS (Appendix A, Table 3). N1 and P1
 # form the input transmission gates, N2 and P2 the forward inverters, N3 and
 # P3 the feedback inverters and N4 and P4 the feedback transmission gates, in
 # both latches. NC and PC size the two internal clock inverters, NO and PO the
-# output inverter. Widths are in um at l = 0.13 um.
+# output inverter. Widths are totals in um at l = 0.13 um.
 SIZES = {
     "dff_tgms_x1": {
         "n1": 0.42, "p1": 0.64,
         "n2": 0.42, "p2": 0.64,
+        "n2s": 0.37, "p2s": 0.56,
         "n3": 0.15, "p3": 0.22,
         "n4": 0.15, "p4": 0.22,
-        "nc": 0.30, "pc": 0.46,
+        "nc": 0.42, "pc": 0.64,
         "no": 0.74, "po": 1.12,
     },
 }
@@ -26,9 +27,7 @@ PORTS = [
     Port("VSS", "INOUT"),
 ]
 
-WIDTH = 33 * template.SITE
-PITCH = 3 * template.SITE
-FIRST = 0.72
+WIDTH = 24 * template.SITE
 N_BOTTOM = 0.48
 P_TOP = 3.28
 
@@ -44,71 +43,101 @@ P_LAND = (T4 + 0.26, 3.38)
 # the crossed gates of a transmission gate whose NMOS takes cp
 JOG_N, JOG_P, SIDE = 1.30, 2.20, 0.40
 
+# The first gate of each strip, in um from the left edge. The gaps between
+# strips hold the crossed gates' side paths, and they put the contact columns
+# that Metal2 lands on (D, sx and Q) on the Metal2 tracks.
+GATES = {
+    "clock": 0.72,
+    "tg1": 2.655,
+    "tg2": 3.705,
+    "inv2": 4.785,
+    "inv1": 5.835,
+    "tg3": 6.855,
+    "tg4": 7.905,
+    "out": 9.795,
+}
 
-def devices(sizes):
-    n = lambda w: Device("sg13_lv_nmos", w)
-    p = lambda w: Device("sg13_lv_pmos", w)
+# Metal2 of each net; D, sx and Q sit over their contact columns
+STRAPS = {"CLK": 1.44, "D": 2.40, "m1": 3.36, "mx": 4.32, "m2": 6.24, "s1": 7.20, "sx": 8.16, "Q": 10.56}
+
+# x of cp's climb from T3 to T4, and of its join of the two rows left of the cell's first gate
+CP_CLIMB = 1.95
+CP_EDGE = 0.32
+
+
+def strips(sizes):
+    """The devices of each strip, NMOS and PMOS, with the nets of their contact columns."""
     s = sizes
+
+    def pair(name, n_width, p_width, nets, nf=1):
+        n_nets = tuple("VSS" if net == "rail" else net for net in nets)
+        p_nets = tuple("VDD" if net == "rail" else net for net in nets)
+        return (Part("MN" + name, Device("sg13_lv_nmos", n_width, nf=nf), n_nets),
+                Part("MP" + name, Device("sg13_lv_pmos", p_width, nf=nf), p_nets))
+
     return {
-        "clock1": (n(s["nc"]), p(s["pc"])),
-        "clock2": (n(s["nc"]), p(s["pc"])),
-        "tg1": (n(s["n1"]), p(s["p1"])),
-        "tg2": (n(s["n4"]), p(s["p4"])),
-        "inv2": (n(s["n3"]), p(s["p3"])),
-        "inv1": (n(s["n2"]), p(s["p2"])),
-        "tg3": (n(s["n1"]), p(s["p1"])),
-        "tg4": (n(s["n4"]), p(s["p4"])),
-        "inv4": (n(s["n3"]), p(s["p3"])),
-        "inv3": (n(s["n2"]), p(s["p2"])),
-        "out": (n(s["no"]), p(s["po"])),
+        "clock": [pair("C2", s["nc"], s["pc"], ("cp", "rail")), pair("C1", s["nc"], s["pc"], ("rail", "cn"))],
+        "tg1": [pair("1_M", s["n1"], s["p1"], ("D", "m1"))],
+        "tg2": [pair("4_M", s["n4"], s["p4"], ("m1", "mx"))],
+        "inv2": [pair("3_M", s["n3"], s["p3"], ("mx", "rail"))],
+        "inv1": [pair("2_M", s["n2"], s["p2"], ("rail", "m2"))],
+        "tg3": [pair("1_S", s["n1"], s["p1"], ("m2", "s1"))],
+        "tg4": [pair("4_S", s["n4"], s["p4"], ("s1", "sx")), pair("3_S", s["n3"], s["p3"], ("sx", "rail"))],
+        "out": [pair("2_S", s["n2s"], s["p2s"], ("s2", "rail")),
+                pair("O", s["no"], s["po"], ("rail", "Q", "rail"), nf=2)],
     }
 
 
-ORDER = ["clock1", "clock2", "tg1", "tg2", "inv2", "inv1", "tg3", "tg4", "inv4", "inv3", "out"]
+def devices(sizes):
+    return [part.device for row in strips(sizes).values() for pair in row for part in pair]
 
 
 def check_fit(sizes):
-    """Refuses sizes whose devices would reach the Metal1 tracks of the middle band."""
-    for name, (n, p) in devices(sizes).items():
-        if name == "out":
-            n_limit, p_limit = T2 - 0.22, T2 + 0.50
-        else:
-            n_limit, p_limit = T1 - 0.22, T4 + 0.22
-        if N_BOTTOM + n.w / n.nf > n_limit + 1e-9:
-            raise DrawError(f"dff_tgms: NMOS of {name} ({n.w} um) reaches the band above it")
-        if P_TOP - p.w / p.nf < p_limit - 1e-9:
-            raise DrawError(f"dff_tgms: PMOS of {name} ({p.w} um) reaches the band below it")
+    """Refuses sizes whose fingers would reach the Metal1 tracks of the middle band."""
+    for row in strips(sizes).values():
+        for n, p in row:
+            if N_BOTTOM + n.device.w / n.device.nf > T1 - 0.22 + 1e-9:
+                raise DrawError(f"dff_tgms: {n.name} ({n.device.w} um) reaches the band above it")
+            if P_TOP - p.device.w / p.device.nf < T4 + 0.22 - 1e-9:
+                raise DrawError(f"dff_tgms: {p.name} ({p.device.w} um) reaches the band below it")
+    if abs(sizes["n2s"] - sizes["no"] / 2) > 1e-9 or abs(sizes["p2s"] - sizes["po"] / 2) > 1e-9:
+        raise DrawError("dff_tgms: the slave's forward inverter shares its rail column with the output "
+                        "inverter, so it needs the width of one output finger")
 
 
-def column(canvas, x, pair):
-    n, p = pair
-    return canvas.place(n, x, bottom=N_BOTTOM), canvas.place(p, x, top=P_TOP)
+def place(canvas, sizes):
+    """Every strip drawn, as name to (NMOS list, PMOS list) of placed devices."""
+    found = {}
+    for name, row in strips(sizes).items():
+        n = canvas.strip([pair[0] for pair in row], GATES[name], bottom=N_BOTTOM)
+        p = canvas.strip([pair[1] for pair in row], GATES[name], top=P_TOP)
+        found[name] = (n, p)
+    return found
 
 
-def inverter(canvas, x, pair, track, drain):
-    """An inverter column with its input contact on a track; returns the drain pads."""
-    n, p = column(canvas, x, pair)
-    gn, gp = n.gates[0], p.gates[0]
-    canvas.box("GatPoly", gn.x1, gn.y2, gn.x2, gp.y1)
-    canvas.poly_contact(x, track)
-    source = 1 if drain == "left" else 0
-    rail_strap(canvas, n.pads[source], 0)
-    rail_strap(canvas, p.pads[source], 1)
-    return n.pads[1 - source], p.pads[1 - source]
+def common_gate(canvas, n, p, *tracks):
+    """One poly line from an NMOS gate to the PMOS gate above it, contacted on the given tracks."""
+    for gn, gp in zip(n.gates, p.gates):
+        x = (gn.x1 + gn.x2) / 2
+        canvas.box("GatPoly", gn.x1, gn.y2, gn.x2, gp.y1)
+        for y in tracks:
+            canvas.poly_contact(x, y)
 
 
-def gate_straight(canvas, x, n, p):
+def gate_straight(canvas, n, p):
     """NMOS gate to cn on T1, PMOS gate to cp on T4."""
     gn, gp = n.gates[0], p.gates[0]
+    x = (gn.x1 + gn.x2) / 2
     canvas.box("GatPoly", gn.x1, gn.y2, gn.x2, T1)
     canvas.poly_contact(x, T1)
     canvas.box("GatPoly", gp.x1, T4, gp.x2, gp.y1)
     canvas.poly_contact(x, T4)
 
 
-def gate_crossed(canvas, x, n, p):
+def gate_crossed(canvas, n, p):
     """NMOS gate to cp on T4, PMOS gate to cn on T1, the two poly paths passing side by side."""
     gn, gp = n.gates[0], p.gates[0]
+    x = (gn.x1 + gn.x2) / 2
     canvas.box("GatPoly", gn.x1, gn.y2, gn.x2, JOG_N + 0.065)
     canvas.box("GatPoly", x - SIDE - 0.065, JOG_N - 0.065, gn.x2, JOG_N + 0.065)
     canvas.box("GatPoly", x - SIDE - 0.065, JOG_N - 0.065, x - SIDE + 0.065, T4)
@@ -119,81 +148,143 @@ def gate_crossed(canvas, x, n, p):
     canvas.poly_contact(x + SIDE, T1)
 
 
-def transmission_gate(canvas, x, pair, crossed):
-    n, p = column(canvas, x, pair)
-    (gate_crossed if crossed else gate_straight)(canvas, x, n, p)
-    return n, p
+def rails(canvas, placed):
+    """Every contact column on VSS or VDD strapped to its rail, as wide as its pad."""
+    for row, rail in ((0, "VSS"), (1, "VDD")):
+        for name, rows in placed.items():
+            for device in rows[row]:
+                for pad, net in zip(device.pads, device.nets):
+                    if net != rail:
+                        continue
+                    if rail == "VSS":
+                        canvas.box("Metal1", pad.x1, 0, pad.x2, pad.y2)
+                    else:
+                        canvas.box("Metal1", pad.x1, pad.y1, pad.x2, template.HEIGHT)
 
 
-def gap_strap(canvas, x, n_left, n_right, p_left, p_right, *tracks):
-    """Bridges two facing pad pairs of one net and joins the rows with Metal2 at x."""
-    n_low, n_high = bridge(canvas, n_left, n_right, "n")
-    p_low, p_high = bridge(canvas, p_left, p_right, "p")
-    heights = [via_height(n_low, n_high, "n"), via_height(p_low, p_high, "p")]
-    strap(canvas, x, heights + list(tracks))
-
-
-def pad_strap(canvas, x, n_pad, p_pad, *tracks, pin=None):
-    """Joins an NMOS and a PMOS pad of one net with Metal2 on the track over them."""
-    heights = [via_height(*land(canvas, n_pad, *N_LAND), "n"), via_height(*land(canvas, p_pad, *P_LAND), "p")]
-    for y in heights:
-        canvas.via1(x, y, "vertical")
-    for y in tracks:
-        canvas.via1(x, y)
-    low, high = min(heights + list(tracks)) - 0.145, max(heights + list(tracks)) + 0.145
-    if pin:
-        low, high = min(low, template.PIN_SPAN[0]), max(high, template.PIN_SPAN[1])
-        canvas.pin(pin, "Metal2", x - 0.1, low, x + 0.1, high)
+def stub(canvas, pad, track):
+    """Metal1 from a contact column's pad to a track of the band, as wide as the pad."""
+    if track < pad.y1:
+        canvas.box("Metal1", pad.x1, pad.y2, pad.x2, track + 0.08)
     else:
-        canvas.metal2(x, low, high)
+        canvas.box("Metal1", pad.x1, track - 0.08, pad.x2, pad.y1)
+
+
+def run(canvas, x1, x2, track):
+    canvas.box("Metal1", x1, track - 0.08, x2, track + 0.08)
+
+
+def pad_via(canvas, pad, x, band):
+    """A via on a lone contact column's pad, which grows to the least Metal1 area of rule M1.d; returns its y."""
+    low, high = land(canvas, pad, *(N_LAND if band == "n" else P_LAND))
+    y = via_height(low, high, band)
+    canvas.via1(x, y, "vertical")
+    return y
+
+
+def centre(box):
+    return (box.x1 + box.x2) / 2
 
 
 def draw(canvas, sizes):
     check_fit(sizes)
-    pairs = devices(sizes)
-    x = {name: FIRST + PITCH * k for k, name in enumerate(ORDER)}
     canvas.template()
+    placed = place(canvas, sizes)
+    rails(canvas, placed)
+    (c2n, c1n), (c2p, c1p) = placed["clock"]
+    (tg1n,), (tg1p,) = placed["tg1"]
+    (tg2n,), (tg2p,) = placed["tg2"]
+    (i2n,), (i2p,) = placed["inv2"]
+    (i1n,), (i1p,) = placed["inv1"]
+    (tg3n,), (tg3p,) = placed["tg3"]
+    (tg4n, i4n), (tg4p, i4p) = placed["tg4"]
+    (i3n, on), (i3p, op) = placed["out"]
 
-    # clock inverters, CLK to cn and cn to cp
-    c1n, c1p = inverter(canvas, x["clock1"], pairs["clock1"], T3, "right")
-    canvas.via1(x["clock1"] - 0.24, T3)
-    canvas.pin("CLK", "Metal2", x["clock1"] - 0.34, template.PIN_SPAN[0], x["clock1"] - 0.14, template.PIN_SPAN[1])
-    pad_strap(canvas, x["clock1"] + 0.24, c1n, c1p, T1)
-    c2n, c2p = inverter(canvas, x["clock2"], pairs["clock2"], T1, "right")
-    pad_strap(canvas, x["clock2"] + 0.24, c2n, c2p, T4)
+    # gates
+    common_gate(canvas, c2n, c2p, T1, T4)
+    common_gate(canvas, c1n, c1p, T2)
+    gate_straight(canvas, tg1n, tg1p)
+    gate_crossed(canvas, tg2n, tg2p)
+    common_gate(canvas, i2n, i2p, T3)
+    common_gate(canvas, i1n, i1p, T2)
+    gate_crossed(canvas, tg3n, tg3p)
+    gate_straight(canvas, tg4n, tg4p)
+    common_gate(canvas, i4n, i4p, T1, T4)
+    common_gate(canvas, i3n, i3p, T2)
+    common_gate(canvas, on, op, T2)
 
-    # master latch
-    tg1n, tg1p = transmission_gate(canvas, x["tg1"], pairs["tg1"], crossed=False)
-    tg2n, tg2p = transmission_gate(canvas, x["tg2"], pairs["tg2"], crossed=True)
-    i2n, i2p = inverter(canvas, x["inv2"], pairs["inv2"], T3, "left")
-    i1n, i1p = inverter(canvas, x["inv1"], pairs["inv1"], T2, "right")
+    # cp joins its two rows left of the first gate, climbs from T3 to T4 and runs on T4
+    left_n, left_p = c2n.pads[0], c2p.pads[0]
+    canvas.box("Metal1", CP_EDGE - 0.08, left_n.y1, left_n.x2, left_n.y2)
+    canvas.box("Metal1", CP_EDGE - 0.08, left_p.y1, left_p.x2, left_p.y2)
+    canvas.box("Metal1", CP_EDGE - 0.08, left_n.y1, CP_EDGE + 0.08, left_p.y2)
+    run(canvas, CP_EDGE - 0.08, CP_CLIMB + 0.08, T3)
+    canvas.box("Metal1", CP_CLIMB - 0.08, T3 - 0.08, CP_CLIMB + 0.08, T4 + 0.08)
+    last = centre(tg4n.gates[0])
+    run(canvas, CP_CLIMB - 0.08, last + 0.13, T4)
 
-    # slave latch and output
-    tg3n, tg3p = transmission_gate(canvas, x["tg3"], pairs["tg3"], crossed=True)
-    tg4n, tg4p = transmission_gate(canvas, x["tg4"], pairs["tg4"], crossed=False)
-    i4n, i4p = inverter(canvas, x["inv4"], pairs["inv4"], T3, "left")
-    i3n, i3p = inverter(canvas, x["inv3"], pairs["inv3"], T2, "left")
-    on, op = inverter(canvas, x["out"], pairs["out"], T2, "right")
+    # cn from the first clock inverter, on T1 to the last transmission gate
+    cn_n, cn_p = c1n.pads[-1], c1p.pads[-1]
+    stub(canvas, cn_n, T1)
+    stub(canvas, cn_p, T4)
+    first = centre(c2n.gates[0])
+    run(canvas, first - 0.13, last + 0.13, T1)
+    run(canvas, first - 0.13, cn_p.x2, T4)
 
-    # D, m1, mx, m2, s1 and sx
-    pad_strap(canvas, x["tg1"] - 0.24, tg1n.pads[0], tg1p.pads[0], pin="D")
-    gap_strap(canvas, x["tg1"] + 0.72, tg1n.pads[1], tg2n.pads[0], tg1p.pads[1], tg2p.pads[0], T2)
-    gap_strap(canvas, x["tg2"] + 0.72, tg2n.pads[1], i2n, tg2p.pads[1], i2p)
-    gap_strap(canvas, x["inv1"] + 0.72, i1n, tg3n.pads[0], i1p, tg3p.pads[0], T3)
-    gap_strap(canvas, x["tg3"] + 0.72, tg3n.pads[1], tg4n.pads[0], tg3p.pads[1], tg4p.pads[0], T2)
-    gap_strap(canvas, x["tg4"] + 0.72, tg4n.pads[1], i4n, tg4p.pads[1], i4p)
-    pad_strap(canvas, x["inv3"] - 0.24, i3n, i3p, T3)
+    # CLK
+    clock = STRAPS["CLK"]
+    run(canvas, centre(c1n.gates[0]), clock, T2)
+    canvas.via1(clock, T2)
+    canvas.pin("CLK", "Metal2", clock - 0.1, template.PIN_SPAN[0], clock + 0.1, template.PIN_SPAN[1])
 
-    # middle band runs: cn, cp, m1, m2, s1, s2
-    canvas.box("Metal1", x["clock1"] + 0.24, T1 - 0.08, x["tg4"] + 0.13, T1 + 0.08)
-    canvas.box("Metal1", x["clock2"] + 0.24, T4 - 0.08, x["tg4"] + 0.13, T4 + 0.08)
-    canvas.box("Metal1", x["tg1"] + 0.72, T2 - 0.08, x["inv1"] + 0.13, T2 + 0.08)
-    canvas.box("Metal1", x["inv2"] - 0.13, T3 - 0.08, x["inv1"] + 0.72, T3 + 0.08)
-    canvas.box("Metal1", x["tg3"] + 0.72, T2 - 0.08, x["out"] + 0.13, T2 + 0.08)
-    canvas.box("Metal1", x["inv4"] - 0.13, T3 - 0.08, x["inv3"] - 0.24, T3 + 0.08)
+    # D
+    x = STRAPS["D"]
+    heights = [pad_via(canvas, tg1n.pads[0], x, "n"), pad_via(canvas, tg1p.pads[0], x, "p")]
+    canvas.pin("D", "Metal2", x - 0.1, min(template.PIN_SPAN[0], heights[0] - 0.145),
+               x + 0.1, max(template.PIN_SPAN[1], heights[1] + 0.145))
 
-    # Q
-    pad_strap(canvas, x["out"] + 0.24, on, op, pin="Q")
+    # m1 to the master's forward inverter on T2, m2 back to its feedback inverter on T3
+    gap_strap(canvas, STRAPS["m1"], tg1n.pads[1], tg2n.pads[0], tg1p.pads[1], tg2p.pads[0], T2)
+    run(canvas, STRAPS["m1"], centre(i1n.gates[0]), T2)
+    gap_strap(canvas, STRAPS["mx"], tg2n.pads[1], i2n.pads[0], tg2p.pads[1], i2p.pads[0])
+    gap_strap(canvas, STRAPS["m2"], i1n.pads[1], tg3n.pads[0], i1p.pads[1], tg3p.pads[0], T3)
+    run(canvas, centre(i2n.gates[0]), STRAPS["m2"], T3)
+
+    # s1 to the slave's forward inverter and the output inverter on T2
+    gap_strap(canvas, STRAPS["s1"], tg3n.pads[1], tg4n.pads[0], tg3p.pads[1], tg4p.pads[0], T2)
+    run(canvas, STRAPS["s1"], centre(on.gates[-1]), T2)
+
+    # sx over its shared column
+    x = STRAPS["sx"]
+    heights = [pad_via(canvas, tg4n.pads[1], x, "n"), pad_via(canvas, tg4p.pads[1], x, "p")]
+    canvas.metal2(x, heights[0] - 0.145, heights[1] + 0.145)
+
+    # s2 reaches the slave's feedback inverter on T1 and T4, whose gate joins the rows
+    s2_n, s2_p = i3n.pads[0], i3p.pads[0]
+    stub(canvas, s2_n, T1)
+    stub(canvas, s2_p, T4)
+    gate = centre(i4n.gates[0])
+    run(canvas, gate, s2_n.x2, T1)
+    run(canvas, gate, s2_p.x2, T4)
+
+    # Q over the output's middle column
+    x = STRAPS["Q"]
+    heights = [pad_via(canvas, on.pads[1], x, "n"), pad_via(canvas, op.pads[1], x, "p")]
+    canvas.pin("Q", "Metal2", x - 0.1, min(template.PIN_SPAN[0], heights[0] - 0.145),
+               x + 0.1, max(template.PIN_SPAN[1], heights[1] + 0.145))
+
+
+def gap_strap(canvas, x, n_left, n_right, p_left, p_right, *tracks):
+    """Bridges two facing pads of one net in each row and joins the rows with Metal2 at x."""
+    n_low, n_high = bridge(canvas, n_left, n_right, "n")
+    p_low, p_high = bridge(canvas, p_left, p_right, "p")
+    heights = [via_height(n_low, n_high, "n"), via_height(p_low, p_high, "p")]
+
+    # The via's Metal1 is taller than a bridge between two short pads, and would
+    # leave a notch under M1.b beside the taller pad; the bridge takes its height.
+    for (left, right), y in zip(((n_left, n_right), (p_left, p_right)), heights):
+        canvas.box("Metal1", left.x1, y - 0.105, right.x2, y + 0.105)
+    strap(canvas, x, heights + list(tracks))
 
 
 CELLS = {name: (WIDTH, PORTS, sizes) for name, sizes in SIZES.items()}

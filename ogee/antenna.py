@@ -78,42 +78,37 @@ def read_cdl(path, cell):
     return ports, transistors
 
 
-def terminal_areas(gds_path, layers):
-    """Diffusion area of the drain and of the source of a generated device, in um2.
-
-    The pieces of Activ left between the gates alternate drain, source, drain
-    from the left, as Magic's generator labels them."""
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    cell = layout.top_cell()
-
-    activ = layers.region(layout, cell, "Activ").merged()
-    pieces = sorted((activ - layers.region(layout, cell, "GatPoly")).each(), key=lambda p: p.bbox().left)
-    if len(pieces) < 2:
-        raise SchematicError(f"{gds_path} has no source and drain either side of a gate")
+def drawn_diffusion(canvas):
+    """Diffusion area of each net on a drawn cell, in um2: every piece of device
+    Activ between gates once, a column that two devices share included, on the
+    net that the placed devices give its contacts."""
+    layers, layout, cell = canvas.layers, canvas.layout, canvas.cell
+    pieces = (layers.region(layout, cell, "Activ").merged() - layers.region(layout, cell, "GatPoly"))
+    pads = [(db.DBox(p.x1, p.y1, p.x2, p.y2), net, device.name)
+            for device in canvas.placed for p, net in zip(device.pads, device.nets or [None] * len(device.pads))]
     scale = layout.dbu ** 2
-    drain = sum(p.area() for p in pieces[0::2]) * scale
-    source = sum(p.area() for p in pieces[1::2]) * scale
-    return drain, source
+    areas = {}
+    for piece in pieces.each():
+        inside = [(net, name) for box, net, name in pads if piece.bbox().to_dtype(layout.dbu).overlaps(box)]
+        if not inside:
+            continue
+        unnamed = [name for net, name in inside if net is None]
+        if unnamed:
+            raise SchematicError(f"{canvas.name}: {unnamed[0]} was placed without the nets of its contacts")
+        nets = {net for net, _ in inside}
+        if len(nets) != 1:
+            raise SchematicError(f"{canvas.name}: one piece of diffusion holds contacts of {', '.join(sorted(nets))}")
+        net = nets.pop()
+        areas[net] = areas.get(net, 0.0) + piece.area() * scale
+    return {net: round(area, 4) for net, area in areas.items()}
 
 
-def pin_areas(transistors, pins, geometry):
+def pin_areas(transistors, pins, diffusion):
     """Gate and diffusion area on each pin's net.
 
-    geometry: device name to its (drain, source) areas."""
-    for t in transistors:
-        if t.device.name not in geometry:
-            raise SchematicError(f"{t.name}: device {t.device.name} was not generated for the layout")
+    diffusion: net to its drawn diffusion area, from drawn_diffusion."""
     areas = {}
     for pin in pins:
-        gate = diffusion = 0.0
-        for t in transistors:
-            drain, source = geometry[t.device.name]
-            if t.gate == pin:
-                gate += t.device.w * t.device.l
-            if t.drain == pin:
-                diffusion += drain
-            if t.source == pin:
-                diffusion += source
-        areas[pin] = (round(gate, 4), round(diffusion, 4))
+        gate = sum(t.device.w * t.device.l for t in transistors if t.gate == pin)
+        areas[pin] = (round(gate, 4), round(diffusion.get(pin, 0.0), 4))
     return areas

@@ -36,14 +36,14 @@ def build(name, root, sizes=None, schematic=None, kit_name=kit.KIT):
     schematic = schematic or SOURCES / "cells" / f"{name}.cdl"
     root = Path(root)
     layers = kit.layers(kit_name)
-    wanted = [d for pair in module.devices(sizes).values() for d in pair]
+    wanted = module.devices(sizes)
     made = magic.generate(wanted, root / "build" / "devices" / name, kit_name)
     canvas = draw.Canvas(name, width, layers, made, list(ports))
     module.draw(canvas, sizes)
     gds = canvas.finish(root / "build" / "gds" / f"{name}.gds")
     _, transistors = antenna.read_cdl(schematic, name)
-    geometry = {device: antenna.terminal_areas(path, layers) for device, path in made.items()}
-    areas = antenna.pin_areas(transistors, [p.name for p in ports if p.name not in lef.SUPPLIES], geometry)
+    areas = antenna.pin_areas(transistors, [p.name for p in ports if p.name not in lef.SUPPLIES],
+                              antenna.drawn_diffusion(canvas))
     text = lef.abstract(gds, name, ports, layers, areas)
     built = root / "build" / "lef" / f"{name}.lef"
     built.parent.mkdir(parents=True, exist_ok=True)

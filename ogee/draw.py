@@ -24,6 +24,16 @@ class Placed:
     activ: Box
     gates: list
     pads: list
+    nets: tuple = ()
+
+
+@dataclass(frozen=True)
+class Part:
+    """One device of a strip: its schematic name, the generated device and the
+    net of each contact column from the left, nf + 1 of them."""
+    name: str
+    device: object
+    nets: tuple
 
 
 @dataclass
@@ -47,6 +57,7 @@ class Canvas:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(self.name)
         self.libraries = {}
+        self.placed = []
 
     def layer(self, name, purpose="drawing"):
         return self.layers.index(self.layout, name, purpose)
@@ -87,18 +98,92 @@ class Canvas:
             self.libraries[device.name] = (library, cells[0])
         return self.libraries[device.name]
 
-    def place(self, device, x, bottom=None, top=None):
-        """Places a device with its Activ centred on x and its Activ's bottom or top edge at the given y."""
+    def _activ(self, device):
         library, source = self._device_cell(device)
         activ_layer = library.find_layer(*self.layers.number("Activ"))
         activ = source.bbox_per_layer(activ_layer) if activ_layer is not None else db.Box()
         if activ.empty():
             raise DrawError(f"device {device.name} has no Activ")
+        return activ
+
+    def _move(self, device, x, bottom, top):
+        activ = self._activ(device)
         if (bottom is None) == (top is None):
             raise DrawError("place takes either bottom or top")
         x0 = units(x) - activ.center().x
         y0 = (units(bottom) - activ.bottom) if bottom is not None else (units(top) - activ.top)
-        move = db.Trans(x0, y0)
+        return db.Trans(x0, y0)
+
+    def columns(self, device, x=0.0, bottom=None, top=None):
+        """The contact columns of a device placed as place() would place it, left to
+        right, each as the Activ, Cont and Metal1 boxes in the x range of the
+        column's Metal1 pad, in um; nothing is drawn."""
+        library, source = self._device_cell(device)
+        move = self._move(device, x, bottom, top)
+        shapes = {}
+        for name in ("Activ", "Cont", "Metal1"):
+            index = library.find_layer(*self.layers.number(name))
+            region = db.Region(source.begin_shapes_rec(index)) if index is not None else db.Region()
+            shapes[name] = region.transformed(move)
+        pads = sorted((p.bbox() for p in shapes["Metal1"].each()
+                       if not (db.Region(p.bbox()) & shapes["Activ"]).is_empty()),
+                      key=lambda b: b.left)
+        found = []
+        for pad in pads:
+            window = db.Region(db.Box(pad.left, pad.bottom - units(10), pad.right, pad.top + units(10)))
+            column = []
+            for name in ("Activ", "Cont", "Metal1"):
+                for polygon in (shapes[name] & window).merged().each():
+                    box = polygon.bbox()
+                    column.append((name, round(box.left * DBU, 3), round(box.bottom * DBU, 3),
+                                   round(box.right * DBU, 3), round(box.top * DBU, 3)))
+            found.append(sorted(column))
+        return found
+
+    def strip(self, parts, x, bottom=None, top=None):
+        """Places devices left to right on one Activ strip, each overlapping the one
+        before it on their shared contact column, with the first device's first gate
+        at x. Two neighbours share a column only where both put the same net on it
+        and both emit the same column."""
+        placed, shared = [], None
+        for part in parts:
+            device = part.device
+            if len(part.nets) != device.nf + 1:
+                raise DrawError(f"{self.name}: {part.name} has {device.nf + 1} contact columns, "
+                                f"not the {len(part.nets)} nets given")
+            if not placed:
+                offset = x - self._gates(device)[0]
+            else:
+                before = placed[-1]
+                if before.nets[-1] != part.nets[0]:
+                    raise DrawError(
+                        f"{self.name}: {before.name} and {part.name} would share a contact column, "
+                        f"but {before.name} puts {before.nets[-1]} on it and {part.name} {part.nets[0]}")
+                offset = centre(shared) - centre(self.columns(device, 0.0, bottom, top)[0])
+                if self.columns(device, offset, bottom, top)[0] != shared:
+                    raise DrawError(
+                        f"{self.name}: {before.name} and {part.name} emit different contact columns "
+                        f"for {part.nets[0]}, so they cannot overlap")
+            here = self.place(device, offset, bottom=bottom, top=top)
+            here.name, here.nets = part.name, tuple(part.nets)
+            placed.append(here)
+            shared = self.columns(device, offset, bottom, top)[-1]
+        return placed
+
+    def _gates(self, device):
+        """Centres of a device's gates, in um from its Activ's centre."""
+        library, source = self._device_cell(device)
+        activ = self._activ(device)
+        index = library.find_layer(*self.layers.number("GatPoly"))
+        found = [p.bbox().center().x for p in source.shapes(index).each()
+                 if not p.is_text() and p.bbox().overlaps(activ)]
+        return sorted((value - activ.center().x) * DBU for value in found)
+
+    def place(self, device, x, bottom=None, top=None):
+        """Places a device with its Activ centred on x and its Activ's bottom or top edge at the given y."""
+        library, source = self._device_cell(device)
+        activ = self._activ(device)
+        move = self._move(device, x, bottom, top)
         poly_number = self.layers.number("GatPoly")
         metal_number = self.layers.number("Metal1")
         gates, pads = [], []
@@ -122,10 +207,12 @@ class Canvas:
         pads.sort(key=lambda b: b.x1)
         if len(gates) != device.nf or len(pads) != device.nf + 1:
             raise DrawError(f"device {device.name} came with {len(gates)} gates and {len(pads)} contact columns")
-        return Placed(device.name,
+        here = Placed(device.name,
                       Box(placed_activ.left * DBU, placed_activ.bottom * DBU,
                           placed_activ.right * DBU, placed_activ.top * DBU),
                       gates, pads)
+        self.placed.append(here)
+        return here
 
     # template
 
@@ -200,6 +287,12 @@ class Canvas:
         gds_path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(gds_path))
         return gds_path
+
+
+def centre(column):
+    """The x centre of a contact column's Metal1 pad."""
+    pad = [box for box in column if box[0] == "Metal1"][0]
+    return round((pad[1] + pad[3]) / 2, 3)
 
 
 def overlap(a, b):

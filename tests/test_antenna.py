@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ogee import antenna, lef, magic
+from ogee import antenna, lef
 from ogee.antenna import SchematicError
 from ogee.build import build
 from ogee.draw import Port
@@ -40,44 +40,17 @@ def test_missing_schematic(tmp_path):
         antenna.read_cdl(tmp_path / "none.cdl", "inverter")
 
 
-@pytest.fixture(scope="module")
-def devices(tmp_path_factory):
-    wanted = [magic.Device("sg13_lv_nmos", 0.15), magic.Device("sg13_lv_pmos", 1.12, nf=2),
-              magic.Device("sg13_lv_nmos", 0.74)]
-    return wanted, magic.generate(wanted, tmp_path_factory.mktemp("devices"))
-
-
-def test_dogbone_areas(devices, layers):
-    # Activ 0.87 x 0.15 plus four 0.30 x 0.075 ends, less the 0.13 x 0.15 gate, in halves
-    wanted, made = devices
-    drain, source = antenna.terminal_areas(made[wanted[0].name], layers)
-    assert drain == pytest.approx(0.1005, abs=1e-4)
-    assert source == pytest.approx(0.1005, abs=1e-4)
-
-
-def test_two_finger_areas(devices, layers):
-    # fingers of 0.56: two outer columns 0.34 wide are drain, the middle 0.38 is source
-    wanted, made = devices
-    drain, source = antenna.terminal_areas(made[wanted[1].name], layers)
-    assert drain == pytest.approx(2 * 0.34 * 0.56, abs=1e-4)
-    assert source == pytest.approx(0.38 * 0.56, abs=1e-4)
-
-
-def test_pin_areas_of_an_inverter(devices, layers):
-    wanted, made = devices
-    nmos = magic.Device("sg13_lv_nmos", 0.74)
+def test_pin_areas_of_an_inverter():
     _, transistors = antenna.read_cdl(CASES / "garbled.cdl", "inverter")
-    geometry = {nmos.name: antenna.terminal_areas(made[nmos.name], layers)}
-    with pytest.raises(SchematicError, match="MP0: device .* was not generated"):
-        antenna.pin_areas(transistors, ["A", "Y"], geometry)
-    geometry[transistors[1].device.name] = (0.1, 0.2)
-    areas = antenna.pin_areas(transistors, ["A", "Y"], geometry)
+    areas = antenna.pin_areas(transistors, ["A", "Y"], {"Y": 0.5, "VSS": 0.2})
     assert areas["A"] == pytest.approx(((0.74 + 1.12) * 0.13, 0))
-    assert areas["Y"] == pytest.approx((0, 0.74 * 0.34 + 0.1))
+    assert areas["Y"] == pytest.approx((0, 0.5))
 
 
 def test_lef_antenna_by_hand(built):
-    # CLK drives the two clock-inverter gates; D and Q reach 0.34 um of diffusion per device
+    # CLK drives the first clock inverter's gates. D reaches 0.34 um of diffusion
+    # past the input gates' outer edge, and Q the 0.38 um between the output's
+    # two fingers of 0.37 and 0.56 um.
     text = built[1].read_text()
 
     def figure(pin, key):
@@ -85,11 +58,11 @@ def test_lef_antenna_by_hand(built):
         found = re.findall(rf"{key} ([0-9.]+) LAYER Metal2", block)
         return float(found[0]) if found else None
 
-    assert figure("CLK", "ANTENNAGATEAREA") == pytest.approx((0.30 + 0.46) * 0.13, abs=1e-4)
+    assert figure("CLK", "ANTENNAGATEAREA") == pytest.approx((0.42 + 0.64) * 0.13, abs=1e-4)
     assert figure("CLK", "ANTENNADIFFAREA") is None
     assert figure("D", "ANTENNADIFFAREA") == pytest.approx((0.42 + 0.64) * 0.34, abs=1e-4)
     assert figure("D", "ANTENNAGATEAREA") is None
-    assert figure("Q", "ANTENNADIFFAREA") == pytest.approx((0.74 + 1.12) * 0.34, abs=1e-4)
+    assert figure("Q", "ANTENNADIFFAREA") == pytest.approx((0.37 + 0.56) * 0.38, abs=1e-4)
 
 
 def test_lef_refuses_missing_antenna(built, layers):

@@ -11,9 +11,9 @@ from ogee.draw import DrawError, units
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def sized(name, width):
+def sized(**widths):
     sizes = dict(dff_tgms.SIZES["dff_tgms_x1"])
-    sizes[name] = width
+    sizes.update(widths)
     return sizes
 
 
@@ -21,15 +21,21 @@ def test_fit_of_x1():
     dff_tgms.check_fit(dff_tgms.SIZES["dff_tgms_x1"])
 
 
-@pytest.mark.parametrize("name, width", [("n1", 0.42), ("p1", 0.65), ("no", 0.86)])
-def test_fit_at_limit(name, width):
-    dff_tgms.check_fit(sized(name, width))
+@pytest.mark.parametrize("widths", [{"n1": 0.42}, {"p1": 0.65}, {"no": 0.84, "n2s": 0.42}])
+def test_fit_at_limit(widths):
+    dff_tgms.check_fit(sized(**widths))
 
 
-@pytest.mark.parametrize("name, width", [("n1", 0.43), ("p1", 0.66), ("no", 0.865)])
-def test_fit_past_limit(name, width):
+@pytest.mark.parametrize("widths", [{"n1": 0.43}, {"p1": 0.66}, {"no": 0.86, "n2s": 0.43}])
+def test_fit_past_limit(widths):
     with pytest.raises(DrawError, match="reaches the band"):
-        dff_tgms.check_fit(sized(name, width))
+        dff_tgms.check_fit(sized(**widths))
+
+
+@pytest.mark.parametrize("widths", [{"no": 0.76}, {"p2s": 0.55}])
+def test_slave_inverter_as_wide_as_an_output_finger(widths):
+    with pytest.raises(DrawError, match="width of one output finger"):
+        dff_tgms.check_fit(sized(**widths))
 
 
 def test_build_writes_gds(built):
@@ -43,7 +49,7 @@ def test_build_lef(built):
     assert re.findall(r"^  PIN (\S+)$", text, re.M) == ["D", "CLK", "Q", "VDD", "VSS"]
     clock = text[text.index("  PIN CLK"):text.index("  END CLK")]
     assert "USE CLOCK ;" in clock
-    assert "SIZE 15.84 BY 3.78 ;" in text
+    assert "SIZE 11.52 BY 3.78 ;" in text
     assert "SITE CoreSite ;" in text
 
 
