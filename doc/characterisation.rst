@@ -141,13 +141,15 @@ Checks of the bench
    * - energy
      - C x VDD^2 a cycle for an inverter of 8 minimum inverters driving 100 fF, within 10 % (1.048 times)
    * - clock-to-output
-     - dff_tgms_x1 driven by ideal ramps of the bench's clock slew at the pin into the same load, within 5 % for each edge (rise 227.8 ps on the bench, 225.7 ps with ramps, fall 199.1 ps and 198.0 ps)
+     - dff_tgms_x1 driven by ideal ramps of the bench's clock slew at the pin into the same load, within 5 % for each edge (rise 190.4 ps on the bench, 188.1 ps with ramps, fall 176.0 ps and 175.1 ps)
    * - setup and hold
      - a sweep of nine data edges 4 ps apart across the figure, read where clock-to-output crosses 1.05 times its early or late value, within 2 ps, for setup of both data edges and hold of a rising D
    * - energy at activity 0.25
-     - the mean of clock energy and energy per transition, within 5 % (within 0.01 % on dff_tgms_x1)
+     - the mean of clock energy and energy per transition, within 5 % (within 0.05 % on dff_tgms_x1)
+   * - internal clock delays and edges
+     - a stand-in whose cn and cp are CLK delayed by ideal lines of 30 and 20 ps and inverted, within 0.5 ps, the edges against the clock slew of the same run
 
-The rising and falling clock-to-output differ by 13 % and the two setups by 33 ps, so a swapped edge or sense fails these tests.
+The rising and falling clock-to-output differ by 8 % and the two setups by 26 ps, so a swapped edge or sense fails these tests.
 
 Stopped clock
 -------------

@@ -240,7 +240,7 @@ The slice template as built departs from the plan in one way. Each cell also use
      - medium
      - The LEF writer gives ANTENNAGATEAREA on each pin that drives gates and ANTENNADIFFAREA on each pin that reaches diffusion.
      - Fixed.
-       ``tests/test_antenna.py`` holds the figures of CLK, D and Q to hand calculations and the terminal areas of a narrow and a two-finger device to their drawn geometry.
+       ``tests/test_antenna.py`` holds the figures of CLK, D and Q to hand calculations, and ``tests/test_strip.py`` holds the drawn diffusion of a shared contact column and of a two-finger device's middle column to theirs.
        An antenna check of a routed block with a long clock route comes with the routed block in step 5.
    * - T4
      - The plan asks for the Metal4 bias track at a fixed x, but doc/slice.rst let the tiler take any Metal4 track, so the power grid could not know where to leave out its via stacks.

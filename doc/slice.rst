@@ -60,6 +60,11 @@ Every MOS device comes from Magic's generators (``sg13g2::sg13_lv_nmos`` and ``s
 
 A device is placed by its Activ. NMOS devices start at y 0.48 um, which keeps every NMOS gate 0.30 um from the tap strip's pSD (rule pSD.j). PMOS devices end at y 3.28 um, which keeps the generator's pSD below the n-well tap. Magic takes the width per finger, while the schematics give the total width. ``Device`` takes the total and divides it by the number of fingers.
 
+Shared diffusion
+~~~~~~~~~~~~~~~~
+
+Neighbours that share a net share their diffusion. ``Canvas.strip`` in ``ogee/draw.py`` places a row of devices from left to right on one Activ strip, each overlapping the one before it on the contact column that they share. A series stack is two devices whose facing columns carry the node between them, and parallel devices are a device of more fingers or two devices that meet on a common source. Each device of a strip is a ``Part`` with its schematic name and the net of each of its contact columns. The strip refuses a pair whose facing columns carry different nets, and names the cell, both devices and both nets. It also refuses a pair whose facing columns are not the same shapes, because two generated columns that differ would leave a notch of Activ, a half-covered contact or a second contact over the first. Two devices of different widths therefore meet only under 0.3 um, where Magic draws the same 0.30 um head on every column. Contact columns are 0.51 um apart across a gate, and 0.57 um for devices under 0.3 um.
+
 Cells
 -----
 
@@ -72,9 +77,9 @@ Cells
      - Area (um2)
      - Transistors
    * - dff_tgms_x1
-     - 33
-     - 15.84
-     - 59.88
+     - 24
+     - 11.52
+     - 43.55
      - 22
 
 The area is the one that ``signoff run signoff/central.toml`` reports (``dff_tgms_x1.area_um2``).
@@ -93,17 +98,17 @@ Pins
    * - dff_tgms_x1
      - CLK
      - Metal2
-     - 0.48
+     - 1.44
      - clock
    * - dff_tgms_x1
      - D
      - Metal2
-     - 3.36
+     - 2.40
      - signal
    * - dff_tgms_x1
      - Q
      - Metal2
-     - 15.36
+     - 10.56
      - signal
    * - every cell
      - VDD, VSS
@@ -111,19 +116,26 @@ Pins
      - rails
      - power, ground
 
-dff_tgms_x1 takes Metal2 tracks at x = 0.96, 2.40, 4.32, 5.76, 8.64, 10.08, 11.52 and 13.44 um for its own straps. Its LEF covers them with OBS, and the tiler keeps its Metal2 runs off them.
+dff_tgms_x1 takes Metal2 tracks at x = 3.36, 4.32, 6.24, 7.20 and 8.16 um for its own straps. Its LEF covers them with OBS, and the tiler keeps its Metal2 runs off them.
 
 Abstracts
 ---------
 
-``ogee/lef.py`` writes each LEF abstract from the drawn layout. A pin is the merged pin shape under a port's label. All other metal is covered by OBS. Each signal pin carries the antenna figures of its net. The gate area is the sum of width times length of the gates that the pin drives, from the schematic. The diffusion area is the Activ of the drains and sources on the pin's net, less the gates, measured on the devices that Magic generated.
+``ogee/lef.py`` writes each LEF abstract from the drawn layout. A pin is the merged pin shape under a port's label. All other metal is covered by OBS. Each signal pin carries the antenna figures of its net. The gate area is the sum of width times length of the gates that the pin drives, from the schematic. The diffusion area is measured on the drawn cell. Each piece of device Activ between gates counts once, a shared column included, on the net that its strip gives its contacts.
 
 dff_tgms_x1
 -----------
 
-The cell is the transmission-gate master-slave flip-flop of Comparative study on low-power high-performance flip-flops (Section 2.1), with two internal clock inverters and an output inverter. It stores on the rising edge of CLK. Its devices stand in eleven columns of 1.44 um, one NMOS under one PMOS, in the order clock inverter, clock inverter, input gate and feedback gate of the master, feedback and forward inverter of the master, and the same four columns for the slave, then the output inverter. The inverted clock cn runs on the lowest Metal1 track of the middle band and the buffered clock cp on the highest. A transmission gate whose NMOS takes cp reaches its two clocks by two poly paths that pass side by side. Nets that join an NMOS and a PMOS cross the band on Metal2 straps, on the tracks between columns.
+The cell is the transmission-gate master-slave flip-flop of Comparative study on low-power high-performance flip-flops (Section 2.1), with two internal clock inverters and an output inverter. It stores on the rising edge of CLK. The thesis's transistor names (Appendix A, Table 3) are used in the schematic. The copy of the thesis at hand has no figures, so the assignment of names to positions is the project's reading of the table's size ratios. N1 and P1 are the input transmission gates, N2 and P2 the forward inverters, N3 and P3 the feedback inverters and N4 and P4 the feedback transmission gates.
 
-The sizes are parameters of ``layout/dff_tgms.py``. The thesis's transistor names (Appendix A, Table 3) are used in the schematic. The copy of the thesis at hand has no figures, so the assignment of names to positions is the project's reading of the table's size ratios. N1 and P1 are the input transmission gates, N2 and P2 the forward inverters, N3 and P3 the feedback inverters and N4 and P4 the feedback transmission gates.
+Drawing
+~~~~~~~
+
+The devices stand in eight strips, each an NMOS strip under a PMOS strip of the same nets. From the left they are the two clock inverters on a shared rail column, the master's input gate, its feedback gate, its feedback inverter and its forward inverter, then the slave's input gate, its feedback gate with its feedback inverter on the shared node sx, and the slave's forward inverter with the two-finger output inverter on a shared rail column. The first gate of each strip sits where the gaps between strips hold the side paths of the crossed gates, and where the three contact columns that Metal2 lands on (D, sx and Q) fall on Metal2 tracks.
+
+The inverted clock cn runs on the lowest Metal1 track of the middle band and the buffered clock cp on the highest. cp leaves its inverter on the third track and climbs to the highest before the first transmission gate. A transmission gate whose NMOS takes cp reaches its two clocks by two poly paths that pass side by side. Two gates join their rows in poly, so that no Metal2 is needed for those nets. The gate of the second clock inverter carries cn from the NMOS strip to the PMOS strip, and the gate of the slave's feedback inverter does the same for s2. The five nets m1, mx, m2, s1 and sx cross the band on Metal2, against eight straps in the earlier drawing of 33 sites.
+
+The sizes are parameters of ``layout/dff_tgms.py``. The slave's forward inverter shares its rail column with the output inverter, so it takes the width of one output finger, and the layout source refuses other sizes. A sizing whose fingers would reach the middle band's tracks is refused too, which allows up to 0.42 um of NMOS and 0.65 um of PMOS per finger.
 
 .. list-table::
    :header-rows: 1
@@ -131,23 +143,79 @@ The sizes are parameters of ``layout/dff_tgms.py``. The thesis's transistor name
    * - Devices
      - NMOS w (um)
      - PMOS w (um)
+   * - NC, PC, each clock inverter
+     - 0.42
+     - 0.64
    * - N1, P1, input transmission gates
      - 0.42
      - 0.64
-   * - N2, P2, forward inverters
+   * - N2, P2, the master's forward inverter
      - 0.42
      - 0.64
+   * - N2, P2, the slave's forward inverter
+     - 0.37
+     - 0.56
    * - N3, P3, feedback inverters
      - 0.15
      - 0.22
    * - N4, P4, feedback transmission gates
      - 0.15
      - 0.22
-   * - NC, PC, each clock inverter
-     - 0.30
-     - 0.46
-   * - NO, PO, output inverter
+   * - NO, PO, output inverter, two fingers
      - 0.74
      - 1.12
 
-Every length is 0.13 um. A sizing whose devices would reach the middle band's tracks is refused by ``check_fit``, which allows up to 0.42 um of NMOS and 0.65 um of PMOS in the inner columns and up to 0.86 um and 1.22 um in the output inverter. Only the sizing above has been through DRC and LVS so far.
+Every length is 0.13 um.
+
+Internal clock
+~~~~~~~~~~~~~~
+
+The two clock inverters drive all eight transmission gates, so the skew between cn and cp sets how long both latches' input gates are half on. The wiring of cn and cp loads the inverters as well as the gates do, so they were sized on the extracted cell and not on the schematic. Each point below was drawn at its sizes, extracted by ``signoff extract`` and run on the study bench at typ_1p20V_27C by ``python -m ogee.resize dff_tgms_x1 nc=WIDTH pc=WIDTH --dir build/resize/NAME``. The two clock inverters share a rail column, so they take one size. Delays run from 50 % to 50 % and edges from 20 % to 80 %, from CLK at the pin, for a rising CLK. cn falls and cp rises on that edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock inverters, NMOS / PMOS (um)
+     - CLK to cn (ps)
+     - cn to cp (ps)
+     - cn edge (ps)
+     - cp edge (ps)
+     - clock-to-output (ps)
+     - setup (ps)
+     - hold (ps)
+     - total delay (ps)
+     - energy per transition (fJ)
+   * - 0.30 / 0.46
+     - 49.0
+     - 67.7
+     - 49.1
+     - 49.6
+     - 216.3
+     - 44.5
+     - 74.1
+     - 260.9
+     - 47.6
+   * - 0.36 / 0.55
+     - 45.0
+     - 59.2
+     - 43.7
+     - 43.3
+     - 200.8
+     - 49.8
+     - 67.1
+     - 250.6
+     - 48.4
+   * - 0.42 / 0.64
+     - 42.0
+     - 52.8
+     - 39.5
+     - 38.5
+     - 190.4
+     - 50.2
+     - 57.5
+     - 240.6
+     - 49.5
+
+A larger clock inverter shortens clock-to-output more than it lengthens setup, so total delay falls by 20 ps over the range, while energy per transition rises by 1.8 fJ. The largest size that the band allows, 0.42 / 0.64, gives the least total delay. Its 49.5 fJ stays under the 50.9 fJ of the drawing of 33 sites at the clock sizes of 0.30 / 0.46 (``signoff run signoff/central.toml``, bench versus_kit, before this drawing), so the cell takes it. On the falling CLK edge, the same run gives 45.0 ps from CLK to cn and 55.4 ps from cn to cp, with edges of 49.8 ps on cn and 36.7 ps on cp. The hold time is the larger of the two data edges, 57.5 ps for a rising D and 50.3 ps for a falling D. At the same clock sizes a smaller output inverter of 0.60 / 0.90 saves 0.8 fJ per transition and 0.2 ps of total delay (``python -m ogee.resize dff_tgms_x1 no=0.60 po=0.90 n2s=0.30 p2s=0.45 --dir build/resize/c42o60``), but it would weaken the cell's drive into the larger loads of its Liberty tables, so the output keeps 0.74 / 1.12.
+
+``python -m ogee.study clock`` prints the internal clock of any extracted netlist, and ``tests/test_study.py`` holds it to a stand-in whose clock nodes are CLK delayed by ideal lines of 30 and 20 ps.

@@ -20,54 +20,54 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - dff_tgms_x1, slow_1p08V_125C
      - sg13g2_dfrbp_1, slow_1p08V_125C
    * - clock-to-output, rising Q (ps)
-     - 227.8
+     - 190.4
      - 174.3
-     - 372.7
+     - 306.1
      - 273.7
    * - clock-to-output, falling Q (ps)
-     - 199.1
+     - 176.0
      - 172.5
-     - 317.3
+     - 280.0
      - 275.2
    * - setup, rising D (ps)
-     - 12.6
+     - 24.2
      - 182.7
-     - 25.4
+     - 52.0
      - 304.4
    * - setup, falling D (ps)
-     - 45.2
+     - 50.2
      - 158.4
-     - 86.9
+     - 95.5
      - 266.0
    * - hold, rising D (ps)
-     - 76.9
+     - 57.5
      - 9.8
-     - 131.4
+     - 94.5
      - 40.2
    * - hold, falling D (ps)
-     - 68.0
+     - 50.3
      - -17.6
-     - 132.8
+     - 101.5
      - -17.3
    * - total delay (ps)
-     - 273.0
+     - 240.6
      - 357.0
-     - 459.6
+     - 401.7
      - 579.6
    * - energy per transition (fJ)
-     - 50.9
+     - 49.5
      - 67.3
-     - 41.3
+     - 40.3
      - 53.8
    * - clock energy (fJ)
-     - 26.1
+     - 26.8
      - 30.2
-     - 21.2
+     - 21.6
      - 24.3
    * - energy at activity 0.25 (fJ)
-     - 38.5
+     - 38.1
      - 48.8
-     - 31.2
+     - 30.9
      - 39.1
 
 .. list-table::
@@ -78,12 +78,12 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - slow_1p08V_125C
      - Stretch row
    * - total delay
-     - 0.765
-     - 0.793
+     - 0.674
+     - 0.693
      - at most 0.6
    * - energy per transition
-     - 0.756
-     - 0.767
+     - 0.735
+     - 0.748
      - at most 0.7
 
-dff_tgms_x1 is faster than the PDK's flip-flop overall because its setup is short. Its clock-to-output is 31 % longer at typical and 35 % longer at slow. The PDK's flip-flop takes 183 ps of setup at typical by the 5 % rule. Both stretch rows are missed at both corners. The issue "Shared diffusion and a sharper internal clock: dff_tgms_x1 in 24 sites" resizes the internal clock for the least total delay.
+dff_tgms_x1 is faster than the PDK's flip-flop overall because its setup is short. Its clock-to-output is 9 % longer at typical and 11 % longer at slow. The PDK's flip-flop takes 183 ps of setup at typical by the 5 % rule. Both stretch rows are missed at both corners. Before the cell was redrawn in 24 sites with larger clock inverters, the same comparison gave total delay ratios of 0.765 and 0.793 and energy ratios of 0.756 and 0.767. doc/slice.rst gives the sizing of the internal clock.

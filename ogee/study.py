@@ -336,6 +336,71 @@ def read_search(text, kind, where="ngspice"):
     return search_figure(spice.parse(text, search_names(kind), where), kind, where)
 
 
+# the internal clock: CLK to a cell's first clock node, and that to the second
+
+CLOCK_PATTERN = (0, 1, 0, 1)
+# the cycle whose two clock edges are measured, after one that settles
+CLOCK_CYCLE = 2
+# The run is short, so it takes a step fine enough for the 20 % and 80 %
+# points of edges of a few tens of ps, which the bench's own step blurs.
+CLOCK_TMAX = "5p"
+
+
+def clock_names():
+    names = ["clk_low", "clk_high"]
+    for edge in ("rise", "fall"):
+        names += [f"{name}_{edge}" for name in
+                  ("clk", "first", "second", "first_low", "first_high", "second_low", "second_high")]
+    return names
+
+
+def clock_job(cell, corner, netlist, ports, nets, folder, header):
+    """The bench's drivers and load on a cell, probing its internal clock nets.
+
+    nets: the first clock node, which inverts CLK, and the second, which follows CLK."""
+    first, second = nets
+    vdd = corner.vdd
+    half = vdd / 2
+    body = circuit(cell, netlist, ports, vdd, spice.pwl(clock_points(vdd, len(CLOCK_PATTERN) + 1)),
+                   spice.pwl(data_points(vdd, CLOCK_PATTERN)))
+    body.append(f".save v(clk) v(xcell.{first}) v(xcell.{second})")
+    start = CLOCK_CYCLE * PERIOD
+    body += [f".meas tran clk_low when v(clk)={0.2 * vdd:.6g} rise=1 td={start:.9g}",
+             f".meas tran clk_high when v(clk)={0.8 * vdd:.6g} rise=1 td={start:.9g}"]
+    # each node crosses once each way a cycle, so the first crossing after the
+    # cycle's start is the one that this CLK edge causes
+    for edge, inverted in (("rise", "fall"), ("fall", "rise")):
+        body.append(f".meas tran clk_{edge} when v(clk)={half:.6g} {edge}=1 td={start:.9g}")
+        for name, net, sense in (("first", first, inverted), ("second", second, edge)):
+            body.append(f".meas tran {name}_{edge} when v(xcell.{net})={half:.6g} {sense}=1 td={start:.9g}")
+            body += [f".meas tran {name}_{level}_{edge} when v(xcell.{net})={fraction * vdd:.6g} {sense}=1 "
+                     f"td={start:.9g}" for level, fraction in (("low", 0.2), ("high", 0.8))]
+    text = deck(f"{cell} internal clock {first} and {second} at {corner.name}", header, netlist, body,
+                f".tran 1p {(CLOCK_CYCLE + 1) * PERIOD:.9g} 0 {CLOCK_TMAX}")
+    return Job(text, folder, clock_names())
+
+
+def clock_figures(values, where):
+    """Delays and 20 % to 80 % edges of the internal clock in s, for each edge of CLK."""
+    figures = {"clock_slew": values["clk_high"] - values["clk_low"]}
+    for edge in ("rise", "fall"):
+        figures[f"clock_to_first_{edge}"] = values[f"first_{edge}"] - values[f"clk_{edge}"]
+        figures[f"first_to_second_{edge}"] = values[f"second_{edge}"] - values[f"first_{edge}"]
+        for name in ("first", "second"):
+            figures[f"{name}_edge_{edge}"] = abs(values[f"{name}_high_{edge}"] - values[f"{name}_low_{edge}"])
+    for name, value in figures.items():
+        if not 0 < value < PERIOD / 2:
+            raise SpiceError(f"{where}: {name} is {value:.3g} s")
+    return figures
+
+
+def internal_clock(corner, cell, netlist, nets, folder, header=None):
+    header = spice.header(corner) if header is None else header
+    ports = spice.subcircuit_ports(netlist, cell)
+    job = clock_job(cell, corner, netlist, ports, nets, Path(folder), header)
+    return clock_figures(spice.run(job), str(job.folder))
+
+
 # one cell at one corner
 
 @dataclass
@@ -487,11 +552,23 @@ def main(argv=None):
     one.add_argument("--corner-limits", required=True, help="a limits file, such as signoff/central.limits.toml")
     one.add_argument("--corner", required=True)
     one.add_argument("--dir", help="run folder; build/study/CELL/CORNER unless given")
+    clock = commands.add_parser("clock", help="the delays and edges of a cell's internal clock")
+    clock.add_argument("--cell", required=True)
+    clock.add_argument("--netlist", required=True)
+    clock.add_argument("--corner-limits", required=True, help="a limits file, such as signoff/central.limits.toml")
+    clock.add_argument("--corner", required=True)
+    clock.add_argument("--nets", nargs=2, default=["cn", "cp"], metavar=("FIRST", "SECOND"))
+    clock.add_argument("--dir", help="run folder; build/study/CELL/CORNER/clock unless given")
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
         if args.command == "versus-kit":
             lines = versus_kit(args.cell, args.kit_netlist)
+        elif args.command == "clock":
+            corner = spice.corner(args.corner_limits, args.corner)
+            folder = Path(args.dir or Path("build") / "study" / args.cell / corner.name / "clock")
+            found = internal_clock(corner, args.cell, args.netlist, args.nets, folder)
+            lines = [(f"{args.cell}_{name}_ps", value / PS) for name, value in found.items()]
         else:
             corner = spice.corner(args.corner_limits, args.corner)
             folder = Path(args.dir or Path("build") / "study" / args.cell / corner.name)

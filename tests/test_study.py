@@ -138,3 +138,29 @@ def test_constraint_against_a_sweep(bench, tmp_path, kind, edge, level):
     (gap1, delay1), (gap2, delay2) = crossings[-1]
     estimate = gap1 + (limit - delay1) * (gap2 - gap1) / (delay2 - delay1)
     assert abs(estimate - found) < 2e-12, f"{kind} for a {edge} on D: bisection {found:.4g} s, sweep {estimate:.4g} s"
+
+
+def test_internal_clock_by_hand(tmp_path):
+    # The stand-in's nodes copy the CLK pin's own edge, so each node's edge is
+    # the clock slew, and its delays are the two line delays.
+    corner = spice.corner(LIMITS, CORNER)
+    netlist = ROOT / "tests" / "cases" / "clock_standin.spice"
+    found = study.internal_clock(corner, "clock_standin", netlist, ("cn", "cp"), tmp_path)
+    for edge in ("rise", "fall"):
+        assert found[f"clock_to_first_{edge}"] == pytest.approx(30e-12, abs=0.5e-12)
+        assert found[f"first_to_second_{edge}"] == pytest.approx(20e-12, abs=0.5e-12)
+    assert found["first_edge_rise"] == pytest.approx(found["clock_slew"], abs=0.5e-12)
+    assert found["second_edge_rise"] == pytest.approx(found["clock_slew"], abs=0.5e-12)
+
+
+def test_internal_clock_of_a_missing_net(tmp_path):
+    corner = spice.corner(LIMITS, CORNER)
+    netlist = ROOT / "tests" / "cases" / "clock_standin.spice"
+    with pytest.raises(spice.SpiceError):
+        study.internal_clock(corner, "clock_standin", netlist, ("cn", "nowhere"), tmp_path)
+
+
+def test_internal_clock_garbled():
+    values = {name: 1e-10 for name in study.clock_names()}
+    with pytest.raises(spice.SpiceError, match="clock_slew is 0 s"):
+        study.clock_figures(values, "garbled")
