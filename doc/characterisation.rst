@@ -168,4 +168,4 @@ Workers and run time
 
 Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
 
-The characterisation of dff_tgms_x1 at both CI corners took 208 s under ``taskset -c 0,1`` (126 runs, ``make lib``). Of the run time at one corner, the 36 setup and hold searches take about half, the 12 pulse-width searches a fifth and the 7 delay transients a fifth.
+The characterisation of dff_tgms_x1 at both CI corners took 136 s under ``taskset -c 0,1`` (126 runs, ``make lib`` in a clean-clone run of ``.ci/run``). In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present drawing.

@@ -58,8 +58,8 @@ Steps are numbered as in the plan's section "Order of work".
        A fault that patches a layout rebuilds only its own cell.
      - In part.
        ``ogee/characterise.py`` runs one transient per clock slew with a copy for each load, and finds each point of the 3 x 3 setup and hold tables by bisection on one copy inside one ngspice process (``tests/test_characterise.py``, ``tests/test_spice.py``).
-       The characterisation of dff_tgms_x1 at both CI corners took 208 s under ``taskset -c 0,1``, as doc/characterisation.rst records.
-       Twelve cells of that cost would take 42 minutes, over the budget, though the combinational and analog cells cost far less.
+       The characterisation of dff_tgms_x1 at both CI corners took 136 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run``, as doc/characterisation.rst records.
+       Twelve cells of that cost would take 27 minutes, over the budget, though the combinational and analog cells cost far less.
        The budget for the whole kit is measured again as the cells land.
        No layout fault is planted yet, so the rebuild of a single cell is not exercised.
    * - R5

@@ -4,6 +4,7 @@ import pytest
 
 from layout import dff_tgms
 from ogee import antenna, resize
+from ogee.draw import DrawError
 from ogee.resize import ResizeError
 
 INVERTER = """.SUBCKT inverter A Y VDD VSS
@@ -55,3 +56,16 @@ def test_every_drawn_transistor_in_the_schematic(tmp_path):
     _, resized = antenna.read_cdl(written, "dff_tgms_x1")
     _, drawn = antenna.read_cdl(root / "cells" / "dff_tgms_x1.cdl", "dff_tgms_x1")
     assert resized == drawn
+
+
+def test_extract_without_signoff(monkeypatch, tmp_path):
+    found = resize.shutil.which
+    monkeypatch.setattr(resize.shutil, "which", lambda name: None if name == "signoff" else found(name))
+    with pytest.raises(ResizeError, match="signoff is not on PATH"):
+        resize.extract("dff_tgms_x1", dff_tgms.SIZES["dff_tgms_x1"], tmp_path)
+
+
+def test_extract_at_sizes_that_do_not_fit(tmp_path):
+    sizes = dict(dff_tgms.SIZES["dff_tgms_x1"], n1=0.43)
+    with pytest.raises(DrawError, match="reaches the band"):
+        resize.extract("dff_tgms_x1", sizes, tmp_path)
