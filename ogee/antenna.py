@@ -78,6 +78,31 @@ def read_cdl(path, cell):
     return ports, transistors
 
 
+def check_parts(canvas, transistors):
+    """Refuses a drawing whose devices disagree with the schematic in name, size or
+    the nets of their contact columns, which the antenna areas are taken from."""
+    wanted = {t.name: t for t in transistors}
+    drawn = {}
+    for device in canvas.placed:
+        if device.name not in wanted:
+            raise SchematicError(f"{canvas.name}: {device.name} is drawn but is no transistor of the schematic")
+        if device.name in drawn:
+            raise SchematicError(f"{canvas.name}: {device.name} is drawn twice")
+        drawn[device.name] = device
+        t = wanted[device.name]
+        if device.device != t.device:
+            raise SchematicError(f"{canvas.name}: {device.name} is drawn as {device.device} "
+                                 f"and the schematic has {t.device}")
+        nets = device.nets
+        alternate = all(net == nets[k % 2] for k, net in enumerate(nets))
+        if not alternate or sorted(nets[:2]) != sorted([t.drain, t.source]):
+            raise SchematicError(f"{canvas.name}: {device.name} is drawn with contacts on {', '.join(nets)}, "
+                                 f"where the schematic joins {t.drain} and {t.source}")
+    missing = sorted(set(wanted) - set(drawn))
+    if missing:
+        raise SchematicError(f"{canvas.name}: {', '.join(missing)} of the schematic are not drawn")
+
+
 def drawn_diffusion(canvas):
     """Diffusion area of each net on a drawn cell, in um2: every piece of device
     Activ between gates once, a column that two devices share included, on the

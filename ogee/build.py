@@ -42,6 +42,7 @@ def build(name, root, sizes=None, schematic=None, kit_name=kit.KIT):
     module.draw(canvas, sizes)
     gds = canvas.finish(root / "build" / "gds" / f"{name}.gds")
     _, transistors = antenna.read_cdl(schematic, name)
+    antenna.check_parts(canvas, transistors)
     areas = antenna.pin_areas(transistors, [p.name for p in ports if p.name not in lef.SUPPLIES],
                               antenna.drawn_diffusion(canvas))
     text = lef.abstract(gds, name, ports, layers, areas)

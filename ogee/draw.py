@@ -25,6 +25,7 @@ class Placed:
     gates: list
     pads: list
     nets: tuple = ()
+    device: object = None
 
 
 @dataclass(frozen=True)
@@ -155,6 +156,9 @@ class Canvas:
                 offset = x - self._gates(device)[0]
             else:
                 before = placed[-1]
+                if before.device.kind != device.kind:
+                    raise DrawError(f"{self.name}: {before.name} is an {before.device.kind} and {part.name} "
+                                    f"an {device.kind}, so they cannot share diffusion")
                 if before.nets[-1] != part.nets[0]:
                     raise DrawError(
                         f"{self.name}: {before.name} and {part.name} would share a contact column, "
@@ -210,7 +214,7 @@ class Canvas:
         here = Placed(device.name,
                       Box(placed_activ.left * DBU, placed_activ.bottom * DBU,
                           placed_activ.right * DBU, placed_activ.top * DBU),
-                      gates, pads)
+                      gates, pads, device=device)
         self.placed.append(here)
         return here
 

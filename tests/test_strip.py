@@ -1,7 +1,7 @@
 import pytest
 
 from ogee import antenna, magic
-from ogee.antenna import SchematicError
+from ogee.antenna import SchematicError, Transistor
 from ogee.draw import Canvas, DrawError, Part
 from ogee.magic import Device
 
@@ -103,3 +103,42 @@ def test_diffusion_without_nets_refused(canvas):
     canvas.place(WIDE, 1.0, bottom=0.48)
     with pytest.raises(SchematicError, match="placed without the nets"):
         antenna.drawn_diffusion(canvas)
+
+
+def test_nmos_and_pmos_refused(canvas):
+    with pytest.raises(DrawError, match="MN1 is an sg13_lv_nmos and MP1 an sg13_lv_pmos"):
+        canvas.strip([Part("MN1", WIDE, ("a", "m")), Part("MP1", PMOS, ("m", "b"))], 1.0, bottom=0.48)
+
+
+STACK = [Transistor("MN1", "m", "g1", "a", "VSS", WIDE), Transistor("MN2", "b", "g2", "m", "VSS", WIDE)]
+
+
+def test_parts_as_in_the_schematic(canvas):
+    canvas.strip([Part("MN1", WIDE, ("a", "m")), Part("MN2", WIDE, ("m", "b"))], 1.0, bottom=0.48)
+    antenna.check_parts(canvas, STACK)
+
+
+def test_mislabelled_contact_refused(canvas):
+    canvas.strip([Part("MN1", WIDE, ("a", "m")), Part("MN2", WIDE, ("m", "Q"))], 1.0, bottom=0.48)
+    with pytest.raises(SchematicError, match="MN2 is drawn with contacts on m, Q, where the schematic joins b and m"):
+        antenna.check_parts(canvas, STACK)
+
+
+def test_fingers_that_do_not_alternate_refused(canvas):
+    canvas.strip([Part("MNO", FINGERS, ("VSS", "Q", "Q"))], 1.0, bottom=0.48)
+    with pytest.raises(SchematicError, match="MNO is drawn with contacts on VSS, Q, Q"):
+        antenna.check_parts(canvas, [Transistor("MNO", "Q", "A", "VSS", "VSS", FINGERS)])
+
+
+def test_size_other_than_the_schematic_refused(canvas):
+    canvas.strip([Part("MN1", WIDER, ("a", "m"))], 1.0, bottom=0.48)
+    with pytest.raises(SchematicError, match="MN1 is drawn as .*0.425.* and the schematic has .*0.42"):
+        antenna.check_parts(canvas, STACK[:1])
+
+
+def test_undrawn_and_unknown_transistors_refused(canvas):
+    canvas.strip([Part("MN1", WIDE, ("a", "m"))], 1.0, bottom=0.48)
+    with pytest.raises(SchematicError, match="MN2 of the schematic are not drawn"):
+        antenna.check_parts(canvas, STACK)
+    with pytest.raises(SchematicError, match="MN1 is drawn but is no transistor"):
+        antenna.check_parts(canvas, STACK[1:])
