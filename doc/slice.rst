@@ -63,7 +63,7 @@ A device is placed by its Activ. NMOS devices start at y 0.48 um, which keeps ev
 Shared diffusion
 ~~~~~~~~~~~~~~~~
 
-Neighbours that share a net share their diffusion. ``Canvas.strip`` in ``ogee/draw.py`` places a row of devices from left to right on one Activ strip, each overlapping the one before it on the contact column that they share. A series stack is two devices whose facing columns carry the node between them, and parallel devices are a device of more fingers or two devices that meet on a common source. Each device of a strip is a ``Part`` with its schematic name and the net of each of its contact columns. The strip refuses a pair whose facing columns carry different nets, and names the cell, both devices and both nets. It also refuses a pair whose facing columns are not the same shapes, because two generated columns that differ would leave a notch of Activ, a half-covered contact or a second contact over the first. Two devices of different widths therefore meet only under 0.3 um, where Magic draws the same 0.30 um head on every column. Contact columns are 0.51 um apart across a gate, and 0.57 um for devices under 0.3 um.
+Neighbours that share a net share their diffusion. ``Canvas.strip`` in ``ogee/draw.py`` places a row of devices from left to right on one Activ strip, each overlapping the one before it on the contact column that they share. A series stack is two devices whose facing columns carry the node between them, and parallel devices are a device of more fingers or two devices that meet on a common source. Each device of a strip is a ``Part`` with its schematic name and the net of each of its contact columns. The strip refuses a pair whose facing columns carry different nets, and names the cell, both devices and both nets. It also refuses an NMOS beside a PMOS, and a pair whose facing columns are not the same shapes, because two generated columns that differ would leave a notch of Activ, a half-covered contact or a second contact over the first. Two devices of different widths therefore meet only at 0.30 um or less, where every column that Magic draws is 0.30 um tall. The build then holds every drawn device to the schematic. Its name must be a transistor's, its kind, size and fingers the same, and its contact columns must carry the transistor's drain and source in turn. Contact columns are 0.51 um apart across a gate, and 0.57 um for devices under 0.3 um.
 
 Cells
 -----
@@ -131,7 +131,7 @@ The cell is the transmission-gate master-slave flip-flop of Comparative study on
 Drawing
 ~~~~~~~
 
-The devices stand in eight strips, each an NMOS strip under a PMOS strip of the same nets. From the left they are the two clock inverters on a shared rail column, the master's input gate, its feedback gate, its feedback inverter and its forward inverter, then the slave's input gate, its feedback gate with its feedback inverter on the shared node sx, and the slave's forward inverter with the two-finger output inverter on a shared rail column. The first gate of each strip sits where the gaps between strips hold the side paths of the crossed gates, and where the three contact columns that Metal2 lands on (D, sx and Q) fall on Metal2 tracks.
+The devices stand in eight strips, each an NMOS strip under a PMOS strip of the same nets. From the left they are the two clock inverters on a shared rail column, the master's input gate, its feedback gate, its feedback inverter and its forward inverter, then the slave's input gate, its feedback gate with its feedback inverter on the shared node sx, and the slave's forward inverter with the two-finger output inverter on a shared rail column. The first gate of each strip sits where the gaps between strips hold the side paths of the crossed gates, and where the three contact columns that Metal2 lands on (D, sx and Q) lie within 0.03 um of a Metal2 track.
 
 The inverted clock cn runs on the lowest Metal1 track of the middle band and the buffered clock cp on the highest. cp leaves its inverter on the third track and climbs to the highest before the first transmission gate. A transmission gate whose NMOS takes cp reaches its two clocks by two poly paths that pass side by side. Two gates join their rows in poly, so that no Metal2 is needed for those nets. The gate of the second clock inverter carries cn from the NMOS strip to the PMOS strip, and the gate of the slave's feedback inverter does the same for s2. The five nets m1, mx, m2, s1 and sx cross the band on Metal2, against eight straps in the earlier drawing of 33 sites.
 
@@ -190,32 +190,32 @@ The two clock inverters drive all eight transmission gates, so the skew between 
      - 67.7
      - 49.1
      - 49.6
-     - 216.3
-     - 44.5
-     - 74.1
-     - 260.9
-     - 47.6
+     - 213.8
+     - 46.1
+     - 75.2
+     - 259.9
+     - 47.7
    * - 0.36 / 0.55
      - 45.0
      - 59.2
      - 43.7
      - 43.3
-     - 200.8
+     - 199.1
      - 49.8
-     - 67.1
-     - 250.6
-     - 48.4
+     - 65.7
+     - 248.8
+     - 48.6
    * - 0.42 / 0.64
      - 42.0
      - 52.8
      - 39.5
      - 38.5
-     - 190.4
-     - 50.2
-     - 57.5
-     - 240.6
+     - 188.0
+     - 52.9
+     - 59.6
+     - 240.8
      - 49.5
 
-A larger clock inverter shortens clock-to-output more than it lengthens setup, so total delay falls by 20 ps over the range, while energy per transition rises by 1.8 fJ. The largest size that the band allows, 0.42 / 0.64, gives the least total delay. Its 49.5 fJ stays under the 50.9 fJ of the drawing of 33 sites at the clock sizes of 0.30 / 0.46 (``signoff run signoff/central.toml``, bench versus_kit, before this drawing), so the cell takes it. On the falling CLK edge, the same run gives 45.0 ps from CLK to cn and 55.4 ps from cn to cp, with edges of 49.8 ps on cn and 36.7 ps on cp. The hold time is the larger of the two data edges, 57.5 ps for a rising D and 50.3 ps for a falling D. At the same clock sizes a smaller output inverter of 0.60 / 0.90 saves 0.8 fJ per transition and 0.2 ps of total delay (``python -m ogee.resize dff_tgms_x1 no=0.60 po=0.90 n2s=0.30 p2s=0.45 --dir build/resize/c42o60``), but it would weaken the cell's drive into the larger loads of its Liberty tables, so the output keeps 0.74 / 1.12.
+A larger clock inverter shortens clock-to-output more than it lengthens setup, so total delay falls by 19 ps over the range, while energy per transition rises by 1.8 fJ. The largest size that the band allows, 0.42 / 0.64, gives the least total delay. Its 49.5 fJ stays under the 50.9 fJ of the drawing of 33 sites at the clock sizes of 0.30 / 0.46 (``signoff run signoff/central.toml``, bench versus_kit, before this drawing), so the cell takes it. On the falling CLK edge, the same run gives 45.0 ps from CLK to cn and 55.4 ps from cn to cp, with edges of 49.8 ps on cn and 36.7 ps on cp. The hold time is the larger of the two data edges, 59.6 ps for a rising D and 56.9 ps for a falling D. At the same clock sizes a smaller output inverter of 0.60 / 0.90 saves 0.8 fJ per transition and adds 0.2 ps of total delay (``python -m ogee.resize dff_tgms_x1 no=0.60 po=0.90 n2s=0.30 p2s=0.45 --dir build/resize/c42o60``). It would also weaken the cell's drive into the larger loads of its Liberty tables, so the output keeps 0.74 / 1.12. The command runs signoff's LVS match as part of the extraction, but no DRC.
 
 ``python -m ogee.study clock`` prints the internal clock of any extracted netlist, and ``tests/test_study.py`` holds it to a stand-in whose clock nodes are CLK delayed by ideal lines of 30 and 20 ps.

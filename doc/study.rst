@@ -20,55 +20,55 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - dff_tgms_x1, slow_1p08V_125C
      - sg13g2_dfrbp_1, slow_1p08V_125C
    * - clock-to-output, rising Q (ps)
-     - 190.4
-     - 174.3
-     - 306.1
-     - 273.7
+     - 188.0
+     - 171.9
+     - 305.0
+     - 272.3
    * - clock-to-output, falling Q (ps)
-     - 176.0
-     - 172.5
-     - 280.0
-     - 275.2
+     - 174.4
+     - 169.3
+     - 279.0
+     - 273.2
    * - setup, rising D (ps)
-     - 24.2
-     - 182.7
-     - 52.0
-     - 304.4
+     - 26.7
+     - 186.4
+     - 53.2
+     - 306.2
    * - setup, falling D (ps)
-     - 50.2
-     - 158.4
-     - 95.5
-     - 266.0
+     - 52.9
+     - 161.2
+     - 97.0
+     - 267.6
    * - hold, rising D (ps)
-     - 57.5
-     - 9.8
-     - 94.5
-     - 40.2
+     - 59.6
+     - 14.7
+     - 95.1
+     - 42.0
    * - hold, falling D (ps)
-     - 50.3
-     - -17.6
-     - 101.5
-     - -17.3
+     - 56.9
+     - -18.2
+     - 100.9
+     - -17.9
    * - total delay (ps)
-     - 240.6
-     - 357.0
-     - 401.7
-     - 579.6
+     - 240.8
+     - 358.3
+     - 402.0
+     - 579.4
    * - energy per transition (fJ)
      - 49.5
-     - 67.3
+     - 66.9
      - 40.3
-     - 53.8
+     - 53.9
    * - clock energy (fJ)
-     - 26.8
-     - 30.2
-     - 21.6
-     - 24.3
+     - 26.7
+     - 30.1
+     - 21.7
+     - 24.4
    * - energy at activity 0.25 (fJ)
      - 38.1
-     - 48.8
-     - 30.9
-     - 39.1
+     - 48.5
+     - 31.0
+     - 39.2
 
 .. list-table::
    :header-rows: 1
@@ -78,12 +78,12 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - slow_1p08V_125C
      - Stretch row
    * - total delay
-     - 0.674
-     - 0.693
+     - 0.672
+     - 0.694
      - at most 0.6
    * - energy per transition
-     - 0.735
+     - 0.739
      - 0.748
      - at most 0.7
 
-dff_tgms_x1 is faster than the PDK's flip-flop overall because its setup is short. Its clock-to-output is 9 % longer at typical and 11 % longer at slow. The PDK's flip-flop takes 183 ps of setup at typical by the 5 % rule. Both stretch rows are missed at both corners. Before the cell was redrawn in 24 sites with larger clock inverters, the same comparison gave total delay ratios of 0.765 and 0.793 and energy ratios of 0.756 and 0.767. doc/slice.rst gives the sizing of the internal clock.
+dff_tgms_x1 is faster than the PDK's flip-flop overall because its setup is short. Its clock-to-output is 9 % longer at typical and 12 % longer at slow. The PDK's flip-flop takes 186 ps of setup at typical by the 5 % rule. Both stretch rows are missed at both corners. Before the cell was redrawn in 24 sites with larger clock inverters, the same comparison with the bench's earlier time step of 20 ps gave total delay ratios of 0.765 and 0.793 and energy ratios of 0.756 and 0.767. doc/slice.rst gives the sizing of the internal clock.

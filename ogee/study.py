@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee import kit, metrics, spice
-from ogee.characterise import PUSHOUT, SETTLED, TMAX, TOLERANCE
+from ogee.characterise import PUSHOUT, SETTLED, TOLERANCE
 from ogee.metrics import MetricsError
 from ogee.spice import Job, Moving, SpiceError
 
@@ -21,6 +21,11 @@ DATA_DRIVER = 2
 LOAD_INVERTERS = 4
 
 PERIOD = 1e-9
+# The largest time step of every run. The characteriser's 20 ps moves the
+# setup and hold times of the bench by several ps, and blurs the 20 % and
+# 80 % points of edges of a few tens of ps; doc/characterisation.rst gives
+# the comparison with 1 ps.
+STEP = "5p"
 # driver inputs are straight ramps of 50 ps from 20 % to 80 %
 SLEW = 50e-12
 RAMP = SLEW / 0.6
@@ -205,7 +210,7 @@ def bench_names():
     return names
 
 
-def bench_job(cell, corner, netlist, ports, folder, header):
+def bench_job(cell, corner, netlist, ports, folder, header, step=STEP):
     if activity(PATTERN, *WINDOWS["repeats"]) != ACTIVITY:
         raise StudyError(f"the bench's repeated cycles have activity {activity(PATTERN, *WINDOWS['repeats'])}, "
                          f"not {ACTIVITY}")
@@ -232,7 +237,7 @@ def bench_job(cell, corner, netlist, ports, folder, header):
         for k in cycles:
             body += energy_measures(f"e_cycle{k}", k * PERIOD, (k + 1) * PERIOD, COUNTED)[0]
     text = deck(f"{cell} on the study bench at {corner.name}", header, netlist, body,
-                f".tran 1p {STOP:.9g} 0 {TMAX}")
+                f".tran 1p {STOP:.9g} 0 {step}")
     return Job(text, folder, bench_names())
 
 
@@ -262,7 +267,7 @@ def read_bench(text, vdd, where="ngspice"):
 
 # setup and hold: bisection on one copy
 
-def setup_job(cell, corner, netlist, ports, level, folder, header):
+def setup_job(cell, corner, netlist, ports, level, folder, header, step=STEP):
     """Setup for D going to `level`: the data driver's edge comes `trial` before the clock driver's."""
     vdd = corner.vdd
     edge = PERIOD + CLOCK_RISE
@@ -271,10 +276,10 @@ def setup_job(cell, corner, netlist, ports, level, folder, header):
     # the data-to-clock time at the pins, from D's only edge
     lead = [f"meas tran tdata when v(d)={vdd / 2:.6g} cross=1", "let found = tc - tdata"]
     return search_job(cell, corner, netlist, ports, "setup", level, level, data, SETUP_LOW, SETUP_HIGH, lead,
-                      folder, header)
+                      folder, header, step)
 
 
-def hold_job(cell, corner, netlist, ports, level, folder, header):
+def hold_job(cell, corner, netlist, ports, level, folder, header, step=STEP):
     """Hold for D going to `level` `trial` after the clock driver's edge that captured the other value."""
     vdd = corner.vdd
     edge = PERIOD + CLOCK_RISE
@@ -286,10 +291,11 @@ def hold_job(cell, corner, netlist, ports, level, folder, header):
     # the clock-to-data time at the pins, from D's second edge
     lag = [f"meas tran tdata when v(d)={vdd / 2:.6g} cross=2", "let found = tdata - tc"]
     return search_job(cell, corner, netlist, ports, "hold", level, before, data, HOLD_LOW, HOLD_HIGH, lag,
-                      folder, header)
+                      folder, header, step)
 
 
-def search_job(cell, corner, netlist, ports, kind, level, captured, data, low, high, found, folder, header):
+def search_job(cell, corner, netlist, ports, kind, level, captured, data, low, high, found, folder, header,
+               step=STEP):
     vdd = corner.vdd
     half = vdd / 2
     edge = PERIOD + CLOCK_RISE
@@ -311,7 +317,7 @@ def search_job(cell, corner, netlist, ports, kind, level, captured, data, low, h
     ]
     reference = edges + ["let reference = tq - tc"]
     control = spice.bisection({"vd_in": data}, low, high, TOLERANCE,
-                              f"tran 1p {SEARCH_STOP:.9g} 0 {TMAX}", measure, reference)
+                              f"tran 1p {SEARCH_STOP:.9g} 0 {step}", measure, reference)
     edge_name = "rise" if level else "fall"
     text = deck(f"{cell} {kind} for a {edge_name} on D at {corner.name}", header, netlist, body, control)
     return Job(text, folder, search_names(kind), may_fail=("tq",))
@@ -341,16 +347,14 @@ def read_search(text, kind, where="ngspice"):
 CLOCK_PATTERN = (0, 1, 0, 1)
 # the cycle whose two clock edges are measured, after one that settles
 CLOCK_CYCLE = 2
-# The run is short, so it takes a step fine enough for the 20 % and 80 %
-# points of edges of a few tens of ps, which the bench's own step blurs.
-CLOCK_TMAX = "5p"
 
 
 def clock_names():
-    names = ["clk_low", "clk_high"]
+    names = []
     for edge in ("rise", "fall"):
         names += [f"{name}_{edge}" for name in
-                  ("clk", "first", "second", "first_low", "first_high", "second_low", "second_high")]
+                  ("clk", "clk_low", "clk_high", "first", "second", "first_low", "first_high", "second_low",
+                   "second_high")]
     return names
 
 
@@ -365,25 +369,24 @@ def clock_job(cell, corner, netlist, ports, nets, folder, header):
                    spice.pwl(data_points(vdd, CLOCK_PATTERN)))
     body.append(f".save v(clk) v(xcell.{first}) v(xcell.{second})")
     start = CLOCK_CYCLE * PERIOD
-    body += [f".meas tran clk_low when v(clk)={0.2 * vdd:.6g} rise=1 td={start:.9g}",
-             f".meas tran clk_high when v(clk)={0.8 * vdd:.6g} rise=1 td={start:.9g}"]
     # each node crosses once each way a cycle, so the first crossing after the
     # cycle's start is the one that this CLK edge causes
     for edge, inverted in (("rise", "fall"), ("fall", "rise")):
-        body.append(f".meas tran clk_{edge} when v(clk)={half:.6g} {edge}=1 td={start:.9g}")
-        for name, net, sense in (("first", first, inverted), ("second", second, edge)):
-            body.append(f".meas tran {name}_{edge} when v(xcell.{net})={half:.6g} {sense}=1 td={start:.9g}")
-            body += [f".meas tran {name}_{level}_{edge} when v(xcell.{net})={fraction * vdd:.6g} {sense}=1 "
+        for name, node, sense in (("clk", "clk", edge), ("first", f"xcell.{first}", inverted),
+                                  ("second", f"xcell.{second}", edge)):
+            body.append(f".meas tran {name}_{edge} when v({node})={half:.6g} {sense}=1 td={start:.9g}")
+            body += [f".meas tran {name}_{level}_{edge} when v({node})={fraction * vdd:.6g} {sense}=1 "
                      f"td={start:.9g}" for level, fraction in (("low", 0.2), ("high", 0.8))]
     text = deck(f"{cell} internal clock {first} and {second} at {corner.name}", header, netlist, body,
-                f".tran 1p {(CLOCK_CYCLE + 1) * PERIOD:.9g} 0 {CLOCK_TMAX}")
+                f".tran 1p {(CLOCK_CYCLE + 1) * PERIOD:.9g} 0 {STEP}")
     return Job(text, folder, clock_names())
 
 
 def clock_figures(values, where):
-    """Delays and 20 % to 80 % edges of the internal clock in s, for each edge of CLK."""
-    figures = {"clock_slew": values["clk_high"] - values["clk_low"]}
+    """The CLK pin's slews and the delays and 20 % to 80 % edges of the internal clock in s, for each edge of CLK."""
+    figures = {}
     for edge in ("rise", "fall"):
+        figures[f"pin_slew_{edge}"] = abs(values[f"clk_high_{edge}"] - values[f"clk_low_{edge}"])
         figures[f"clock_to_first_{edge}"] = values[f"first_{edge}"] - values[f"clk_{edge}"]
         figures[f"first_to_second_{edge}"] = values[f"second_{edge}"] - values[f"first_{edge}"]
         for name in ("first", "second"):
@@ -414,17 +417,17 @@ class Result:
 SEARCHES = [("setup", "rise", 1), ("setup", "fall", 0), ("hold", "rise", 1), ("hold", "fall", 0)]
 
 
-def plan(corner, cell, netlist, folder, header=None):
+def plan(corner, cell, netlist, folder, header=None, step=STEP):
     """The bench run and the setup and hold searches of one cell, each in a folder of its own.
 
     A header, such as the one that `signoff` hands to a bench command, takes the place of spice.header(corner)."""
     header = spice.header(corner) if header is None else header
     ports = spice.subcircuit_ports(netlist, cell)
     folder = Path(folder)
-    jobs = [bench_job(cell, corner, netlist, ports, folder / "bench", header)]
+    jobs = [bench_job(cell, corner, netlist, ports, folder / "bench", header, step)]
     for kind, edge, level in SEARCHES:
         make = setup_job if kind == "setup" else hold_job
-        jobs.append(make(cell, corner, netlist, ports, level, folder / f"{kind}_{edge}", header))
+        jobs.append(make(cell, corner, netlist, ports, level, folder / f"{kind}_{edge}", header, step))
     return jobs
 
 
@@ -454,9 +457,9 @@ def collect(cell, corner, jobs, outputs):
     return Result(cell, corner, figures, found)
 
 
-def measure(corner, cell, netlist, folder, header=None, count=None):
+def measure(corner, cell, netlist, folder, header=None, count=None, step=STEP):
     """The study's figures and metrics of one cell at one corner."""
-    jobs = plan(corner, cell, netlist, folder, header)
+    jobs = plan(corner, cell, netlist, folder, header, step)
     return collect(cell, corner, jobs, spice.run_all(jobs, count=count))
 
 
@@ -552,6 +555,7 @@ def main(argv=None):
     one.add_argument("--corner-limits", required=True, help="a limits file, such as signoff/central.limits.toml")
     one.add_argument("--corner", required=True)
     one.add_argument("--dir", help="run folder; build/study/CELL/CORNER unless given")
+    one.add_argument("--step", default=STEP, help=f"largest time step of every run, {STEP} unless given")
     clock = commands.add_parser("clock", help="the delays and edges of a cell's internal clock")
     clock.add_argument("--cell", required=True)
     clock.add_argument("--netlist", required=True)
@@ -572,7 +576,7 @@ def main(argv=None):
         else:
             corner = spice.corner(args.corner_limits, args.corner)
             folder = Path(args.dir or Path("build") / "study" / args.cell / corner.name)
-            lines = report(measure(corner, args.cell, args.netlist, folder))
+            lines = report(measure(corner, args.cell, args.netlist, folder, step=args.step))
     except (SpiceError, MetricsError, StudyError, kit.KitError) as error:
         raise SystemExit(f"ogee.study: {error}")
     for name, value in lines:

@@ -23,7 +23,7 @@ def test_energy_of_an_inverter_is_c_vdd_squared_a_cycle(tmp_path):
     # the first cycle settles; the rest are measured
     lines, names = study.energy_measures("e", study.PERIOD, CYCLES * study.PERIOD, ["vinverter"])
     text = study.deck(f"inverter of {SIZE} minimum inverters into {LOAD:g} F", spice.header(corner), None,
-                      body + lines, f".tran 1p {CYCLES * study.PERIOD + 10e-12:.9g} 0 {study.TMAX}")
+                      body + lines, f".tran 1p {CYCLES * study.PERIOD + 10e-12:.9g} 0 {study.STEP}")
     values = spice.run(spice.Job(text, tmp_path / "inverter", names))
     spent = study.energy(values, "e", vdd, ["vinverter"], "inverter") / (CYCLES - 1)
     expected = LOAD * vdd ** 2
@@ -69,7 +69,7 @@ def test_clock_to_output_against_a_second_simulation(bench, tmp_path):
     body += [f".meas tran rise trig v(clk) val={vdd / 2:g} rise=2 targ v(q) val={vdd / 2:g} rise=1 td=2.5n",
              f".meas tran fall trig v(clk) val={vdd / 2:g} rise=3 targ v(q) val={vdd / 2:g} fall=1 td=4.5n"]
     text = study.deck("dff_tgms_x1 driven by ideal ramps into the study load", spice.header(corner), netlist,
-                      body, f".tran 1p 7n 0 {study.TMAX}")
+                      body, f".tran 1p 7n 0 {study.STEP}")
     values = spice.run(spice.Job(text, tmp_path / "ramps", ["rise", "fall"]))
     for edge in ("rise", "fall"):
         measured = bench.figures[f"clock_to_output_{edge}"]
@@ -104,7 +104,7 @@ def sweep(corner, netlist, kind, level, trials, folder):
     for k, trial in enumerate(trials):
         lines += [f"set trial = {trial:.9g}", f"let first = {first.control()}", f"let second = {second.control()}",
                   f"alter @vd_in[pwl] = [ {points} $&first {fixed[-1][1]:g} $&second {(1 - level) * vdd:g} ]",
-                  f"tran 1p {study.SEARCH_STOP:.9g} 0 {study.TMAX}",
+                  f"tran 1p {study.SEARCH_STOP:.9g} 0 {study.STEP}",
                   f"meas tran tq when v(q)={half:g} {sense}=1 td={edge - study.RAMP:.9g}",
                   f"meas tran tc when v(clk)={half:g} rise=1 td={study.PERIOD:.9g}",
                   f"meas tran td when v(d)={half:g} cross={crossing}",
@@ -141,16 +141,18 @@ def test_constraint_against_a_sweep(bench, tmp_path, kind, edge, level):
 
 
 def test_internal_clock_by_hand(tmp_path):
-    # The stand-in's nodes copy the CLK pin's own edge, so each node's edge is
-    # the clock slew, and its delays are the two line delays.
+    # The stand-in's nodes copy the CLK pin's own edges, so each node's edge is
+    # the pin's slew of the same CLK edge, and its delays are the two line delays.
     corner = spice.corner(LIMITS, CORNER)
     netlist = ROOT / "tests" / "cases" / "clock_standin.spice"
     found = study.internal_clock(corner, "clock_standin", netlist, ("cn", "cp"), tmp_path)
     for edge in ("rise", "fall"):
         assert found[f"clock_to_first_{edge}"] == pytest.approx(30e-12, abs=0.5e-12)
         assert found[f"first_to_second_{edge}"] == pytest.approx(20e-12, abs=0.5e-12)
-    assert found["first_edge_rise"] == pytest.approx(found["clock_slew"], abs=0.5e-12)
-    assert found["second_edge_rise"] == pytest.approx(found["clock_slew"], abs=0.5e-12)
+        assert found[f"first_edge_{edge}"] == pytest.approx(found[f"pin_slew_{edge}"], abs=0.5e-12)
+        assert found[f"second_edge_{edge}"] == pytest.approx(found[f"pin_slew_{edge}"], abs=0.5e-12)
+    # Each node crosses the other way first in every cycle, so a swapped sense
+    # would measure from the wrong CLK edge and miss these delays by 0.5 ns.
 
 
 def test_internal_clock_of_a_missing_net(tmp_path):
@@ -162,5 +164,5 @@ def test_internal_clock_of_a_missing_net(tmp_path):
 
 def test_internal_clock_garbled():
     values = {name: 1e-10 for name in study.clock_names()}
-    with pytest.raises(spice.SpiceError, match="clock_slew is 0 s"):
+    with pytest.raises(spice.SpiceError, match="pin_slew_rise is 0 s"):
         study.clock_figures(values, "garbled")
