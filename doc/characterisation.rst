@@ -47,7 +47,7 @@ Tables
      - 3
      - clock slew 10, 80 and 640 ps
 
-One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails. The largest time step is 20 ps, which keeps a clock-to-output delay within 0.5 ps of a run at 1 ps steps.
+One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails. The largest time step of every run is 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, the delays of dff_tgms_x1 lie within 1.6 ps, but the output transitions at the smallest loads come out up to 16 % long and a hold time 4.3 ps short. A step of 5 ps keeps every figure within 0.8 ps of the 2 ps run, but the characterisation then took 391 s on two cores instead of 136 s. The step stays at 20 ps for now. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
 
 Each constraint point is found by bisection on one copy loaded with 5 fF. One ngspice process runs the whole bisection, moving the data or clock edge for each trial without parsing the circuit again. The bisection runs until the bracket is under 1 ps, and the Liberty figure is the passing end. Before the search the run checks that the bracket's passing end passes and its failing end fails, and it stops with an error where either does not hold.
 
@@ -106,6 +106,8 @@ The flip-flop study and the comparison with the PDK's sg13g2_dfrbp_1 use the ben
 
 Each cycle begins with the clock driver's falling edge, the data driver's edge follows 0.1 ns later, and the rising edge comes at half the period. The data runs in segments: toggling every cycle, held at 0, held at 1, and the pattern 0011 repeated. Each segment's first cycles let the one before it settle, and only whole cycles of its repeating pattern are measured. At the slow corner an output edge runs past the end of its cycle, and this way its tail is still counted in its own segment. Q must reach its level before the next rising edge, or the run fails.
 
+The bench, its setup and hold searches and the internal clock probe take a largest time step of 5 ps. On dff_tgms_x1 at typ_1p20V_27C every figure then lies within 0.7 ps of a run at 1 ps steps. At 20 ps, the characteriser's step, the hold of a falling D came out 6.6 ps short and the clock slew 5.5 ps long. The three runs are ``python -m ogee.study measure --cell dff_tgms_x1 --netlist build/extracted/dff_tgms_x1.spice --corner-limits signoff/central.limits.toml --corner typ_1p20V_27C`` with ``--step 1p``, with ``--step 20p`` and without the option.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -141,13 +143,13 @@ Checks of the bench
    * - energy
      - C x VDD^2 a cycle for an inverter of 8 minimum inverters driving 100 fF, within 10 % (1.048 times)
    * - clock-to-output
-     - dff_tgms_x1 driven by ideal ramps of the bench's clock slew at the pin into the same load, within 5 % for each edge (rise 190.4 ps on the bench, 188.1 ps with ramps, fall 176.0 ps and 175.1 ps)
+     - dff_tgms_x1 driven by ideal ramps of the bench's clock slew at the pin into the same load, within 5 % for each edge (rise 188.0 ps on the bench, 185.7 ps with ramps, fall 174.4 ps and 172.6 ps)
    * - setup and hold
      - a sweep of nine data edges 4 ps apart across the figure, read where clock-to-output crosses 1.05 times its early or late value, within 2 ps, for setup of both data edges and hold of a rising D
    * - energy at activity 0.25
-     - the mean of clock energy and energy per transition, within 5 % (within 0.05 % on dff_tgms_x1)
+     - the mean of clock energy and energy per transition, within 5 % (within 0.01 % on dff_tgms_x1)
    * - internal clock delays and edges
-     - a stand-in whose cn and cp are CLK delayed by ideal lines of 30 and 20 ps and inverted, within 0.5 ps, the edges against the clock slew of the same run
+     - a stand-in whose cn and cp are CLK delayed by ideal lines of 30 and 20 ps and inverted, within 0.5 ps, the edges against the CLK pin's slew of the same edge in the same run
 
 The rising and falling clock-to-output differ by 8 % and the two setups by 26 ps, so a swapped edge or sense fails these tests.
 

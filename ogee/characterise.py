@@ -32,7 +32,8 @@ SETTLED = 0.05
 SETTLE = {"arc": 2.0e-9, "pin": 1.0e-9, "data": 0.5e-9, "constraint": 0.6e-9}
 # gap between an input ramp and the clock ramp that counts as far from it
 MARGIN = 0.2e-9
-# largest time step, which keeps delays within 0.5 ps of a 1 ps step
+# Largest time step of every run. doc/characterisation.rst gives what it
+# costs in accuracy against 2 ps.
 TMAX = "20p"
 
 
@@ -128,7 +129,7 @@ def sense(level):
 
 # clock-to-output: one transient per clock slew, a copy of the cell for each load
 
-def arc_job(cell, corner, netlist, ports, slew, folder):
+def arc_job(cell, corner, netlist, ports, slew, folder, step=TMAX):
     vdd = corner.vdd
     full = ramp(slew)
     # Only the two measured clock edges take the slew. The edges that set the
@@ -159,7 +160,7 @@ def arc_job(cell, corner, netlist, ports, slew, folder):
                      f".meas tran v{tag} find v(q{k}) at={event.end - 1e-12:.6g}"]
             names += [f"{m}{tag}" for m in "tabev"]
     text = deck(f"{cell.name} clock-to-output at clock slew {slew} ns", corner, netlist, body,
-                f".tran 1p {line.stop:.6g} 0 {TMAX}")
+                f".tran 1p {line.stop:.6g} 0 {step}")
     return Job(text, folder, names), plan
 
 
@@ -189,7 +190,7 @@ def read_arcs(values, plan, corner, leakage, where):
 
 # pin energies and capacitances: one copy at the least load
 
-def pin_job(cell, corner, netlist, ports, slew, folder):
+def pin_job(cell, corner, netlist, ports, slew, folder, step=TMAX):
     """Events that leave the output as it is, each with the output's level after it."""
     vdd = corner.vdd
     full = ramp(slew)
@@ -220,7 +221,7 @@ def pin_job(cell, corner, netlist, ports, slew, folder):
                  f".meas tran v_{tag} find v(q) at={event.end - 1e-12:.6g}"]
         names += [f"e_{tag}", f"c_{tag}", f"v_{tag}"]
     text = deck(f"{cell.name} pin energy and capacitance at slew {slew} ns", corner, netlist, body,
-                f".tran 1p {line.stop:.6g} 0 {TMAX}")
+                f".tran 1p {line.stop:.6g} 0 {step}")
     return Job(text, folder, names), plan
 
 
@@ -367,7 +368,7 @@ def pulse_search(vdd, clock_full, level, phase):
     return Search(clock, data, floor, wide, origin, after, level, stop, floor=floor)
 
 
-def constraint_job(cell, corner, netlist, ports, search, title, folder):
+def constraint_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
     vdd = corner.vdd
     half = vdd / 2
     nets = {cell.data: "d", cell.clock: "clk", cell.output: "q", "VDD": "vdd", "VSS": "0"}
@@ -383,7 +384,7 @@ def constraint_job(cell, corner, netlist, ports, search, title, folder):
     moving = {name: points for name, points in (("vclk", search.clock), ("vd", search.data))
               if any(isinstance(t, spice.Moving) for t, _ in points)}
     control = spice.bisection(moving, search.low, search.high, TOLERANCE,
-                              f"tran 1p {search.stop:.9g} 0 {TMAX}", measure, reference)
+                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference)
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq",))
 
 
@@ -420,14 +421,14 @@ class Result:
     leakage: dict = field(default_factory=dict)
 
 
-def plan_cell(cell, corner, netlist, folder):
+def plan_cell(cell, corner, netlist, folder, step=TMAX):
     """Every job of one cell at one corner, with what each one's reader needs."""
     ports = spice.subcircuit_ports(netlist, cell.name)
     jobs = [("leakage", None, leakage_job(cell, corner, netlist, ports, folder / "leakage"))]
     for slew in SLEWS:
-        job, plan = arc_job(cell, corner, netlist, ports, slew, folder / f"arcs_{slew}")
+        job, plan = arc_job(cell, corner, netlist, ports, slew, folder / f"arcs_{slew}", step)
         jobs.append(("arcs", (slew, plan), job))
-        job, plan = pin_job(cell, corner, netlist, ports, slew, folder / f"pins_{slew}")
+        job, plan = pin_job(cell, corner, netlist, ports, slew, folder / f"pins_{slew}", step)
         jobs.append(("pins", (slew, plan), job))
     vdd = corner.vdd
     for data_slew in CONSTRAINT_SLEWS:
@@ -437,7 +438,7 @@ def plan_cell(cell, corner, netlist, folder):
                     search = make(vdd, ramp(data_slew), ramp(clock_slew), level)
                     title = f"{cell.name} {kind} of a {sense(level)} on D, D slew {data_slew} ns, CLK slew {clock_slew} ns"
                     where = folder / f"{kind}_{sense(level)}_{data_slew}_{clock_slew}"
-                    job = constraint_job(cell, corner, netlist, ports, search, title, where)
+                    job = constraint_job(cell, corner, netlist, ports, search, title, where, step)
                     jobs.append((kind, (sense(level), data_slew, clock_slew, search), job))
     for clock_slew in CONSTRAINT_SLEWS:
         for phase in ("high", "low"):
@@ -445,7 +446,7 @@ def plan_cell(cell, corner, netlist, folder):
                 search = pulse_search(vdd, ramp(clock_slew), level, phase)
                 title = f"{cell.name} {phase} pulse capturing {level}, CLK slew {clock_slew} ns"
                 where = folder / f"pulse_{phase}_{level}_{clock_slew}"
-                job = constraint_job(cell, corner, netlist, ports, search, title, where)
+                job = constraint_job(cell, corner, netlist, ports, search, title, where, step)
                 jobs.append(("pulse", (phase, level, clock_slew, search), job))
     return jobs
 
@@ -655,7 +656,7 @@ def area(lef, cell):
     return float(match.group(1)) * float(match.group(2))
 
 
-def characterise(config, root, out, name):
+def characterise(config, root, out, name, step=TMAX):
     root = Path(root)
     names, corners = configuration(root / config)
     unknown = [n for n in names if n not in CELLS]
@@ -667,7 +668,7 @@ def characterise(config, root, out, name):
             cell = CELLS[cell_name]
             netlist = root / "build" / "extracted" / f"{cell_name}.spice"
             folder = root / "build" / "characterise" / cell_name / corner.name
-            plans.append((cell, corner, plan_cell(cell, corner, netlist, folder)))
+            plans.append((cell, corner, plan_cell(cell, corner, netlist, folder, step)))
     outputs = spice.run_all([job for _, _, jobs in plans for _, _, job in jobs])
     results, at = {}, 0
     for cell, corner, jobs in plans:
@@ -691,10 +692,11 @@ def main(argv=None):
     parser.add_argument("--library", required=True, help="the library's name before its corner")
     parser.add_argument("--root", default=".")
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--step", default=TMAX, help=f"largest time step of every run, {TMAX} unless given")
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
-        written = characterise(args.config, args.root, Path(args.root) / args.out, args.library)
+        written = characterise(args.config, args.root, Path(args.root) / args.out, args.library, args.step)
     except SpiceError as error:
         raise SystemExit(f"ogee.characterise: {error}")
     for path in written:

@@ -209,3 +209,26 @@ def test_library_reads_back(dont_use):
     kinds = sorted(t.get("timing_type") for pin in cell.find("pin") for t in pin.find("timing"))
     assert kinds == ["hold_rising", "min_pulse_width", "rising_edge", "setup_rising"]
     assert library.one("operating_conditions").get("temperature") == "27"
+
+
+MISS = "miss:characterise:time_step"
+
+
+def listed(row):
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return any(line.split()[:1] == [row] for line in pending)
+
+
+@pytest.mark.xfail(listed(MISS), strict=True, reason=f"a listed miss, {MISS} in signoff/pending")
+def test_hold_at_the_characteriser_step_against_2_ps(tmp_path):
+    # the hold of a rising D at the slowest slews, the table's point that the step moves most
+    netlist = ROOT / "build" / "extracted" / "dff_tgms_x1.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run make, which extracts it"
+    ports = spice.subcircuit_ports(netlist, "dff_tgms_x1")
+    search = characterise.hold_search(1.2, characterise.ramp(0.64), characterise.ramp(0.64), 1)
+    found = {}
+    for step in (characterise.TMAX, "2p"):
+        job = characterise.constraint_job(CELL, TYPICAL, netlist, ports, search, f"hold at {step}", tmp_path / step,
+                                          step)
+        found[step] = spice.boundary(spice.run(job), step, search.floor)
+    assert abs(found[characterise.TMAX] - found["2p"]) <= characterise.TOLERANCE, found
