@@ -255,3 +255,49 @@ The slice template as built departs from the plan in one way. Each cell also use
      - The build checks the merged Metal2 to Metal4 of the whole cell, devices included, and refuses a Metal2 shape that is not 0.2 um wide and centred on a track.
      - Fixed.
        ``tests/test_template.py`` (``test_finish_sees_device_metal`` and ``test_strap_width_limits``).
+
+Findings on shared diffusion and the redrawn dff_tgms_x1
+--------------------------------------------------------
+
+One reviewer who had no part in the work was given the requirements of the issue "Shared diffusion and a sharper internal clock: dff_tgms_x1 in 24 sites" and the change. Findings D1 to D3 rest on commands the reviewer ran: a build with one strip's nets relabelled, the study bench at a 2 ps step, and a strip of an NMOS beside a PMOS through the kit's DRC. Finding D4 comes from the LEF and from reading, and D5 from reading the tests. The reviewer also ran the drawn checks, a via2 and Metal3 test of every pin beside a mirrored copy of the cell, and an OpenROAD route of six chained instances in four orientations on Metal2 tracks of 0.48 um, which closed with no violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The nets of each strip's devices are typed in the layout source, and the LEF's antenna areas came from them alone.
+       With the s2 column of the slave's forward inverter labelled Q, the GDS was unchanged and LVS would pass, but Q's diffusion area went from 0.3534 to 0.6696 um2.
+     - medium
+     - The build holds every drawn device to the schematic's transistor of the same name: kind, size and fingers, and contact columns that carry its drain and source in turn.
+     - Fixed.
+       ``tests/test_strip.py`` (``test_mislabelled_contact_refused``, ``test_fingers_that_do_not_alternate_refused``, ``test_size_other_than_the_schematic_refused``, ``test_undrawn_and_unknown_transistors_refused``), and every ``make``, which builds dff_tgms_x1 through the check.
+   * - D2
+     - The study bench took the characteriser's largest time step of 20 ps.
+       On dff_tgms_x1 at typ_1p20V_27C, a 2 ps step put the hold of a falling D at 56.9 ps against 50.3 ps, and the clock slew at 19.4 ps against 24.8 ps, more than the differences that doc/slice.rst reasoned from.
+     - medium
+     - The bench, its searches and the internal clock probe take 5 ps, which keeps every figure within 0.7 ps of a 1 ps step, and the documents were run again at it.
+       The characteriser keeps 20 ps, because 5 ps more than doubles its run time, and it puts a hold time 4.3 ps short.
+     - Fixed for the study bench: the runs that doc/characterisation.rst names.
+       Open for the characteriser: the pending row ``miss:characterise:time_step`` and ``tests/test_characterise.py`` (``test_hold_at_the_characteriser_step_against_2_ps``), which fails while the row stands.
+   * - D3
+     - A strip accepted an NMOS beside a PMOS of the same column shapes, which the kit's DRC then refused for its well and implant rules.
+     - low
+     - The strip refuses two devices of different kinds.
+     - Fixed.
+       ``tests/test_strip.py`` (``test_nmos_and_pmos_refused``).
+   * - D4
+     - doc/slice.rst said that the D, sx and Q columns fall on Metal2 tracks, but sx lies 0.03 um off its track, and that different widths meet only under 0.3 um, where a 0.15 and a 0.30 um device also meet.
+     - low
+     - Both sentences now say what the drawing does.
+     - Fixed in doc/slice.rst; no test reads them.
+   * - D5
+     - The test of the internal clock probe checked only a rising CLK, and ``ogee.resize`` runs no DRC on the drawings that it extracts.
+     - low
+     - The test holds the edges of both CLK edges to the pin's slew of the same edge. doc/slice.rst states that the command runs signoff's LVS match and no DRC.
+     - ``tests/test_study.py`` (``test_internal_clock_by_hand``).
