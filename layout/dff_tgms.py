@@ -182,6 +182,15 @@ def pad_via(canvas, pad, x, band):
     return y
 
 
+def column_strap(canvas, x, n_pad, p_pad, pin=None):
+    """Metal2 at x over one contact column in each row, with a via on each; a pin spans at least the pin span."""
+    low, high = pad_via(canvas, n_pad, x, "n") - 0.145, pad_via(canvas, p_pad, x, "p") + 0.145
+    if pin is None:
+        canvas.metal2(x, low, high)
+    else:
+        canvas.pin(pin, "Metal2", x - 0.1, min(template.PIN_SPAN[0], low), x + 0.1, max(template.PIN_SPAN[1], high))
+
+
 def centre(box):
     return (box.x1 + box.x2) / 2
 
@@ -251,10 +260,7 @@ def draw(canvas, sizes):
     canvas.pin("CLK", "Metal2", clock - 0.1, template.PIN_SPAN[0], clock + 0.1, template.PIN_SPAN[1])
 
     # D
-    x = STRAPS["D"]
-    heights = [pad_via(canvas, tg1n.pads[0], x, "n"), pad_via(canvas, tg1p.pads[0], x, "p")]
-    canvas.pin("D", "Metal2", x - 0.1, min(template.PIN_SPAN[0], heights[0] - 0.145),
-               x + 0.1, max(template.PIN_SPAN[1], heights[1] + 0.145))
+    column_strap(canvas, STRAPS["D"], tg1n.pads[0], tg1p.pads[0], "D")
 
     # m1 to the master's forward inverter on T2, m2 back to its feedback inverter on T3
     gap_strap(canvas, STRAPS["m1"], tg1n.pads[1], tg2n.pads[0], tg1p.pads[1], tg2p.pads[0], T2)
@@ -268,9 +274,7 @@ def draw(canvas, sizes):
     run(canvas, STRAPS["s1"], centre(on.gates[-1]), T2)
 
     # sx over its shared column
-    x = STRAPS["sx"]
-    heights = [pad_via(canvas, tg4n.pads[1], x, "n"), pad_via(canvas, tg4p.pads[1], x, "p")]
-    canvas.metal2(x, heights[0] - 0.145, heights[1] + 0.145)
+    column_strap(canvas, STRAPS["sx"], tg4n.pads[1], tg4p.pads[1])
 
     # s2 reaches the slave's feedback inverter on T1 and T4, whose gate joins the rows
     s2_n, s2_p = i3n.pads[0], i3p.pads[0]
@@ -281,10 +285,7 @@ def draw(canvas, sizes):
     run(canvas, gate, s2_p.x2, T4)
 
     # Q over the output's middle column
-    x = STRAPS["Q"]
-    heights = [pad_via(canvas, on.pads[1], x, "n"), pad_via(canvas, op.pads[1], x, "p")]
-    canvas.pin("Q", "Metal2", x - 0.1, min(template.PIN_SPAN[0], heights[0] - 0.145),
-               x + 0.1, max(template.PIN_SPAN[1], heights[1] + 0.145))
+    column_strap(canvas, STRAPS["Q"], on.pads[1], op.pads[1], "Q")
 
 
 CELLS = {name: (WIDTH, PORTS, sizes) for name, sizes in SIZES.items()}
