@@ -47,7 +47,7 @@ Tables
      - 3
      - clock slew 10, 80 and 640 ps
 
-One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails. The largest time step of every run is 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, the delays of dff_tgms_x1 lie within 1.6 ps, but the output transitions at the smallest loads come out up to 16 % long and a hold time 4.3 ps short. A step of 5 ps keeps every figure within 0.8 ps of the 2 ps run, but the characterisation then took 391 s on two cores instead of 136 s. The step stays at 20 ps for now. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
+One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails. The largest time step of every run is 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, the delays of dff_tgms_x1 lie within 1.6 ps, but the output transitions at the smallest loads come out up to 16 % long and a hold time 4.3 ps short. A step of 5 ps keeps every figure within 0.8 ps of the 2 ps run, but that characterisation took 391 s on two cores, against the 136 to 248 s of the 20 ps runs below. The step stays at 20 ps for now. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
 
 Each constraint point is found by bisection on one copy loaded with 5 fF. One ngspice process runs the whole bisection, moving the data or clock edge for each trial without parsing the circuit again. The bisection runs until the bracket is under 1 ps, and the Liberty figure is the passing end. Before the search the run checks that the bracket's passing end passes and its failing end fails, and it stops with an error where either does not hold.
 
@@ -170,4 +170,4 @@ Workers and run time
 
 Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
 
-The characterisation of dff_tgms_x1 at both CI corners took 136 s under ``taskset -c 0,1`` (126 runs, ``make lib`` in a clean-clone run of ``.ci/run``). In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present drawing.
+The characterisation of dff_tgms_x1 at both CI corners took 136, 248 and 203 s under ``taskset -c 0,1`` in three clean-clone runs of ``.ci/run`` on the same commit's characteriser (126 runs, ``make lib``). The runs are the same each time, so the spread is the machine's. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present drawing.

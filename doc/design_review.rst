@@ -58,8 +58,8 @@ Steps are numbered as in the plan's section "Order of work".
        A fault that patches a layout rebuilds only its own cell.
      - In part.
        ``ogee/characterise.py`` runs one transient per clock slew with a copy for each load, and finds each point of the 3 x 3 setup and hold tables by bisection on one copy inside one ngspice process (``tests/test_characterise.py``, ``tests/test_spice.py``).
-       The characterisation of dff_tgms_x1 at both CI corners took 136 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run``, as doc/characterisation.rst records.
-       Twelve cells of that cost would take 27 minutes, over the budget, though the combinational and analog cells cost far less.
+       The characterisation of dff_tgms_x1 at both CI corners took 136 to 248 s under ``taskset -c 0,1`` in clean-clone runs of ``.ci/run``, as doc/characterisation.rst records.
+       Seven sequential cells of that cost would take 16 to 29 minutes, so the budget is at risk, though the combinational and analog cells cost far less.
        The budget for the whole kit is measured again as the cells land.
        No layout fault is planted yet, so the rebuild of a single cell is not exercised.
    * - R5
@@ -282,7 +282,7 @@ One reviewer who had no part in the work was given the requirements of the issue
        On dff_tgms_x1 at typ_1p20V_27C, a 2 ps step put the hold of a falling D at 56.9 ps against 50.3 ps, and the clock slew at 19.4 ps against 24.8 ps, more than the differences that doc/slice.rst reasoned from.
      - medium
      - The bench, its searches and the internal clock probe take 5 ps, which keeps every figure within 0.7 ps of a 1 ps step, and the documents were run again at it.
-       The characteriser keeps 20 ps, because 5 ps more than doubles its run time, and it puts a hold time 4.3 ps short.
+       The characteriser keeps 20 ps, because at 5 ps it took 391 s against 136 to 248 s, and it puts a hold time 4.3 ps short.
      - Fixed for the study bench: the runs that doc/characterisation.rst names.
        Open for the characteriser: the pending row ``miss:characterise:time_step`` and ``tests/test_characterise.py`` (``test_hold_at_the_characteriser_step_against_2_ps``), which fails while the row stands.
    * - D3
