@@ -1,5 +1,5 @@
 from ogee import template
-from ogee.draw import DrawError, Part, Port, bridge, land, strap, via_height
+from ogee.draw import DrawError, Part, Port, gap_strap, land, via_height
 from ogee.magic import Device
 
 # Transistor names follow the thesis's TGMS (Appendix A, Table 3). N1 and P1
@@ -193,19 +193,6 @@ def column_strap(canvas, x, n_pad, p_pad, pin=None):
 
 def centre(box):
     return (box.x1 + box.x2) / 2
-
-
-def gap_strap(canvas, x, n_left, n_right, p_left, p_right, *tracks):
-    """Bridges two facing pads of one net in each row and joins the rows with Metal2 at x."""
-    n_low, n_high = bridge(canvas, n_left, n_right, "n")
-    p_low, p_high = bridge(canvas, p_left, p_right, "p")
-    heights = [via_height(n_low, n_high, "n"), via_height(p_low, p_high, "p")]
-
-    # The via's Metal1 is taller than a bridge between two short pads, and would
-    # leave a notch under M1.b beside the taller pad; the bridge takes its height.
-    for (left, right), y in zip(((n_left, n_right), (p_left, p_right)), heights):
-        canvas.box("Metal1", left.x1, y - 0.105, right.x2, y + 0.105)
-    strap(canvas, x, heights + list(tracks))
 
 
 def draw(canvas, sizes):

@@ -361,3 +361,16 @@ def strap(canvas, x, heights, orientation="horizontal"):
     for y in heights:
         canvas.via1(x, y, orientation)
     canvas.metal2(x, heights[0] - 0.145, heights[-1] + 0.145)
+
+
+def gap_strap(canvas, x, n_left, n_right, p_left, p_right, *tracks):
+    """Bridges two facing pads of one net in each row and joins the rows with Metal2 at x."""
+    n_low, n_high = bridge(canvas, n_left, n_right, "n")
+    p_low, p_high = bridge(canvas, p_left, p_right, "p")
+    heights = [via_height(n_low, n_high, "n"), via_height(p_low, p_high, "p")]
+
+    # The via's Metal1 is taller than a bridge between two short pads, and would
+    # leave a notch under M1.b beside the taller pad; the bridge takes its height.
+    for (left, right), y in zip(((n_left, n_right), (p_left, p_right)), heights):
+        canvas.box("Metal1", left.x1, y - 0.105, right.x2, y + 0.105)
+    strap(canvas, x, heights + list(tracks))
