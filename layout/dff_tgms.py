@@ -1,5 +1,5 @@
 from ogee import template
-from ogee.draw import DrawError, Part, Port, gap_strap, land, via_height
+from ogee.draw import DrawError, Part, Port, column_strap, common_gate, gap_strap, rails, run
 from ogee.magic import Device
 
 # Transistor names follow the thesis's TGMS (Appendix A, Table 3). N1 and P1
@@ -88,8 +88,12 @@ def strips(sizes):
     }
 
 
+def parts(sizes):
+    return [part for row in strips(sizes).values() for pair in row for part in pair]
+
+
 def devices(sizes):
-    return [part.device for row in strips(sizes).values() for pair in row for part in pair]
+    return [part.device for part in parts(sizes)]
 
 
 def check_fit(sizes):
@@ -113,15 +117,6 @@ def place(canvas, sizes):
         p = canvas.strip([pair[1] for pair in row], GATES[name], top=P_TOP)
         found[name] = (n, p)
     return found
-
-
-def common_gate(canvas, n, p, *tracks):
-    """One poly line from an NMOS gate to the PMOS gate above it, contacted on the given tracks."""
-    for gn, gp in zip(n.gates, p.gates):
-        x = (gn.x1 + gn.x2) / 2
-        canvas.box("GatPoly", gn.x1, gn.y2, gn.x2, gp.y1)
-        for y in tracks:
-            canvas.poly_contact(x, y)
 
 
 def gate_straight(canvas, n, p):
@@ -148,47 +143,12 @@ def gate_crossed(canvas, n, p):
     canvas.poly_contact(x + SIDE, T1)
 
 
-def rails(canvas, placed):
-    """Every contact column on VSS or VDD strapped to its rail, as wide as its pad."""
-    for row, rail in ((0, "VSS"), (1, "VDD")):
-        for name, rows in placed.items():
-            for device in rows[row]:
-                for pad, net in zip(device.pads, device.nets):
-                    if net != rail:
-                        continue
-                    if rail == "VSS":
-                        canvas.box("Metal1", pad.x1, 0, pad.x2, pad.y2)
-                    else:
-                        canvas.box("Metal1", pad.x1, pad.y1, pad.x2, template.HEIGHT)
-
-
 def stub(canvas, pad, track):
     """Metal1 from a contact column's pad to a track of the band, as wide as the pad."""
     if track < pad.y1:
         canvas.box("Metal1", pad.x1, pad.y2, pad.x2, track + 0.08)
     else:
         canvas.box("Metal1", pad.x1, track - 0.08, pad.x2, pad.y1)
-
-
-def run(canvas, x1, x2, track):
-    canvas.box("Metal1", x1, track - 0.08, x2, track + 0.08)
-
-
-def pad_via(canvas, pad, x, band):
-    """A via on a lone contact column's pad, which grows to the least Metal1 area of rule M1.d; returns its y."""
-    low, high = land(canvas, pad, *(N_LAND if band == "n" else P_LAND))
-    y = via_height(low, high, band)
-    canvas.via1(x, y, "vertical")
-    return y
-
-
-def column_strap(canvas, x, n_pad, p_pad, pin=None):
-    """Metal2 at x over one contact column in each row, with a via on each; a pin spans at least the pin span."""
-    low, high = pad_via(canvas, n_pad, x, "n") - 0.145, pad_via(canvas, p_pad, x, "p") + 0.145
-    if pin is None:
-        canvas.metal2(x, low, high)
-    else:
-        canvas.pin(pin, "Metal2", x - 0.1, min(template.PIN_SPAN[0], low), x + 0.1, max(template.PIN_SPAN[1], high))
 
 
 def centre(box):
@@ -199,7 +159,7 @@ def draw(canvas, sizes):
     check_fit(sizes)
     canvas.template()
     placed = place(canvas, sizes)
-    rails(canvas, placed)
+    rails(canvas)
     (c2n, c1n), (c2p, c1p) = placed["clock"]
     (tg1n,), (tg1p,) = placed["tg1"]
     (tg2n,), (tg2p,) = placed["tg2"]
@@ -247,7 +207,7 @@ def draw(canvas, sizes):
     canvas.pin("CLK", "Metal2", clock - 0.1, template.PIN_SPAN[0], clock + 0.1, template.PIN_SPAN[1])
 
     # D
-    column_strap(canvas, STRAPS["D"], tg1n.pads[0], tg1p.pads[0], "D")
+    column_strap(canvas, STRAPS["D"], tg1n.pads[0], tg1p.pads[0], N_LAND, P_LAND, "D")
 
     # m1 to the master's forward inverter on T2, m2 back to its feedback inverter on T3
     gap_strap(canvas, STRAPS["m1"], tg1n.pads[1], tg2n.pads[0], tg1p.pads[1], tg2p.pads[0], T2)
@@ -261,7 +221,7 @@ def draw(canvas, sizes):
     run(canvas, STRAPS["s1"], centre(on.gates[-1]), T2)
 
     # sx over its shared column
-    column_strap(canvas, STRAPS["sx"], tg4n.pads[1], tg4p.pads[1])
+    column_strap(canvas, STRAPS["sx"], tg4n.pads[1], tg4p.pads[1], N_LAND, P_LAND)
 
     # s2 reaches the slave's feedback inverter on T1 and T4, whose gate joins the rows
     s2_n, s2_p = i3n.pads[0], i3p.pads[0]
@@ -272,7 +232,7 @@ def draw(canvas, sizes):
     run(canvas, gate, s2_p.x2, T4)
 
     # Q over the output's middle column
-    column_strap(canvas, STRAPS["Q"], on.pads[1], op.pads[1], "Q")
+    column_strap(canvas, STRAPS["Q"], on.pads[1], op.pads[1], N_LAND, P_LAND, "Q")
 
 
 CELLS = {name: (WIDTH, PORTS, sizes) for name, sizes in SIZES.items()}

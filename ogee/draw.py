@@ -374,3 +374,68 @@ def gap_strap(canvas, x, n_left, n_right, p_left, p_right, *tracks):
     for (left, right), y in zip(((n_left, n_right), (p_left, p_right)), heights):
         canvas.box("Metal1", left.x1, y - 0.105, right.x2, y + 0.105)
     strap(canvas, x, heights + list(tracks))
+
+
+def common_gate(canvas, n, p, *tracks):
+    """One poly line from each NMOS gate to the PMOS gate above it, contacted on the given tracks."""
+    for gn, gp in zip(n.gates, p.gates):
+        x = (gn.x1 + gn.x2) / 2
+        canvas.box("GatPoly", gn.x1, gn.y2, gn.x2, gp.y1)
+        for y in tracks:
+            canvas.poly_contact(x, y)
+
+
+def lone_gate(canvas, device, track, finger=0):
+    """A gate of one row alone, its poly run into the band to a contact on the track."""
+    gate = device.gates[finger]
+    x = (gate.x1 + gate.x2) / 2
+    if track > gate.y2:
+        canvas.box("GatPoly", gate.x1, gate.y2, gate.x2, track)
+    else:
+        canvas.box("GatPoly", gate.x1, track, gate.x2, gate.y1)
+    canvas.poly_contact(x, track)
+
+
+def rails(canvas):
+    """Every contact column on VSS or VDD strapped to its rail, as wide as its pad."""
+    for device in canvas.placed:
+        for pad, net in zip(device.pads, device.nets):
+            if net == "VSS":
+                canvas.box("Metal1", pad.x1, 0, pad.x2, pad.y2)
+            elif net == "VDD":
+                canvas.box("Metal1", pad.x1, pad.y1, pad.x2, template.HEIGHT)
+
+
+def run(canvas, x1, x2, track):
+    """Metal1 along a track of the band."""
+    canvas.box("Metal1", x1, track - 0.08, x2, track + 0.08)
+
+
+def pad_via(canvas, pad, x, landing, band):
+    """A via on a lone contact column's pad, which grows within the landing's y range
+    to the least Metal1 area of rule M1.d; returns its y."""
+    low, high = land(canvas, pad, *landing)
+    y = via_height(low, high, band)
+    canvas.via1(x, y, "vertical")
+    return y
+
+
+def column_strap(canvas, x, n_pad, p_pad, n_landing, p_landing, pin=None, tracks=()):
+    """Metal2 at x over one contact column in each row, with a via on each and on each
+    given track; a pin spans at least the pin span."""
+    heights = [pad_via(canvas, n_pad, x, n_landing, "n"), pad_via(canvas, p_pad, x, p_landing, "p")]
+    for y in tracks:
+        canvas.via1(x, y)
+    low, high = heights[0] - 0.145, heights[1] + 0.145
+    if pin is None:
+        canvas.metal2(x, low, high)
+    else:
+        canvas.pin(pin, "Metal2", x - 0.1, min(template.PIN_SPAN[0], low), x + 0.1, max(template.PIN_SPAN[1], high))
+
+
+def jog(canvas, pad, x):
+    """Metal1 along the row from a contact column's pad to a via landing centred on x,
+    as tall as the pad; returns the landing's pad-high box."""
+    half = 0.145
+    canvas.box("Metal1", min(pad.x1, x - half), pad.y1, max(pad.x2, x + half), pad.y2)
+    return Box(x - half, pad.y1, x + half, pad.y2)

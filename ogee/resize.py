@@ -63,7 +63,7 @@ def extract(cell, sizes, folder):
     module = build.registry()[cell][0]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    widths = {part.name: part.device.w for row in module.strips(sizes).values() for pair in row for part in pair}
+    widths = {part.name: part.device.w for part in module.parts(sizes)}
     text = (SOURCES / "cells" / f"{cell}.cdl").read_text()
     (folder / f"{cell}.cdl").write_text(schematic(text, cell, widths))
     build.build(cell, folder, sizes=sizes, schematic=folder / f"{cell}.cdl")
@@ -103,6 +103,8 @@ def main(argv=None):
     parser.add_argument("settings", nargs="*", help="NAME=WIDTH in um, such as nc=0.36")
     parser.add_argument("--corner", default="typ_1p20V_27C")
     parser.add_argument("--dir", required=True, help="the run folder, such as build/resize/clock36")
+    parser.add_argument("--clock", nargs=2, metavar=("FIRST", "SECOND"),
+                        help="the internal clock nets to probe as well, such as cn cp")
     args = parser.parse_args(argv)
     try:
         sizes = parse_sizes(args.cell, args.settings)
@@ -110,7 +112,9 @@ def main(argv=None):
         folder = Path(args.dir)
         netlist = extract(args.cell, sizes, folder)
         result = study.measure(corner, args.cell, netlist, folder / "study" / corner.name)
-        clock = study.internal_clock(corner, args.cell, netlist, ("cn", "cp"), folder / "study" / corner.name / "clock")
+        clock = {}
+        if args.clock:
+            clock = study.internal_clock(corner, args.cell, netlist, args.clock, folder / "study" / corner.name / "clock")
     except (ResizeError, DrawError, MagicError, spice.SpiceError, MetricsError, study.StudyError, kit.KitError) as error:
         raise SystemExit(f"ogee.resize: {error}")
     print(f"sizes = {' '.join(f'{name}={value:g}' for name, value in sizes.items())}")
