@@ -11,7 +11,7 @@ from ogee.magic import Device
 SIZES = {
     "div2": {
         **{key: dff_tspc.SIZES["dff_tspc_x1"][key] for key in ("p1", "n1", "p3", "n2", "p4", "n4")},
-        "no": 0.84, "po": 1.28,
+        "no": 0.84, "po": 1.60,
         "nb": 0.74, "pb": 1.12,
         "nq": 1.48, "pq": 2.24,
     },

@@ -32,10 +32,10 @@ MACRO dff_tspc_x1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4028 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.4636 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
-        RECT 4.7 0.535 4.9 3.105 ;
+        RECT 4.7 0.535 4.9 3.09 ;
     END
   END Q
   PIN VDD
@@ -78,22 +78,22 @@ MACRO dff_tspc_x1
       RECT 2.735 1.065 3.025 1.275 ;
       RECT 3.025 1.09 4.255 1.25 ;
       RECT 3.215 1.435 3.505 1.645 ;
-      RECT 3.215 2.71 4 3.21 ;
+      RECT 3.215 2.55 4 3.21 ;
       RECT 3.23 0.48 3.49 0.88 ;
       RECT 3.505 1.46 5.275 1.62 ;
       RECT 3.74 0.48 4 0.88 ;
       RECT 4.25 0.22 4.51 0.83 ;
-      RECT 4.25 2.71 4.51 3.56 ;
+      RECT 4.25 2.55 4.51 3.56 ;
       RECT 4.695 0.535 4.76 0.825 ;
-      RECT 4.695 2.815 4.76 3.105 ;
+      RECT 4.695 2.735 4.76 3.025 ;
       RECT 4.76 0.48 5.02 0.88 ;
-      RECT 4.76 2.71 5.02 3.21 ;
+      RECT 4.76 2.55 5.02 3.21 ;
       RECT 5.27 0.22 5.53 0.83 ;
-      RECT 5.27 2.71 5.53 3.56 ;
+      RECT 5.27 2.55 5.53 3.56 ;
     LAYER Metal2 ;
       RECT 0.38 0.535 0.58 3.025 ;
       RECT 2.78 0.535 2.98 3.025 ;
-      RECT 3.26 0.535 3.46 3.105 ;
+      RECT 3.26 0.535 3.46 3.025 ;
   END
 END dff_tspc_x1
 

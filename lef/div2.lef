@@ -76,20 +76,20 @@ MACRO div2
       RECT 2.735 1.065 3.025 1.275 ;
       RECT 3.025 1.09 4.255 1.25 ;
       RECT 3.215 1.435 3.505 1.645 ;
-      RECT 3.215 2.71 4 3.21 ;
+      RECT 3.215 2.55 4 3.21 ;
       RECT 3.23 0.48 3.49 0.88 ;
       RECT 3.505 1.46 5.275 1.62 ;
       RECT 3.74 0.48 4 0.88 ;
       RECT 4.25 0.22 4.51 0.83 ;
-      RECT 4.25 2.71 4.51 3.56 ;
+      RECT 4.25 2.55 4.51 3.56 ;
       RECT 4.655 1.805 4.945 2.015 ;
       RECT 4.695 0.535 4.76 0.825 ;
-      RECT 4.695 2.815 4.76 3.105 ;
+      RECT 4.695 2.735 4.76 3.025 ;
       RECT 4.76 0.48 5.02 0.88 ;
-      RECT 4.76 2.71 5.02 3.21 ;
+      RECT 4.76 2.55 5.02 3.21 ;
       RECT 4.945 1.83 7.585 1.99 ;
       RECT 5.27 0.22 5.53 0.83 ;
-      RECT 5.27 2.71 5.53 3.56 ;
+      RECT 5.27 2.55 5.53 3.56 ;
       RECT 6.05 0.55 6.31 1.15 ;
       RECT 6.05 2.23 6.31 3.21 ;
       RECT 6.095 1.435 6.385 1.645 ;
@@ -111,8 +111,8 @@ MACRO div2
     LAYER Metal2 ;
       RECT 0.38 0.535 0.58 3.025 ;
       RECT 2.78 0.535 2.98 3.025 ;
-      RECT 3.26 0.535 3.46 3.105 ;
-      RECT 4.7 0.535 4.9 3.105 ;
+      RECT 3.26 0.535 3.46 3.025 ;
+      RECT 4.7 0.535 4.9 3.025 ;
       RECT 6.14 0.705 6.34 2.865 ;
   END
 END div2
