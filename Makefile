@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := dff_tgms_x1
+CELLS := dff_tgms_x1 dff_tspc_x1 div2
 # kit cells that the benches measure beside the project's
 KIT_CELLS := sg13g2_dfrbp_1
 CONFIGURATIONS := central

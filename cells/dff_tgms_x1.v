@@ -14,7 +14,7 @@ module dff_tgms_x1 (D, CLK, Q);
     $width(negedge CLK, 0.138);
     $setuphold(posedge CLK, posedge D, -0.005, 0.087);
     $setuphold(posedge CLK, negedge D, 0.030, 0.086);
-    (posedge CLK => (Q : D)) = (0.241, 0.232);
+    (posedge CLK => (Q : D)) = (0.240, 0.232);
   endspecify
   // end of generated specify block
 endmodule

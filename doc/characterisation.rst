@@ -47,7 +47,9 @@ Tables
      - 3
      - clock slew 10, 80 and 640 ps
 
-One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails. The largest time step of every run is 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, the delays of dff_tgms_x1 lie within 1.6 ps, but the output transitions at the smallest loads come out up to 16 % long and a hold time 4.3 ps short. A step of 5 ps keeps every figure within 0.8 ps of the 2 ps run, but that characterisation took 391 s on two cores, against the 136 to 248 s of the 20 ps runs below. The step stays at 20 ps for now. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
+One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails.
+
+The delay, slew and energy transients take a largest time step of 5 ps, and every other run 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, dff_tgms_x1's figures at 5 ps lie within 0.8 ps. At 20 ps its output transitions at the smallest loads came out up to 16 % long, and on div2 a rising Q into 2 fF read 26 ps where signoff's arcs check found 17 ps, so the tables no longer run at 20 ps. The constraint searches stay at 20 ps, which puts one hold time of dff_tgms_x1 4.3 ps short of the 2 ps run. A characterisation at 5 ps throughout took 391 s for dff_tgms_x1 alone on two cores, more than the three cells now take together at the mixed steps. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
 
 Each constraint point is found by bisection on one copy loaded with 5 fF. One ngspice process runs the whole bisection, moving the data or clock edge for each trial without parsing the circuit again. The bisection runs until the bracket is under 1 ps, and the Liberty figure is the passing end. Before the search the run checks that the bracket's passing end passes and its failing end fails, and it stops with an error where either does not hold.
 
@@ -76,7 +78,14 @@ Energies are taken from the supply of each copy over the window of an event, les
 
 Pin capacitance is the charge that the input's source delivers over an edge, divided by the supply, measured at an 80 ps slew. The rise and fall capacitances are the larger over the states measured. For D that is the state with CLK low, where D drives the master through its open transmission gate. With CLK high D sees only the gate's diffusion, about a quarter of that.
 
-Leakage is the mean supply current from 20 ns to 30 ns after each of the eight states of CLK, D and the stored value has been set up, one copy of the cell for each state. ``cell_leakage_power`` is the mean of the eight.
+A transient leads one copy of the cell into each of the eight states of CLK, D and the stored value. Its mean supply current from 20 ns to 30 ns is the standing draw of the running cell, which the energies above leave out. Liberty's leakage is the DC operating point of each state, with the inputs held at their levels and every net of the cell set near its level at the end of that transient by ``.nodeset``. The figure is the power that all sources deliver there. ``cell_leakage_power`` is the mean over the states. In a static cell the two figures agree. In a dynamic cell the operating point is where the floating nodes come to rest once the clock stops, which may be the other level or a point between the rails, so it can lie far above the draw of the running cell. signoff's arcs check finds the same operating points, and it compares only the states in which the operating point keeps the stored value.
+
+Divider
+-------
+
+div2 has no data input, so it has no setup or hold. Every copy in every run starts in state 0, with ``.ic`` setting its qn to VDD, and each measured clock edge follows from that start. One transient for each clock slew carries a copy for each load, with both outputs of a copy loaded alike. Its first rising edge takes Q up and QB down and its second the reverse, which gives the delay and slew tables of both outputs. Each rising edge switches both outputs, so its internal energy is written half on each output's table and the clock's rising entry is zero. The clock's falling edge moves neither output, and its energy is the clock pin's falling entry. The pin capacitance of CLK is the charge of its source over each edge of the least load's copy.
+
+The minimum pulse widths come from a bisection on two copies, one toggling up from state 0 and one down from state 1. A trial passes where both copies toggle, with clock-to-output within 5 % of its value after a wide pulse. The leakage states are CLK low or high with each state, reached by the rising edges that lead to it.
 
 Study bench
 -----------
@@ -156,14 +165,84 @@ The rising and falling clock-to-output differ by 8 % and the two setups by 26 ps
 Stopped clock
 -------------
 
-The bench ``stopped_clock`` (``benches/stopped_clock.sp``) holds the specification row tgms_stopped_clock. Four copies of dff_tgms_x1 each capture a value, 1 or 0, and then have their clock stopped for 1 ms, two of them high and two low. D moves to the other value 0.5 ns after the last clock edge, past the hold time, so that every storage node holds its value against a driven input. A copy whose Q ends the 1 ms on the wrong side of VDD / 2 counts as a lost bit. ``signoff run signoff/central.toml`` found no lost bit at either CI corner.
+The bench ``stopped_clock`` (``benches/stopped_clock.sp``) holds the specification rows tgms_stopped_clock and tspc_stopped_clock_control. Four copies of dff_tgms_x1 each capture a value, 1 or 0, and then have their clock stopped for 1 ms, two of them high and two low. D moves to the other value 0.5 ns after the last clock edge, past the hold time, so that every storage node holds its value against a driven input. A copy whose Q ends the 1 ms on the wrong side of VDD / 2 counts as a lost bit. Four copies of dff_tspc_x1 take the same inputs. They are the bench's negative control, which must lose data at 125 C and shows that the bench can fail. ``signoff run signoff/central.toml`` found no lost bit of dff_tgms_x1 at either CI corner, and three of dff_tspc_x1's four at 125 C at both. The one that holds is the clock held low with 0 captured, where qn floats high and its net current turns back before the trip point.
 
-``tests/test_benches.py`` runs the same deck on two stand-in cells, one whose Q follows D and one whose Q is held low, and requires four and two lost bits from them. It also runs dff_tgms_x1 at slow_1p08V_125C and requires none. The control copy of dff_tspc_x1, which must lose data at 125 C, comes with that cell.
+``tests/test_benches.py`` runs the same deck on two stand-in cells, one whose Q follows D and one whose Q is held low, in both places of the deck, and requires four and two lost bits from them. It also runs both drawn cells at slow_1p08V_125C and requires none lost by dff_tgms_x1 and at least one by dff_tspc_x1.
 
 Dynamic cells
 -------------
 
-A cell with dynamic storage carries ``dont_use : true`` in Liberty, so that a synthesis flow that reads the library never maps an ordinary register onto it. No such cell is characterised yet.
+dff_tspc_x1 and div2 store on floating nodes. Each carries ``dont_use : true`` in Liberty, so that a synthesis flow that reads the library never maps an ordinary register onto it, and a netlist uses it only by name. ``ogee/storage.py`` gives the storage of every planned cell, and ``tests/test_storage.py`` reads each committed Liberty and fails where a cell with dynamic storage lacks ``dont_use``, where the table does not know a cell, or where the file is missing or cannot be read.
+
+Retention
+~~~~~~~~~
+
+``ogee/retention.py`` finds how long each cell keeps its data with the clock stopped, at the temperature of the run. The bench ``retention`` runs it at 125 C at both process corners of CI, through the ``at`` key of the rows tspc_min_clock and div2_min_clock, because ss leaks least.
+
+Each case captures a value and then holds the clock high or low. In dff_tspc_x1 D moves to the other value 0.5 ns after the capturing edge, past the hold time, so that every node that can float does float. Each case is also run with D held, and the figures without the flip are printed beside the others. div2's own qn moves right after each edge, so its data history needs no flip. Retention is judged by Q. It is the time from the 50 % point of the clock edge that begins the held phase to Q crossing VDD / 2. A case that keeps Q for 1 ms holds. The transients take a time step within 1 % of the time since the held phase began.
+
+Each floating node is also worked out by integrating C dV / I_net(V) from its stored level to its trip point. I_net is the node's net current in a DC sweep of a source that forces it, with the clock and D at their held levels and the case's other floating nodes held at theirs. C is measured on the extracted netlist as the charging current of a 20 ns ramp of the same source, less the DC current at the same voltage, over the ramp's slope. The trip point is the voltage at which the output of the stage that the node drives crosses VDD / 2 in the same sweep. Where that output floats too, as y does while x floats with the clock high, it is held instead, and the node trips where the charge that it has drawn from the output reaches the output's charge between its level and its own trip point. A node whose net current turns back before the trip point holds.
+
+The shortest retention of a cell is the shortest transient over its cases. On the node that sets it, the transient and the integral must agree within a factor of 2, or the bench fails. The lowest clock rate is 1 / (2 x shortest retention), for a clock of 50 % duty whose phases each last half the period. A transient at 1.25 times that rate, with the same data history, must then keep every bit of dff_tspc_x1 and keep div2 dividing, or the bench fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, corner at 125 C
+     - shortest retention (us)
+     - case and node
+     - transient over integral
+     - lowest clock (MHz)
+     - lowest clock with D held (MHz)
+   * - dff_tspc_x1, tt 1.2 V
+     - 0.443
+     - clock high, 1 captured, x
+     - 1.50
+     - 1.13
+     - 0.158
+   * - dff_tspc_x1, ss 1.08 V
+     - 3.06
+     - clock high, 1 captured, x
+     - 1.53
+     - 0.164
+     - 0.0277
+   * - div2, tt 1.2 V
+     - 2.76
+     - clock high, state 0, y
+     - 1.19
+     - 0.181
+     -
+   * - div2, ss 1.08 V
+     - 14.0
+     - clock high, state 0, y
+     - 1.14
+     - 0.0357
+     -
+
+The figures are those of ``python -m ogee.retention measure --cell CELL --netlist build/extracted/CELL.spice --corner-limits signoff/central.limits.toml --corner CORNER --temp 125``, which prints every case and node, on the cells as drawn. The bench of ``signoff run signoff/central.toml`` printed the same lowest clocks. The flip of D shortens dff_tspc_x1's retention seven times. With D held, the shortest case is the clock held low with 1 captured, where qn floats low. With the flip, x floats low and leaks up through P2 until N2 discharges y.
+
+In div2 with the clock held high in state 1, the integral on x gives 0.30 us at tt, but the transient keeps Q for the whole 1 ms. As x rises, y falls towards its trip point and qn rises a little, and qn on N1's gate pulls x back down. The loop then rests with y at about 0.66 V, between the rails, and the cell keeps its state while its stages draw current. The operating point of that state draws 8.2 uW at typ_1p20V_27C in Liberty.
+
+Datasheet
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - lowest clock at 125 C
+     - at
+     - clock to stop
+   * - dff_tspc_x1
+     - 1.13 MHz
+     - tt 1.2 V
+     - neither, the data is lost
+   * - div2
+     - 0.181 MHz
+     - tt 1.2 V
+     - low
+
+Both cells lose their data when the clock stops for longer than their retention. A stopped div2 draws far less with its clock held low, 28 nW at typ_1p20V_27C against 8.2 uW held high, by the leakage of its Liberty. The ff corner leaks more and is run by ``make corners``, which is not built yet.
 
 Workers and run time
 --------------------

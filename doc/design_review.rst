@@ -8,7 +8,7 @@ Rows R1 to R13 come from the plan's design review, whose figures were taken from
 Findings of the plan's design review
 ------------------------------------
 
-The column "Covered by" gives the state at the landing of the issue "Characterise dff_tgms_x1: Liberty, Verilog timing, study metrics, stopped clock and the kit comparison".
+The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C".
 A row whose test is not built yet names the issue and the step that will build it.
 Steps are numbered as in the plan's section "Order of work".
 
@@ -29,8 +29,8 @@ Steps are numbered as in the plan's section "Order of work".
      - div2 has a buffered output stage sized for the word-clock net.
        OpenSTA times the demonstrator with the project's Liberty at every corner, with a generated clock on div2, and that run chooses each retiming phase.
        A specification row requires its setup and hold slack to be zero or more.
-     - Not built yet.
-       The drive of div2 is built by the issue "dff_tspc_x1 and div2, with their retention at 125 C" (item 2).
+     - The drive of div2: ``tests/test_div2.py`` runs the extracted div2 dividing a 2 GHz clock into 45 fF on each output at both CI corners and requires each output to reach both rails with 20 % to 80 % edges under 200 ps.
+       At slow_1p08V_125C Q's edges are 154 ps rising and 128 ps falling.
        The timing bench and the error count come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
    * - R2
      - The word-clock stage of the deserialiser samples stream A while it changes.
@@ -102,16 +102,18 @@ Steps are numbered as in the plan's section "Order of work".
        Retention is also found by integrating C dV / I_net(V), with I_net from a DC sweep of the node's net current.
        A node whose net current changes sign before the next stage's trip point is reported as holding.
        On the node with the shortest retention the transient and the integral agree within a factor of 2.
-     - Not built yet.
-       The issue "dff_tspc_x1 and div2, with their retention at 125 C" builds the retention method, its own tests and the planted fault ``retention_from_27C`` (items 3, 5 and 6).
+     - The stopped clock lasts 1 ms and the row tspc_stopped_clock_control runs at 125 C only.
+       ``ogee/retention.py`` finds retention by transient and by the integral, and the bench ``retention`` fails unless the two agree within a factor of 2 on the node that sets the figure (1.50 and 1.53 for dff_tspc_x1 at tt and ss, 1.19 and 1.14 for div2).
+       ``tests/test_retention.py`` takes the band just past 2 on either side, two nodes in both orders, a node whose net current turns before its trip point, and a missing or garbled DC sweep.
+       The planted fault ``retention_from_27C`` makes the bench run at 27 C, and ``test_retention_figure_uses_the_rows_temperature`` catches it against the integral at 125 C.
    * - R9
      - The 125 C retention figure came from the corner that leaks least.
        At ss 1.08 V the leakage is 13 times lower than at tt and 97 times lower than at ff 1.32 V, so the datasheet would print 40 kHz where a fast die needs 1.33 MHz.
      - medium
      - Retention rows run at 125 C at every process corner, with tt and ss in CI and ff under ``make corners``.
        The datasheet prints the worst figure together with its corner.
-     - Not built yet.
-       The issue "dff_tspc_x1 and div2, with their retention at 125 C" builds the retention rows at each process corner (item 4).
+     - The rows tspc_min_clock and div2_min_clock run at 125 C at both CI corners through their ``at`` key, and doc/characterisation.rst prints the worst figure with its corner, tt for both cells.
+       The ff corner waits for ``make corners``.
    * - R10
      - ``make corners`` ran no demonstrator, so nothing showed error-free operation at -40 C, where hold margins are smallest.
      - medium
@@ -174,9 +176,10 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
      - high
      - Every cell with dynamic storage carries ``dont_use : true`` in Liberty, so it is used only where a netlist names it.
        Its datasheet states its minimum clock rate.
-     - Not built yet.
-       The characteriser writes ``dont_use : true`` for a cell marked as dynamic, and ``tests/test_characterise.py`` reads it back from the Liberty.
-       dff_tspc_x1 does not exist, and the pending row ``unbuilt:case:tspc_dont_use`` stands for it.
+     - Built.
+       dff_tspc_x1 and div2 carry ``dont_use : true``.
+       ``tests/test_storage.py`` reads each committed Liberty and fails where a cell that ``ogee/storage.py`` lists as dynamic lacks it, and passes dff_tgms_x1 without it.
+       doc/characterisation.rst gives each cell's lowest clock rate at 125 C.
    * - 3
      - In the 9T TSPC with D = 1 captured and the clock stopped high, a bench that holds D at 1 keeps node A driven low, and the floating node B lasts long.
        If D falls after the edge, A floats as well and leaks upwards through the clocked PMOS.
@@ -186,9 +189,10 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
      - The retention and minimum-clock transients switch D to the opposite value just after the hold time and let all nodes float together.
        Retention is judged by Q.
        Both data values and both clock phases are run.
-     - Not built yet.
-       The retention benches do not exist.
-       The pending row ``unbuilt:case:dynamic_worst_data`` stands for them.
+     - Built.
+       The retention transients of dff_tspc_x1 move D to the other value 0.5 ns after the capturing edge, in both clock phases and for both data values, judge retention by Q, and confirm the lowest rate with the same history.
+       ``test_flipping_d_does_not_give_the_longer_retention`` in ``tests/test_retention.py`` requires the flip to give no longer a retention than a run without it.
+       On the drawn cell at tt 125 C the flip takes the lowest clock from 0.158 to 1.13 MHz.
    * - 4
      - D0 of mux2_ser has no latch and must hold until the select has moved away, yet the plan checks only setup.
        If a routed block's flip-flop clock arrives 100 ps before the mux's and clock-to-output is 60 ps, the next D0 arrives 40 ps before the select moves, and the last 40 ps of a 250 ps bit can carry the wrong value.
@@ -200,8 +204,8 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
        mux2_ser does not exist.
        The pending row ``unbuilt:case:mux2_ser_d0_hold`` stands for it.
 
-The renewed lock lets signoff/pending take a row ``unbuilt:case:NAME`` for each case whose part is not built, and each case now has one.
-Nothing was simulated for them, since none of the parts exists yet.
+The renewed lock lets signoff/pending take a row ``unbuilt:case:NAME`` for each case whose part is not built.
+Cases 1 and 4 keep theirs, since their parts do not exist yet.
 
 Findings on the slice template as built
 ---------------------------------------

@@ -81,8 +81,18 @@ Cells
      - 11.52
      - 43.55
      - 22
+   * - dff_tspc_x1
+     - 12
+     - 5.76
+     - 21.77
+     - 11
+   * - div2
+     - 19
+     - 9.12
+     - 34.47
+     - 17
 
-The area is the one that ``signoff run signoff/central.toml`` reports (``dff_tgms_x1.area_um2``).
+The area is the one that ``signoff run signoff/central.toml`` reports (``CELL.area_um2``).
 
 Pins
 ----
@@ -110,13 +120,43 @@ Pins
      - Metal2
      - 10.56
      - signal
+   * - dff_tspc_x1
+     - CLK
+     - Metal2
+     - 0.96
+     - clock
+   * - dff_tspc_x1
+     - D
+     - Metal2
+     - 1.44
+     - signal
+   * - dff_tspc_x1
+     - Q
+     - Metal2
+     - 4.80
+     - signal
+   * - div2
+     - CLK
+     - Metal2
+     - 0.96
+     - clock
+   * - div2
+     - QB
+     - Metal2
+     - 7.20
+     - signal
+   * - div2
+     - Q
+     - Metal2
+     - 8.16
+     - signal
    * - every cell
      - VDD, VSS
      - Metal1
      - rails
      - power, ground
 
-dff_tgms_x1 takes Metal2 tracks at x = 3.36, 4.32, 6.24, 7.20 and 8.16 um for its own straps. Its LEF covers them with OBS, and the tiler keeps its Metal2 runs off them.
+dff_tgms_x1 takes Metal2 tracks at x = 3.36, 4.32, 6.24, 7.20 and 8.16 um for its own straps. dff_tspc_x1 takes Metal2 tracks at x = 0.48, 2.88 and 3.36 um, and div2 takes Metal2 tracks at x = 0.48, 2.88, 3.36, 4.80 and 6.24 um. Each LEF covers its straps with OBS, and the tiler keeps its Metal2 runs off them.
 
 Abstracts
 ---------
@@ -170,7 +210,7 @@ Every length is 0.13 um.
 Internal clock
 ~~~~~~~~~~~~~~
 
-The two clock inverters drive all eight transmission gates, so the skew between cn and cp sets how long both latches' input gates are half on. The wiring of cn and cp loads the inverters as well as the gates do, so they were sized on the extracted cell and not on the schematic. Each point below was drawn at its sizes, extracted by ``signoff extract`` and run on the study bench at typ_1p20V_27C by ``python -m ogee.resize dff_tgms_x1 nc=WIDTH pc=WIDTH --dir build/resize/NAME``. The two clock inverters share a rail column, so they take one size. Delays run from 50 % to 50 % and edges from 20 % to 80 %, from CLK at the pin, for a rising CLK. cn falls and cp rises on that edge.
+The two clock inverters drive all eight transmission gates, so the skew between cn and cp sets how long both latches' input gates are half on. The wiring of cn and cp loads the inverters as well as the gates do, so they were sized on the extracted cell and not on the schematic. Each point below was drawn at its sizes, extracted by ``signoff extract`` and run on the study bench at typ_1p20V_27C by ``python -m ogee.resize dff_tgms_x1 nc=WIDTH pc=WIDTH --clock cn cp --dir build/resize/NAME``. The two clock inverters share a rail column, so they take one size. Delays run from 50 % to 50 % and edges from 20 % to 80 %, from CLK at the pin, for a rising CLK. cn falls and cp rises on that edge.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +259,160 @@ The two clock inverters drive all eight transmission gates, so the skew between 
 A larger clock inverter shortens clock-to-output more than it lengthens setup, so total delay falls by 19 ps over the range, while energy per transition rises by 1.8 fJ. The largest size that the band allows, 0.42 / 0.64, gives the least total delay. Its 49.5 fJ stays under the 50.9 fJ of the drawing of 33 sites at the clock sizes of 0.30 / 0.46 (``signoff run signoff/central.toml``, bench versus_kit, before this drawing), so the cell takes it. On the falling CLK edge, the same run gives 45.0 ps from CLK to cn and 55.4 ps from cn to cp, with edges of 49.8 ps on cn and 36.7 ps on cp. The hold time is the larger of the two data edges, 59.6 ps for a rising D and 56.9 ps for a falling D. At the same clock sizes a smaller output inverter of 0.60 / 0.90 saves 0.8 fJ per transition and adds 0.2 ps of total delay (``python -m ogee.resize dff_tgms_x1 no=0.60 po=0.90 n2s=0.30 p2s=0.45 --dir build/resize/c42o60``). It would also weaken the cell's drive into the larger loads of its Liberty tables, so the output keeps 0.74 / 1.12. The command runs signoff's LVS match as part of the extraction, but no DRC.
 
 ``python -m ogee.study clock`` prints the internal clock of any extracted netlist, and ``tests/test_study.py`` holds it to a stand-in whose clock nodes are CLK delayed by ideal lines of 30 and 20 ps.
+
+dff_tspc_x1
+-----------
+
+The cell is the 9T true single-phase-clock flip-flop of Comparative study on low-power high-performance flip-flops (Section 2.4), with an output inverter, and it stores on the rising edge of CLK. The thesis's names (Appendix A, Table 9) are used in the schematic. The first stage (P1, P2 and N1) passes D inverted to x while CLK is low. The second stage precharges y through P3 while CLK is low and pulls it low through N2 and N3 while CLK is high if x is high. The third stage drives qn from y while CLK is high, through P4 and through N4 in series with N5. The output inverter NO and PO turns qn into Q, so that Q is driven in both clock phases. P2, the clocked device of the first stage, sits next to x. When D moves while CLK is high, P1 then shares no charge with x.
+
+The cell is dynamic. qn floats while CLK is low, and x and y float while CLK is high, so the cell loses its data if the clock stops. Its Liberty carries ``dont_use : true``, and doc/characterisation.rst gives its lowest clock rate.
+
+Drawing
+~~~~~~~
+
+The devices stand in two strips in each row. The first holds the first two stages, with P2, P1 and P3 over N1, N3 and N2. D and the clock reach P1 and N1, and P3 and N3, on common gates, while P2 and N2 have gates of their own in one row. The second strip holds the third stage and the output inverter on shared rail columns, with P4 over N5 on a common gate and N4 alone. The three series nodes p1, n3 and n4 are shared columns that carry no wire.
+
+The nets x, y and qn each have a column in both rows, one gate apart. The column of one row runs along its row in Metal1 to a Metal2 strap, which takes the other row's column and a track of the band. The middle band has three Metal1 tracks, A at y 1.17 um for x and y, B at 1.54 um for D and qn, and C at 1.91 um for the clock. They lie 0.37 um apart, because a via on one track needs the spacing of rule M1.b to the next. A gate contact's poly keeps 0.12 um from the Activ beside it, which allows up to 0.42 um of NMOS and 1.10 um of PMOS per finger.
+
+Sizes
+~~~~~
+
+The sizes are parameters of ``layout/dff_tspc.py``. A shared column needs one width on both sides, so P1, P2 and P3 take one width, as do N1, N2 and N3, and N4, N5 and P4 take the width of one finger of the output inverter. The layout source refuses other sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS w (um)
+     - PMOS w (um)
+   * - N1, P1, P2, first stage
+     - 0.42
+     - 0.80
+   * - N2, N3, P3, second stage
+     - 0.42
+     - 0.80
+   * - N4, N5, P4, third stage
+     - 0.42
+     - 0.80
+   * - NO, PO, output inverter, two fingers
+     - 0.84
+     - 1.60
+
+Every length is 0.13 um. The sizes were chosen on the extracted cell, because the wiring of x, y and qn loads the stages as much as their gates do. The first point below is the thesis's state 6 mapped onto the rules of the shared columns. Each point was drawn at its sizes, extracted and run on the study bench at typ_1p20V_27C by ``python -m ogee.resize dff_tspc_x1 NAME=WIDTH ... --dir build/resize/NAME``. .. list-table::
+   :header-rows: 1
+
+   * - First stage and P3, NMOS / PMOS (um)
+     - N2, N3 (um)
+     - Third stage and output finger, NMOS / PMOS (um)
+     - clock-to-output (ps)
+     - setup (ps)
+     - total delay (ps)
+     - energy per transition (fJ)
+   * - 0.30 / 0.55
+     - 0.30
+     - 0.37 / 0.56
+     - 160.3
+     - 78.7
+     - 239.0
+     - 28.3
+   * - 0.30 / 0.80
+     - 0.30
+     - 0.37 / 0.56
+     - 164.8
+     - 67.1
+     - 231.9
+     - 29.7
+   * - 0.37 / 0.55
+     - 0.37
+     - 0.37 / 0.56
+     - 151.3
+     - 81.6
+     - 233.0
+     - 28.8
+   * - 0.37 / 0.80
+     - 0.37
+     - 0.37 / 0.56
+     - 155.1
+     - 69.4
+     - 224.5
+     - 30.1
+   * - 0.42 / 0.80
+     - 0.42
+     - 0.42 / 0.64
+     - 147.0
+     - 72.2
+     - 219.2
+     - 31.5
+   * - 0.42 / 0.80
+     - 0.42
+     - 0.42 / 0.80
+     - 141.3
+     - 71.9
+     - 213.2
+     - 32.1
+   * - 0.42 / 1.00
+     - 0.42
+     - 0.42 / 0.64
+     - 149.3
+     - 66.2
+     - 215.6
+     - 32.5
+   * - 0.42 / 1.00
+     - 0.42
+     - 0.42 / 0.80
+     - 144.6
+     - 66.8
+     - 211.4
+     - 33.3
+
+The wider first stage charges x sooner and shortens setup, the wider N2 and N3 discharge y sooner, and the wider P4 charges qn sooner, which shortens clock-to-output. Each step costs energy, and the last ones gain 2 to 4 ps for about 1 fJ each. The cell takes the sixth point, 213.2 ps and 32.1 fJ, where a further 1.8 ps would cost 1.2 fJ. The first four points were drawn with track A at 1.12 um, which holds NMOS to 0.37 um per finger, and the fifth with tracks B and C 0.02 and 0.03 um lower than now. The last three are on the final tracks, so the sixth is the cell as drawn. At slow_1p08V_125C, ``python -m ogee.study measure`` gives it 341.0 ps and 25.9 fJ.
+
+div2
+----
+
+div2 is the TSPC core of dff_tspc_x1 with qn on the first stage's gate, so that every rising edge of CLK inverts the state. A buffer chain drives Q and QB into the demonstrator's word-clock net of 45 fF. The core's inverter on qn (NA and PA) makes q1, which follows the state. q1 drives QB through NQB and PQB, and drives q2 through NB and PB, and q2 drives Q through NQ and PQ. Q therefore follows the state one inverter later than QB follows its complement. The cell has no reset. It starts in state 0, with qn high, Q low and QB high, which signoff's ``start`` key gives for the logic check, the characteriser sets by ``.ic`` and the Verilog model sets as its initial value. Its Liberty carries ``dont_use : true``.
+
+The drawing is that of dff_tspc_x1 with the first stage's gate on qn's track and a third strip in each row for NB, NQB and NQ on shared rail columns. q1 reaches the gates of NB and NQB on track C beyond the clock's end, and q2 reaches NQ on track B beyond qn's end. The devices of the third strip are 0.74 um NMOS and 1.12 um PMOS per finger, so no wire of track A crosses it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS w (um)
+     - PMOS w (um)
+   * - the TSPC core
+     - as dff_tspc_x1
+     - as dff_tspc_x1
+   * - NA, PA, inverter on qn, two fingers
+     - 0.84
+     - 1.60
+   * - NB, PB, one finger
+     - 0.74
+     - 1.12
+   * - NQB, PQB and NQ, PQ, output inverters, two fingers each
+     - 1.48
+     - 2.24
+
+The output inverters are sized so that the 20 % to 80 % edges on Q and QB stay under 200 ps into 45 fF at slow_1p08V_125C, with each output reaching both rails, when div2 divides a 2 GHz clock. A single inverter from qn to Q was tried on the schematic first, and its edges were slower, because the inverter's gate then slowed qn itself. ``tests/test_div2.py`` holds the extracted cell to that limit at both CI corners, and its run (``pytest -s tests/test_div2.py``) printed these edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q rise (ps)
+     - Q fall (ps)
+     - QB rise (ps)
+     - QB fall (ps)
+     - Q after QB (ps)
+   * - typ_1p20V_27C
+     - 100
+     - 78
+     - 102
+     - 81
+     - 29 to 43
+   * - slow_1p08V_125C
+     - 154
+     - 128
+     - 157
+     - 132
+     - 50 to 67

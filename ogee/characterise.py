@@ -4,8 +4,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ogee import liberty, spice
-from ogee.liberty import Writer
+from ogee import liberty, spice, storage
+from ogee.liberty import LibertyError, Writer
 from ogee.spice import Job, Moving, SpiceError
 
 # Liberty indexes: input slew (20 % to 80 %) in ns, load in pF
@@ -35,6 +35,22 @@ MARGIN = 0.2e-9
 # Largest time step of every run. doc/characterisation.rst gives what it
 # costs in accuracy against 2 ps.
 TMAX = "20p"
+# The delay and slew tables run at this step or a finer one. At 20 ps a
+# 17 ps output edge into 2 fF read 26 ps.
+ARC_TMAX = "5p"
+
+
+def seconds(step):
+    """A SPICE time such as 20p in seconds."""
+    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)", step.strip().lower())
+    if not match:
+        raise SpiceError(f"time step {step!r} is not a number with a SPICE scale")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def finer(step, limit=ARC_TMAX):
+    return step if seconds(step) < seconds(limit) else limit
 
 
 def ramp(slew_ns):
@@ -52,7 +68,25 @@ class FlipFlop:
     dont_use: bool = False
 
 
-CELLS = {"dff_tgms_x1": FlipFlop("dff_tgms_x1")}
+@dataclass(frozen=True)
+class Divider:
+    """A divide-by-two that toggles on the rising clock edge, with true and complement outputs.
+
+    It has no reset. state_net is the internal net that is high in state 0,
+    where the output is low, and every deck starts each copy there."""
+    name: str
+    clock: str = "CLK"
+    output: str = "Q"
+    complement: str = "QB"
+    state_net: str = "qn"
+    dont_use: bool = False
+
+
+CELLS = {
+    "dff_tgms_x1": FlipFlop("dff_tgms_x1"),
+    "dff_tspc_x1": FlipFlop("dff_tspc_x1", dont_use=True),
+    "div2": Divider("div2", dont_use=True),
+}
 
 
 @dataclass
@@ -237,40 +271,170 @@ def read_pins(values, plan, corner, leakage, where):
 
 
 # leakage: every state at once, a copy of the cell for each
+#
+# A transient leads each copy to its state. Its mean supply current over the
+# last 10 ns is the draw of the running cell, which the energies leave out.
+# Liberty's leakage is the DC operating point of each state, with every net
+# of the cell set near its level at the end of that transient, which is where
+# the floating nodes of a dynamic cell come to rest once its clock stops.
+
+SETTLED_AT = 30e-9
+
+
+@dataclass(frozen=True)
+class Copy:
+    """One copy of a cell in a state: the bench's net on each port, each input's level and the outputs' levels."""
+    nets: dict
+    inputs: dict
+    outputs: dict
+
 
 def states():
     return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 
+def internal_nets(netlist, cell):
+    """The nets inside a subcircuit of a SPICE file that are not its ports, in the file's order."""
+    ports = {port.lower() for port in spice.subcircuit_ports(netlist, cell)}
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found, inside = {}, False
+    for line in text.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) >= 2 and words[1].lower() == cell.lower()
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        # a subcircuit instance ends with its model; R, C and L take two nets
+        if keyword[0] == "x":
+            nets = words[1:-1]
+        elif keyword[0] in "rcl":
+            nets = words[1:3]
+        else:
+            raise SpiceError(f"{netlist}: {cell} holds {words[0]}, whose nets are not read here")
+        for net in nets:
+            if net.lower() not in ports:
+                found.setdefault(net.lower(), net)
+    if not found:
+        raise SpiceError(f"{netlist}: {cell} has no internal net")
+    return list(found.values())
+
+
+def levels_at_rest(copies, internal):
+    """Measures of every copy's outputs and internal nets at the end of the leakage transient."""
+    lines, names = [], []
+    for k, copy in enumerate(copies):
+        for pin in copy.outputs:
+            lines.append(f".meas tran o{k}_{pin.lower()} find v({copy.nets[pin]}) at={SETTLED_AT:.6g}")
+            names.append(f"o{k}_{pin.lower()}")
+        for i, net in enumerate(internal):
+            lines.append(f".meas tran n{k}_{i} find v(x{k}.{net}) at={SETTLED_AT:.6g}")
+            names.append(f"n{k}_{i}")
+    return lines, names
+
+
+def leakage_copies(cell):
+    return [Copy({cell.data: f"d{k}", cell.clock: f"c{k}", cell.output: f"q{k}", "VDD": f"vdd{k}", "VSS": "0"},
+                 {cell.clock: c, cell.data: d}, {cell.output: q})
+            for k, (c, d, q) in enumerate(states())]
+
+
 def leakage_job(cell, corner, netlist, ports, folder):
     vdd = corner.vdd
     full = ramp(0.04)
+    copies = leakage_copies(cell)
     body, names = [], []
-    for k, (c, d, q) in enumerate(states()):
+    for k, ((c, d, q), copy) in enumerate(zip(states(), copies)):
         # capture q on a rising edge, then take the clock and data to the state
         clock = [(0.0, 0.0), (1e-9, 0.0), (1e-9 + full, vdd)]
         if c == 0:
             clock += [(3e-9, vdd), (3e-9 + full, 0.0)]
         data = [(0.0, q * vdd), (5e-9, q * vdd), (5e-9 + full, d * vdd)]
-        nets = {cell.data: f"d{k}", cell.clock: f"c{k}", cell.output: f"q{k}", "VDD": f"vdd{k}", "VSS": "0"}
         body += [f"vc{k} c{k} 0 {spice.pwl(clock)}", f"vd{k} d{k} 0 {spice.pwl(data)}",
-                 f"vdd{k} vdd{k} 0 {vdd:g}", instance(k, cell.name, ports, nets),
-                 f".meas tran l{k} avg i(vdd{k}) from=20n to=30n", f".meas tran v{k} find v(q{k}) at=30n"]
+                 f"vdd{k} vdd{k} 0 {vdd:g}", instance(k, cell.name, ports, copy.nets),
+                 f".meas tran l{k} avg i(vdd{k}) from={SETTLED_AT - 10e-9:.6g} to={SETTLED_AT:.6g}",
+                 f".meas tran v{k} find v(q{k}) at={SETTLED_AT:.6g}"]
         names += [f"l{k}", f"v{k}"]
-    text = deck(f"{cell.name} leakage in every state", corner, netlist, body, ".tran 1p 30n 0 100p")
+    lines, more = levels_at_rest(copies, internal_nets(netlist, cell.name))
+    text = deck(f"{cell.name} leakage in every state", corner, netlist, body + lines,
+                f".tran 1p {SETTLED_AT:.6g} 0 100p")
+    return Job(text, folder, names + more)
+
+
+def operating_job(cell_name, corner, netlist, ports, copies, values, folder):
+    """Each copy's DC operating point with its inputs held and its nets set near their levels at rest;
+    prints the power that all sources give and the outputs' levels."""
+    vdd = corner.vdd
+    internal = internal_nets(netlist, cell_name)
+    body, control, names = [], [], []
+    for k, copy in enumerate(copies):
+        supply = copy.nets["VDD"]
+        body += [f"v{supply} {supply} 0 {vdd:g}", instance(k, cell_name, ports, copy.nets)]
+        power = [f"{vdd:g} * i(v{supply})"]
+        for pin, level in copy.inputs.items():
+            net = copy.nets[pin]
+            body.append(f"v{net} {net} 0 {level * vdd:g}")
+            power.append(f"{level * vdd:g} * i(v{net})")
+        for pin in copy.outputs:
+            body.append(f".nodeset v({copy.nets[pin]})={values[f'o{k}_{pin.lower()}']:.6g}")
+        body += [f".nodeset v(x{k}.{net})={values[f'n{k}_{i}']:.6g}" for i, net in enumerate(internal)]
+        control += [f"let p{k} = -({' + '.join(power)})", f'echo "p{k} = $&p{k}"']
+        names.append(f"p{k}")
+        for pin in copy.outputs:
+            control += [f"let r{k}_{pin.lower()} = v({copy.nets[pin]})", f'echo "r{k}_{pin.lower()} = $&r{k}_{pin.lower()}"']
+            names.append(f"r{k}_{pin.lower()}")
+    text = deck(f"{cell_name} leakage at the operating point of every state", corner, netlist, body,
+                "\n".join([".control", "op", *control, ".endc"]))
     return Job(text, folder, names)
 
 
-def read_leakage(values, corner, where):
-    """Leakage power in W by state (CLK, D, Q)."""
-    found = {}
+def operating_powers(values, copies, vdd, where, dynamic):
+    """Leakage power in W of each copy at its operating point.
+
+    A static cell must keep each output at its level there. A dynamic cell may
+    lose it, where its floating nodes settle at the other level."""
+    found = []
+    for k, copy in enumerate(copies):
+        for pin, level in copy.outputs.items():
+            found_level = values[f"r{k}_{pin.lower()}"]
+            if not dynamic and abs(found_level - level * vdd) > SETTLED * vdd:
+                raise SpiceError(f"{where}: the operating point of state {k} holds {pin} at {found_level:.3f} V, "
+                                 f"not at {level * vdd:.2f} V")
+        if values[f"p{k}"] <= 0:
+            raise SpiceError(f"{where}: the operating point of state {k} takes {values[f'p{k}']:.3g} W "
+                             "from its sources")
+        found.append(values[f"p{k}"])
+    return found
+
+
+def supply_powers(currents, vdd, dynamic, where):
+    """The standing draw in W by state from the mean supply current of each, which the energies leave out.
+
+    In a cell with dynamic storage, a clock edge can pump a floating node past
+    the rail, and in that state the node returns charge to the supply for far
+    longer than the window. There only the mean over the states must be drawn
+    from the supply."""
+    found = {state: -current * vdd for state, current in currents.items()}
+    for state, power in found.items():
+        if power <= 0 and not dynamic:
+            raise SpiceError(f"{where}: state {state} draws {power:.3g} W from the supply")
+    mean = sum(found.values()) / len(found)
+    if mean <= 0:
+        raise SpiceError(f"{where}: the states draw {mean:.3g} W from the supply on the mean")
+    return found
+
+
+def read_leakage(values, corner, where, dynamic=False):
+    """The standing draw in W by state (CLK, D, Q) at the end of the leakage transient."""
     for k, state in enumerate(states()):
         settled(values[f"v{k}"], state[2], corner.vdd, f"{where}, state {state}")
-        power = -values[f"l{k}"] * corner.vdd
-        if power <= 0:
-            raise SpiceError(f"{where}: state {state} draws {power:.3g} W from the supply")
-        found[state] = power
-    return found
+    return supply_powers({state: values[f"l{k}"] for k, state in enumerate(states())}, corner.vdd, dynamic, where)
 
 
 # constraints: bisection on one copy
@@ -388,6 +552,228 @@ def constraint_job(cell, corner, netlist, ports, search, title, folder, step=TMA
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq",))
 
 
+# divider: every copy starts in state 0, and no data pin
+
+def state_check(cell, netlist):
+    if cell.state_net.lower() not in {net.lower() for net in internal_nets(netlist, cell.name)}:
+        raise SpiceError(f"{netlist}: {cell.name} has no net {cell.state_net}, "
+                         "which the decks set to start it in state 0")
+
+
+def initial(cell, copy, vdd):
+    return f".ic v(x{copy}.{cell.state_net})={vdd:g}"
+
+
+def divider_arc_job(cell, corner, netlist, ports, slew, folder, step=TMAX):
+    """Both clock edges in both states at one clock slew, a copy of the divider for each load.
+
+    Each copy has its own clock source, so that the first copy's gives the
+    clock pin's charge at the least load. The first rising edge toggles Q up
+    and the second down."""
+    vdd = corner.vdd
+    full = ramp(slew)
+    line = Timeline(vdd, full, {cell.clock: 0})
+    plan = {"rise": line.add(cell.clock, 1, full + SETTLE["arc"]),
+            "clock_fall_q1": line.add(cell.clock, 0, full + SETTLE["pin"]),
+            "fall": line.add(cell.clock, 1, full + SETTLE["arc"]),
+            "clock_fall_q0": line.add(cell.clock, 0, full + SETTLE["pin"])}
+    clock = line.source(cell.clock)
+    body, names = [], []
+    for k, load in enumerate(LOADS):
+        nets = {cell.clock: f"clk{k}", cell.output: f"q{k}", cell.complement: f"qb{k}", "VDD": f"vdd{k}", "VSS": "0"}
+        body += [f"vclk{k} clk{k} 0 {clock}", f"vdd{k} vdd{k} 0 {vdd:g}", instance(k, cell.name, ports, nets),
+                 f"cload{k} q{k} 0 {load:g}p", f"cloadb{k} qb{k} 0 {load:g}p", initial(cell, k, vdd),
+                 f".save v(q{k}) v(qb{k}) i(vdd{k})" + (" v(clk0) i(vclk0)" if k == 0 else "")]
+        for tag, event in plan.items():
+            window = f"from={event.start:.6g} to={event.end:.6g}"
+            body += [f".meas tran v{tag}_q{k} find v(q{k}) at={event.end - 1e-12:.6g}",
+                     f".meas tran v{tag}_qb{k} find v(qb{k}) at={event.end - 1e-12:.6g}"]
+            names += [f"v{tag}_q{k}", f"v{tag}_qb{k}"]
+            if tag in ("rise", "fall"):
+                body.append(f".meas tran e{tag}{k} integ i(vdd{k}) {window}")
+                names.append(f"e{tag}{k}")
+                for output in ("q", "qb"):
+                    edge = tag if output == "q" else sense(tag == "fall")
+                    first, last = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+                    node, name = f"{output}{k}", f"{output}{tag[0]}{k}"
+                    body += [crossing(f"t{name}", node, vdd / 2, edge, event.start),
+                             crossing(f"a{name}", node, first * vdd, edge, event.start),
+                             crossing(f"b{name}", node, last * vdd, edge, event.start)]
+                    names += [f"t{name}", f"a{name}", f"b{name}"]
+            if k == 0:
+                body.append(f".meas tran c_{tag} integ i(vclk0) {window}")
+                names.append(f"c_{tag}")
+                if tag.startswith("clock_fall"):
+                    body.append(f".meas tran e_{tag} integ i(vdd0) {window}")
+                    names.append(f"e_{tag}")
+    text = deck(f"{cell.name} clock-to-output at clock slew {slew} ns", corner, netlist, body,
+                f".tran 1p {line.stop:.6g} 0 {step}")
+    return Job(text, folder, names), plan
+
+
+def read_divider_arcs(values, plan, cell, corner, leakage, where):
+    """Delay and slew in ns of each output by load, the internal energy of each edge of Q in pJ by load,
+    the clock's falling-edge energy in pJ and its charge over each edge in pF at the least load."""
+    vdd = corner.vdd
+    outputs = {cell.output: "q", cell.complement: "qb"}
+    tables = {pin: {key: [] for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+              for pin in outputs}
+    energy = {"rise": [], "fall": []}
+    for k, load in enumerate(LOADS):
+        for tag, event in plan.items():
+            state = tag == "rise" or tag == "clock_fall_q1"
+            for pin, output in outputs.items():
+                level = state if output == "q" else not state
+                settled(values[f"v{tag}_{output}{k}"], level, vdd, f"{where}, load {load} pF, {pin} after {tag}")
+            if tag not in ("rise", "fall"):
+                continue
+            for pin, output in outputs.items():
+                edge = tag if output == "q" else sense(tag == "fall")
+                name = f"{output}{tag[0]}{k}"
+                delay = values[f"t{name}"] - event.time
+                slew = values[f"b{name}"] - values[f"a{name}"]
+                if delay <= 0 or slew <= 0:
+                    raise SpiceError(f"{where}, load {load} pF, {pin} {edge}: delay {delay:.3g} s "
+                                     f"or slew {slew:.3g} s is not positive")
+                tables[pin][f"cell_{edge}"].append(delay / NS)
+                tables[pin][f"{edge}_transition"].append(slew / NS)
+            # one output rises at every edge and draws its load's C V^2
+            spent = -vdd * values[f"e{tag}{k}"] - leakage * (event.end - event.start) - load * PF * vdd * vdd
+            energy[tag].append(spent / PF)
+    falls = [tag for tag in plan if tag.startswith("clock_fall")]
+    clock_fall = sum(-vdd * values[f"e_{tag}"] - leakage * (plan[tag].end - plan[tag].start)
+                     for tag in falls) / len(falls)
+    charge = {"clock_rise_q0": values["c_rise"], "clock_rise_q1": values["c_fall"],
+              "clock_fall_q1": values["c_clock_fall_q1"], "clock_fall_q0": values["c_clock_fall_q0"]}
+    return {"tables": tables, "energy": energy, "clock_fall": clock_fall / PF,
+            "charge": {tag: abs(value) / vdd / PF for tag, value in charge.items()}}
+
+
+def divider_states():
+    return [(c, s) for c in (0, 1) for s in (0, 1)]
+
+
+def divider_copies(cell):
+    return [Copy({cell.clock: f"c{k}", cell.output: f"q{k}", cell.complement: f"qb{k}", "VDD": f"vdd{k}", "VSS": "0"},
+                 {cell.clock: c}, {cell.output: s, cell.complement: 1 - s})
+            for k, (c, s) in enumerate(divider_states())]
+
+
+def divider_leakage_job(cell, corner, netlist, ports, folder):
+    """Every state of clock and divider at once, a copy for each, each led there from state 0."""
+    vdd = corner.vdd
+    full = ramp(0.04)
+    copies = divider_copies(cell)
+    body, names = [], []
+    for k, ((c, s), copy) in enumerate(zip(divider_states(), copies)):
+        # rising edges 4 ns apart until the state is s, the last one left high where the clock ends high
+        rises = 2 - s if c else s
+        clock, level = [(0.0, 0.0)], 0
+        for n in range(rises):
+            edges = [(1e-9 + 4e-9 * n, 1)]
+            if not (c and n == rises - 1):
+                edges.append((3e-9 + 4e-9 * n, 0))
+            for time, new in edges:
+                clock += [(time, level * vdd), (time + full, new * vdd)]
+                level = new
+        body += [f"vc{k} c{k} 0 {spice.pwl(clock)}", f"vdd{k} vdd{k} 0 {vdd:g}",
+                 instance(k, cell.name, ports, copy.nets), initial(cell, k, vdd),
+                 f".meas tran l{k} avg i(vdd{k}) from={SETTLED_AT - 10e-9:.6g} to={SETTLED_AT:.6g}",
+                 f".meas tran v{k} find v(q{k}) at={SETTLED_AT:.6g}", f".meas tran w{k} find v(qb{k}) at={SETTLED_AT:.6g}"]
+        names += [f"l{k}", f"v{k}", f"w{k}"]
+    lines, more = levels_at_rest(copies, internal_nets(netlist, cell.name))
+    text = deck(f"{cell.name} leakage in every state", corner, netlist, body + lines,
+                f".tran 1p {SETTLED_AT:.6g} 0 100p")
+    return Job(text, folder, names + more)
+
+
+def read_divider_leakage(values, corner, where, dynamic=False):
+    """The standing draw in W by state (CLK, state) at the end of the leakage transient."""
+    for k, state in enumerate(divider_states()):
+        settled(values[f"v{k}"], state[1], corner.vdd, f"{where}, state {state}, Q")
+        settled(values[f"w{k}"], 1 - state[1], corner.vdd, f"{where}, state {state}, QB")
+    return supply_powers({state: values[f"l{k}"] for k, state in enumerate(divider_states())}, corner.vdd, dynamic,
+                         where)
+
+
+@dataclass
+class Toggle:
+    """A bisection over the width of one clock pulse on two copies of a divider, by the state each starts from.
+
+    origin is the time of the rising edge that toggles them, as control text
+    where it moves."""
+    clocks: dict
+    low: float
+    high: float
+    origin: str
+    after: float
+    stop: float
+    floor: float
+
+
+def toggle_search(vdd, clock_full, phase):
+    """A clock pulse of width `shift`, high or low, measured at 50 %.
+
+    The copy from state 0 toggles up on the pulse and the copy from state 1
+    down. Fast edges before the pulse lead each copy to its state, with the
+    clock low before a high pulse and high before a low one."""
+    settle = SETTLE["constraint"]
+    fast = ramp(SLEWS[0])
+    wide = clock_full + settle
+    setup, free = opening(vdd)
+    if phase == "high":
+        edge = free + settle + clock_full / 2
+        pulse = [(edge - clock_full / 2, 0), (edge + clock_full / 2, vdd),
+                 (Moving(edge - clock_full / 2, 1), vdd), (Moving(edge + clock_full / 2, 1), 0)]
+        clocks = {0: [(0, 0)] + pulse, 1: setup + pulse}
+        origin, after = f"{edge:.9g}", edge - clock_full / 2
+        stop = edge + wide + clock_full / 2 + settle
+    else:
+        rise = free + settle + fast / 2
+        again = [(rise - fast / 2, 0), (rise + fast / 2, vdd)]
+        fall = rise + fast / 2 + settle + clock_full / 2
+        pulse = [(fall - clock_full / 2, vdd), (fall + clock_full / 2, 0),
+                 (Moving(fall - clock_full / 2, 1), 0), (Moving(fall + clock_full / 2, 1), vdd)]
+        clocks = {0: setup + again + pulse, 1: [(0, 0)] + again + pulse}
+        origin, after = f"({fall:.9g} + $trial)", fall
+        stop = fall + wide + clock_full / 2 + settle
+    floor = clock_full + TOLERANCE
+    return Toggle(clocks, floor, wide, origin, after, stop, floor)
+
+
+def toggle_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
+    """Both copies must start in their states, toggle with clock-to-output within the push-out
+    of their wide-pulse values, and end at the new state."""
+    vdd = corner.vdd
+    half = vdd / 2
+    body, sources = [], {}
+    for start, points in search.clocks.items():
+        nets = {cell.clock: f"clk{start}", cell.output: f"q{start}", cell.complement: f"qb{start}",
+                "VDD": f"vdd{start}", "VSS": "0"}
+        body += [f"vclk{start} clk{start} 0 {spice.pwl(points, search.high)}", f"vdd{start} vdd{start} 0 {vdd:g}",
+                 instance(start, cell.name, ports, nets), f"cload{start} q{start} 0 {CONSTRAINT_LOAD:g}p",
+                 f"cloadb{start} qb{start} 0 {CONSTRAINT_LOAD:g}p", initial(cell, start, vdd),
+                 f".save v(q{start}) v(qb{start})"]
+        sources[f"vclk{start}"] = points
+    when = [f"meas tran tq{start} when v(q{start})={half:.6g} {sense(start == 0)}=1 td={search.after:.9g}"
+            for start in (0, 1)]
+    measure = ["let tq0 = 1", when[0], "let tq1 = 1", when[1]]
+    ok = [f"((tq0 - {search.origin}) le {PUSHOUT} * $reference)",
+          f"((tq1 - {search.origin}) le {PUSHOUT} * $reference_fall)"]
+    for start in (0, 1):
+        for output, level in (("q", start), ("qb", 1 - start)):
+            for moment, at, value in (("start", search.after, level), ("end", search.stop - 1e-12, 1 - level)):
+                name = f"{output}{start}{moment}"
+                measure.append(f"meas tran {name} find v({output}{start}) at={at:.9g}")
+                ok.append(f"({name} {'gt' if value else 'lt'} {half:.6g})")
+    measure.append("let ok = " + " and ".join(ok))
+    reference = when + [f"let reference = tq0 - {search.origin}", f"let reference_fall = tq1 - {search.origin}",
+                        "set reference_fall = $&reference_fall"]
+    control = spice.bisection(sources, search.low, search.high, TOLERANCE,
+                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference)
+    return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq0", "tq1"))
+
+
 # one cell at one corner
 
 def capacitances(cell, charge):
@@ -400,6 +786,12 @@ def capacitances(cell, charge):
     }
 
 
+def divider_capacitance(cell, charge):
+    """The clock's rise and fall capacitance, the larger over the two states."""
+    return {cell.clock: {"rise": max(charge["clock_rise_q0"], charge["clock_rise_q1"]),
+                         "fall": max(charge["clock_fall_q0"], charge["clock_fall_q1"])}}
+
+
 def pulse_widths(bounds):
     """The least high and low pulse at each clock slew that lets either data value through."""
     return {phase: [max(bounds[(phase, level, slew)] for level in (0, 1)) for slew in CONSTRAINT_SLEWS]
@@ -408,7 +800,8 @@ def pulse_widths(bounds):
 
 @dataclass
 class Result:
-    cell: FlipFlop
+    """A divider's tables are kept by output pin, a flip-flop's by table."""
+    cell: FlipFlop | Divider
     corner: spice.Corner
     area: float
     tables: dict = field(default_factory=dict)
@@ -423,10 +816,12 @@ class Result:
 
 def plan_cell(cell, corner, netlist, folder, step=TMAX):
     """Every job of one cell at one corner, with what each one's reader needs."""
+    if isinstance(cell, Divider):
+        return plan_divider(cell, corner, netlist, folder, step)
     ports = spice.subcircuit_ports(netlist, cell.name)
     jobs = [("leakage", None, leakage_job(cell, corner, netlist, ports, folder / "leakage"))]
     for slew in SLEWS:
-        job, plan = arc_job(cell, corner, netlist, ports, slew, folder / f"arcs_{slew}", step)
+        job, plan = arc_job(cell, corner, netlist, ports, slew, folder / f"arcs_{slew}", finer(step))
         jobs.append(("arcs", (slew, plan), job))
         job, plan = pin_job(cell, corner, netlist, ports, slew, folder / f"pins_{slew}", step)
         jobs.append(("pins", (slew, plan), job))
@@ -451,12 +846,49 @@ def plan_cell(cell, corner, netlist, folder, step=TMAX):
     return jobs
 
 
-def collect(cell, corner, area, jobs, outputs):
+def plan_divider(cell, corner, netlist, folder, step=TMAX):
+    ports = spice.subcircuit_ports(netlist, cell.name)
+    state_check(cell, netlist)
+    jobs = [("leakage", None, divider_leakage_job(cell, corner, netlist, ports, folder / "leakage"))]
+    for slew in SLEWS:
+        job, plan = divider_arc_job(cell, corner, netlist, ports, slew, folder / f"arcs_{slew}", finer(step))
+        jobs.append(("arcs", (slew, plan), job))
+    for clock_slew in CONSTRAINT_SLEWS:
+        for phase in ("high", "low"):
+            search = toggle_search(corner.vdd, ramp(clock_slew), phase)
+            title = f"{cell.name} {phase} pulse toggling from either state, CLK slew {clock_slew} ns"
+            job = toggle_job(cell, corner, netlist, ports, search, title, folder / f"toggle_{phase}_{clock_slew}", step)
+            jobs.append(("pulse", (phase, clock_slew, search), job))
+    return jobs
+
+
+def operating_plan(cell, corner, netlist, folder, leakage_values):
+    """The job that finds the operating point of each leakage state, from the leakage transient's levels at rest."""
+    ports = spice.subcircuit_ports(netlist, cell.name)
+    copies = divider_copies(cell) if isinstance(cell, Divider) else leakage_copies(cell)
+    return operating_job(cell.name, corner, netlist, ports, copies, leakage_values, folder / "operating")
+
+
+def read_operating(cell, corner, values):
+    """Liberty's leakage in pW by state, from the operating points."""
+    dynamic = storage.kind(cell.name) == "dynamic"
+    where = f"{cell.name} at {corner.name}"
+    if isinstance(cell, Divider):
+        copies, keys = divider_copies(cell), divider_states()
+    else:
+        copies, keys = leakage_copies(cell), states()
+    powers = operating_powers(values, copies, corner.vdd, where, dynamic)
+    return {state: power * 1e12 for state, power in zip(keys, powers)}
+
+
+def collect(cell, corner, area, jobs, outputs, operating):
+    if isinstance(cell, Divider):
+        return collect_divider(cell, corner, area, jobs, outputs, operating)
     result = Result(cell, corner, area)
     where = f"{cell.name} at {corner.name}"
-    leakage = read_leakage(outputs[0], corner, where)
-    mean_leakage = sum(leakage.values()) / len(leakage)
-    result.leakage = {state: power * 1e12 for state, power in leakage.items()}
+    standing = read_leakage(outputs[0], corner, where, storage.kind(cell.name) == "dynamic")
+    mean_leakage = sum(standing.values()) / len(standing)
+    result.leakage = read_operating(cell, corner, operating)
     arcs, pins = {}, {}
     bounds = {"setup": {}, "hold": {}, "pulse": {}}
     for (kind, info, job), values in zip(jobs[1:], outputs[1:]):
@@ -496,6 +928,37 @@ def collect(cell, corner, area, jobs, outputs):
     return result
 
 
+def collect_divider(cell, corner, area, jobs, outputs, operating):
+    result = Result(cell, corner, area)
+    where = f"{cell.name} at {corner.name}"
+    standing = read_divider_leakage(outputs[0], corner, where, storage.kind(cell.name) == "dynamic")
+    mean_leakage = sum(standing.values()) / len(standing)
+    result.leakage = read_operating(cell, corner, operating)
+    arcs, pulse = {}, {}
+    for (kind, info, job), values in zip(jobs[1:], outputs[1:]):
+        if kind == "arcs":
+            slew, plan = info
+            arcs[slew] = read_divider_arcs(values, plan, cell, corner, mean_leakage, f"{where}, slew {slew} ns")
+        else:
+            phase, slew, search = info
+            pulse[(phase, slew)] = spice.boundary(values, f"{job.folder}", search.floor) / NS
+
+    # Every rising edge switches both outputs, so its whole energy goes on
+    # them, half on each, and the clock's own rising entry is zero. The split
+    # is exact where both outputs carry the same load.
+    for pin in (cell.output, cell.complement):
+        result.tables[pin] = {key: [arcs[s]["tables"][pin][key] for s in SLEWS]
+                              for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    for edge in ("rise", "fall"):
+        other = "fall" if edge == "rise" else "rise"
+        result.tables[cell.output][f"energy_{edge}"] = [[e / 2 for e in arcs[s]["energy"][edge]] for s in SLEWS]
+        result.tables[cell.complement][f"energy_{other}"] = [[e / 2 for e in arcs[s]["energy"][edge]] for s in SLEWS]
+    result.clock_power = {"rise": [0.0] * len(SLEWS), "fall": [arcs[s]["clock_fall"] for s in SLEWS]}
+    result.capacitance = divider_capacitance(cell, arcs[CAPACITANCE_SLEW]["charge"])
+    result.pulse = {phase: [pulse[(phase, s)] for s in CONSTRAINT_SLEWS] for phase in ("high", "low")}
+    return result
+
+
 # Liberty
 
 TEMPLATES = [
@@ -509,9 +972,9 @@ TEMPLATES = [
 
 
 def state_condition(cell, state):
-    clock, data, output = state
-    return "&".join(("" if value else "!") + pin for pin, value in
-                    ((cell.clock, clock), (cell.data, data), (cell.output, output)))
+    """A flip-flop's state is (CLK, D, Q) and a divider's (CLK, Q)."""
+    pins = (cell.clock, cell.output) if isinstance(cell, Divider) else (cell.clock, cell.data, cell.output)
+    return "&".join(("" if value else "!") + pin for pin, value in zip(pins, state))
 
 
 def write_cell(out, result):
@@ -527,9 +990,10 @@ def write_cell(out, result):
         out.attribute("when", state_condition(cell, state), quoted=True)
         out.attribute("value", liberty.number(power))
         out.close()
+    divider = isinstance(cell, Divider)
     out.open("ff", "IQ, IQN")
     out.attribute("clocked_on", cell.clock, quoted=True)
-    out.attribute("next_state", cell.data, quoted=True)
+    out.attribute("next_state", "IQN" if divider else cell.data, quoted=True)
     out.close()
 
     out.open("pin", cell.clock)
@@ -548,6 +1012,12 @@ def write_cell(out, result):
     out.table("fall_power", "energy_7", result.clock_power["fall"])
     out.close()
     out.close()
+
+    if divider:
+        write_output(out, cell, cell.output, "IQ", result.tables[cell.output])
+        write_output(out, cell, cell.complement, "IQN", result.tables[cell.complement])
+        out.close()
+        return
 
     out.open("pin", cell.data)
     out.attribute("direction", "input")
@@ -569,22 +1039,26 @@ def write_cell(out, result):
         out.close()
     out.close()
 
-    out.open("pin", cell.output)
+    write_output(out, cell, cell.output, "IQ", result.tables)
+    out.close()
+
+
+def write_output(out, cell, pin, function, tables):
+    out.open("pin", pin)
     out.attribute("direction", "output")
-    out.attribute("function", "IQ", quoted=True)
+    out.attribute("function", function, quoted=True)
     out.attribute("max_capacitance", liberty.number(LOADS[-1]))
     out.open("timing")
     out.attribute("related_pin", cell.clock, quoted=True)
     out.attribute("timing_type", "rising_edge")
     out.attribute("timing_sense", "non_unate")
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        out.table(key, "delay_7x7", result.tables[key])
+        out.table(key, "delay_7x7", tables[key])
     out.close()
     out.open("internal_power")
     out.attribute("related_pin", cell.clock, quoted=True)
-    out.table("rise_power", "energy_7x7", result.tables["energy_rise"])
-    out.table("fall_power", "energy_7x7", result.tables["energy_fall"])
-    out.close()
+    out.table("rise_power", "energy_7x7", tables["energy_rise"])
+    out.table("fall_power", "energy_7x7", tables["energy_fall"])
     out.close()
     out.close()
 
@@ -670,10 +1144,19 @@ def characterise(config, root, out, name, step=TMAX):
             folder = root / "build" / "characterise" / cell_name / corner.name
             plans.append((cell, corner, plan_cell(cell, corner, netlist, folder, step)))
     outputs = spice.run_all([job for _, _, jobs in plans for _, _, job in jobs])
-    results, at = {}, 0
+    # the operating points start from the levels at the end of each leakage transient
+    firsts, at = [], 0
     for cell, corner, jobs in plans:
+        firsts.append(outputs[at])
+        at += len(jobs)
+    operating = spice.run_all([operating_plan(cell, corner, root / "build" / "extracted" / f"{cell.name}.spice",
+                                              root / "build" / "characterise" / cell.name / corner.name, first)
+                               for (cell, corner, _), first in zip(plans, firsts)])
+    results, at = {}, 0
+    for (cell, corner, jobs), points in zip(plans, operating):
         cell_area = area(root / "build" / "lef" / f"{cell.name}.lef", cell.name)
-        results.setdefault(corner.name, []).append(collect(cell, corner, cell_area, jobs, outputs[at:at + len(jobs)]))
+        results.setdefault(corner.name, []).append(
+            collect(cell, corner, cell_area, jobs, outputs[at:at + len(jobs)], points))
         at += len(jobs)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -697,7 +1180,7 @@ def main(argv=None):
     began = time.monotonic()
     try:
         written = characterise(args.config, args.root, Path(args.root) / args.out, args.library, args.step)
-    except SpiceError as error:
+    except (SpiceError, LibertyError) as error:
         raise SystemExit(f"ogee.characterise: {error}")
     for path in written:
         print(f"wrote {path}")

@@ -526,28 +526,41 @@ def signoff_corner(environ):
     return corner, header.resolve(), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"])
 
 
-def versus_kit(cell, kit_netlist=KIT_NETLIST, environ=None, count=None):
-    """The ratios to the kit flip-flop and both cells' figures, as (name, value), at the corner that `signoff` sets."""
-    if cell == KIT_CELL:
-        raise StudyError(f"{cell} is the kit flip-flop that the cell is compared with")
+def versus_kit(cells, kit_netlist=KIT_NETLIST, environ=None, count=None):
+    """The ratios to the kit flip-flop and every cell's figures, as (name, value), at the corner that `signoff` sets.
+
+    `signoff` hands the bench one netlist that holds every cell of its `cell` key."""
+    if isinstance(cells, str):
+        raise StudyError(f"versus_kit takes a list of cells, not the string {cells!r}")
+    cells = list(cells)
+    if not cells:
+        raise StudyError("no cell to compare with the kit flip-flop")
+    if KIT_CELL in cells:
+        raise StudyError(f"{KIT_CELL} is the kit flip-flop that the cells are compared with")
+    if len(set(cells)) != len(cells):
+        raise StudyError(f"a cell is named twice in {', '.join(cells)}")
     corner, header, netlist, folder = signoff_corner(os.environ if environ is None else environ)
     if not Path(kit_netlist).is_file():
         raise StudyError(f"{kit_netlist} does not exist; `make` writes it with `signoff extract`")
+    netlists = {**{cell: netlist for cell in cells}, KIT_CELL: Path(kit_netlist)}
     included = f".include {header}\n"
-    jobs = (plan(corner, cell, netlist, folder / cell, included)
-            + plan(corner, KIT_CELL, kit_netlist, folder / KIT_CELL, included))
-    outputs = spice.run_all(jobs, count=count)
-    half = len(jobs) // 2
-    ours = collect(cell, corner, jobs[:half], outputs[:half])
-    theirs = collect(KIT_CELL, corner, jobs[half:], outputs[half:])
-    return versus(ours, theirs) + report(ours) + report(theirs)
+    plans = {name: plan(corner, name, path, folder / name, included) for name, path in netlists.items()}
+    outputs = spice.run_all([job for jobs in plans.values() for job in jobs], count=count)
+    results, at = {}, 0
+    for name, jobs in plans.items():
+        results[name] = collect(name, corner, jobs, outputs[at:at + len(jobs)])
+        at += len(jobs)
+    lines = []
+    for name in cells:
+        lines += versus(results[name], results[KIT_CELL]) + report(results[name])
+    return lines + report(results[KIT_CELL])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ogee.study", description="the flip-flop study bench")
     commands = parser.add_subparsers(dest="command", required=True)
     against = commands.add_parser("versus-kit", help=f"a cell against {KIT_CELL}, as a bench command of `signoff`")
-    against.add_argument("--cell", default="dff_tgms_x1")
+    against.add_argument("--cells", nargs="+", default=["dff_tgms_x1"])
     against.add_argument("--kit-netlist", default=str(KIT_NETLIST))
     one = commands.add_parser("measure", help="one cell at one corner, with the project's own models")
     one.add_argument("--cell", required=True)
@@ -567,7 +580,7 @@ def main(argv=None):
     began = time.monotonic()
     try:
         if args.command == "versus-kit":
-            lines = versus_kit(args.cell, args.kit_netlist)
+            lines = versus_kit(args.cells, args.kit_netlist)
         elif args.command == "clock":
             corner = spice.corner(args.corner_limits, args.corner)
             folder = Path(args.dir or Path("build") / "study" / args.cell / corner.name / "clock")

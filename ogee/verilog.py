@@ -28,18 +28,40 @@ def ps(value):
     return f"{value:.3f}"
 
 
+def data_source(cell, pin):
+    """The port that gives an output's next value, for the data source of its edge path.
+
+    A flip-flop's next state is its data pin. A divider's is its own stored
+    value inverted, which is on the port whose function is that inverse, so
+    Q's source is QB and QB's is Q. Icarus refuses an edge path without a
+    data source."""
+    storage = cell.find("ff")
+    if not storage:
+        raise LibertyError(f"cell {cell.name}: an edge arc without an ff group")
+    variables = [name.strip() for name in storage[0].name.split(",")]
+    next_state = storage[0].get("next_state")
+    functions = {p.name: p.attributes.get("function") for p in cell.find("pin")}
+    function = functions.get(pin)
+    if len(variables) == 2 and function in variables:
+        if next_state in functions and function == variables[0]:
+            return next_state
+        if next_state in variables:
+            wanted = next_state if function == variables[0] else variables[1 - variables.index(next_state)]
+            sources = [name for name, found in functions.items() if found == wanted]
+            if len(sources) == 1:
+                return sources[0]
+    raise LibertyError(f"cell {cell.name}: no port gives the next value of {pin}")
+
+
 def specify(cell):
     """The specify lines of one Liberty cell: clock-to-output paths, setup and hold, pulse widths."""
     lines = []
-    storage = cell.find("ff")
-    source = storage[0].get("next_state") if storage else None
     for pin in cell.find("pin"):
         for timing in pin.find("timing"):
             kind = timing.get("timing_type")
             related = timing.get("related_pin")
             if kind in ("rising_edge", "falling_edge"):
-                if source is None:
-                    raise LibertyError(f"cell {cell.name}: an edge arc without an ff group")
+                source = data_source(cell, pin.name)
                 edge = "posedge" if kind == "rising_edge" else "negedge"
                 rise = entry(timing.one("cell_rise"), DELAY_POINT)
                 fall = entry(timing.one("cell_fall"), DELAY_POINT)

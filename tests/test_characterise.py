@@ -1,10 +1,11 @@
 import itertools
+import os
 from pathlib import Path
 
 import pytest
 
 from ogee import characterise, liberty, spice
-from ogee.characterise import CONSTRAINT_SLEWS, LOADS, FlipFlop, Timeline
+from ogee.characterise import CONSTRAINT_SLEWS, LOADS, Divider, FlipFlop, Timeline
 from ogee.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -232,3 +233,364 @@ def test_hold_at_the_characteriser_step_against_2_ps(tmp_path):
                                           step)
         found[step] = spice.boundary(spice.run(job), step, search.floor)
     assert abs(found[characterise.TMAX] - found["2p"]) <= characterise.TOLERANCE, found
+
+
+# divider
+
+DIVIDER = Divider("div2")
+DIVIDER_PORTS = ["CLK", "Q", "QB", "VDD", "VSS"]
+
+
+def schematic(tmp_path, name):
+    """A cell's CDL with each MOS line as an instance of the kit's subcircuit, which ngspice can run."""
+    lines = [("X" + line) if line.startswith("M") else line
+             for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines()]
+    path = tmp_path / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def divider_arc_values(plan, delay=200e-12, slew=50e-12, energy=20e-15, clock_fall=5e-15, charge=3e-15, vdd=1.2):
+    """What ngspice would print for a divider with the given figures at every load."""
+    values = {}
+    for k, load in enumerate(LOADS):
+        for tag, event in plan.items():
+            state = tag in ("rise", "clock_fall_q1")
+            values[f"v{tag}_q{k}"] = vdd * state
+            values[f"v{tag}_qb{k}"] = vdd * (not state)
+            if tag in ("rise", "fall"):
+                values[f"e{tag}{k}"] = -(energy + load * 1e-12 * vdd * vdd) / vdd
+                for output in ("q", "qb"):
+                    name = f"{output}{tag[0]}{k}"
+                    values[f"t{name}"] = event.time + delay
+                    values[f"a{name}"] = event.time + delay - slew / 2
+                    values[f"b{name}"] = event.time + delay + slew / 2
+            elif k == 0:
+                values[f"e_{tag}"] = -clock_fall / vdd
+            if k == 0:
+                values[f"c_{tag}"] = -charge if tag in ("rise", "fall") else charge
+    return values
+
+
+def divider_arcs(tmp_path, slew=0.08):
+    return characterise.divider_arc_job(DIVIDER, TYPICAL, tmp_path / "div2.spice", DIVIDER_PORTS, slew, tmp_path)
+
+
+def test_divider_arc_job_prints_what_its_reader_takes(tmp_path):
+    job, plan = divider_arcs(tmp_path)
+    assert sorted(n.lower() for n in job.names) == sorted(divider_arc_values(plan))
+    assert len(job.names) == len(set(job.names))
+    for k in range(len(LOADS)):
+        assert f".ic v(x{k}.qn)=1.2\n" in job.deck
+    assert "uic" not in job.deck
+
+
+def test_read_divider_arcs(tmp_path):
+    _, plan = divider_arcs(tmp_path)
+    found = characterise.read_divider_arcs(divider_arc_values(plan), plan, DIVIDER, TYPICAL, 0.0, "test")
+    for pin in ("Q", "QB"):
+        assert found["tables"][pin]["cell_rise"] == pytest.approx([0.2] * len(LOADS))
+        assert found["tables"][pin]["fall_transition"] == pytest.approx([0.05] * len(LOADS))
+    # one output rises at each edge, and its load's C V^2 is taken off
+    assert found["energy"]["rise"] == pytest.approx([0.02] * len(LOADS))
+    assert found["energy"]["fall"] == pytest.approx([0.02] * len(LOADS))
+    assert found["clock_fall"] == pytest.approx(0.005)
+    assert found["charge"]["clock_rise_q1"] == pytest.approx(0.0025)
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_read_divider_arcs_at_and_past_the_settled_limit(tmp_path, past):
+    _, plan = divider_arcs(tmp_path)
+    values = divider_arc_values(plan)
+    # QB of the heaviest copy after the clock falls in state 1
+    values["vclock_fall_q1_qb6"] = 1.2 * characterise.SETTLED + (1e-6 if past else -1e-9)
+    if past:
+        with pytest.raises(SpiceError, match="load 0.1 pF, QB after clock_fall_q1"):
+            characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+    else:
+        characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+
+
+@pytest.mark.parametrize("figures, passes", [
+    ({"delay": 1e-15}, True), ({"delay": -1e-15}, False), ({"slew": 1e-15}, True), ({"slew": -1e-15}, False),
+])
+def test_read_divider_arcs_refuses_a_delay_or_slew_that_is_not_positive(tmp_path, figures, passes):
+    _, plan = divider_arcs(tmp_path)
+    values = divider_arc_values(plan, **figures)
+    if passes:
+        characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+    else:
+        with pytest.raises(SpiceError, match="load 0.001 pF, Q rise: .* not positive"):
+            characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+
+
+def fake_ngspice(tmp_path, monkeypatch, text):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "printed").write_text(text)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat {folder / 'printed'}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda lines: lines[:-1], "no value printed for"),
+    (lambda lines: lines[:3] + [lines[3].split("=")[0] + "= 1.2e-0x"] + lines[4:], "not a number"),
+    (lambda lines: [], "no value printed for"),
+])
+def test_divider_run_with_missing_or_garbled_output_fails(tmp_path, monkeypatch, edit, says):
+    job, plan = divider_arcs(tmp_path / "run")
+    lines = [f"{name} = {value:.6e}" for name, value in divider_arc_values(plan).items()]
+    fake_ngspice(tmp_path, monkeypatch, "\n".join(edit(lines)) + "\n")
+    with pytest.raises(SpiceError, match=says):
+        spice.run(job)
+
+
+def test_read_divider_leakage():
+    values = {f"l{k}": -(k + 1) * 1e-10 for k in range(4)}
+    for k, (clock, state) in enumerate(characterise.divider_states()):
+        values[f"v{k}"], values[f"w{k}"] = 1.2 * state, 1.2 * (1 - state)
+    found = characterise.read_divider_leakage(values, TYPICAL, "test")
+    assert found[(1, 1)] == pytest.approx(4.8e-10)
+    values["w2"] = 1.2 * 0.95 - 1e-6
+    with pytest.raises(SpiceError, match=r"state \(1, 0\), QB"):
+        characterise.read_divider_leakage(values, TYPICAL, "test")
+    values["w2"] = 1.2
+    values["l1"] = 0.0
+    with pytest.raises(SpiceError, match=r"state \(0, 1\) draws"):
+        characterise.read_divider_leakage(values, TYPICAL, "test")
+    assert characterise.read_divider_leakage(values, TYPICAL, "test", dynamic=True)[(0, 1)] == 0.0
+
+
+@pytest.mark.parametrize("dynamic", [False, True])
+@pytest.mark.parametrize("returned, passes", [(0.999e-9, True), (1.001e-9, False)])
+def test_supply_powers_at_and_past_the_mean(dynamic, returned, passes):
+    # three states draw 1 nA together, and the fourth returns just less or just more
+    currents = {"a": -1e-9 / 3, "b": -1e-9 / 3, "c": -1e-9 / 3, "d": returned}
+    if passes and dynamic:
+        found = characterise.supply_powers(currents, 1.2, dynamic, "test")
+        assert found["d"] == pytest.approx(-1.2 * returned)
+    else:
+        with pytest.raises(SpiceError, match="state d draws" if not dynamic else "on the mean"):
+            characterise.supply_powers(currents, 1.2, dynamic, "test")
+
+
+@pytest.mark.parametrize("small, large", [(1.0, 2.0), (2.0, 1.0)])
+def test_divider_capacitance_takes_the_larger_state_in_either_order(small, large):
+    charge = {"clock_rise_q0": small, "clock_rise_q1": large, "clock_fall_q0": large, "clock_fall_q1": small}
+    assert characterise.divider_capacitance(DIVIDER, charge) == {"CLK": {"rise": 2.0, "fall": 2.0}}
+
+
+def rises_before(points, time):
+    """Rising ramps of a PWL that end by the given time, at a trial of 0."""
+    ends = [t.at(0.0) if isinstance(t, spice.Moving) else t for t, _ in points]
+    return sum(1 for k in range(1, len(points)) if points[k][1] > points[k - 1][1] and ends[k] <= time)
+
+
+@pytest.mark.parametrize("slew, phase", list(itertools.product(CONSTRAINT_SLEWS, ("high", "low"))))
+def test_toggle_searches_lead_each_copy_to_its_state(slew, phase):
+    search = characterise.toggle_search(1.2, characterise.ramp(slew), phase)
+    assert search.low < search.high
+    assert search.stop > search.after
+    for start, points in search.clocks.items():
+        for trial in (search.low, search.high):
+            spice.pwl(points, trial)
+        # a copy starts in state 0, and each rising edge before the measured one toggles it
+        assert rises_before(points, search.after) % 2 == start
+        assert points[-1][1] == (1.2 if phase == "low" else 0)
+
+
+def test_toggle_job_starts_both_copies_in_state_0_and_moves_both_clocks(tmp_path):
+    search = characterise.toggle_search(1.2, characterise.ramp(0.08), "low")
+    job = characterise.toggle_job(DIVIDER, TYPICAL, tmp_path / "div2.spice", DIVIDER_PORTS, search, "toggle", tmp_path)
+    assert ".ic v(x0.qn)=1.2\n" in job.deck and ".ic v(x1.qn)=1.2\n" in job.deck
+    assert "alter @vclk0[pwl]" in job.deck and "alter @vclk1[pwl]" in job.deck
+    assert job.may_fail == ("tq0", "tq1")
+
+
+DEVICE = "X1 qn CLK VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+
+
+@pytest.mark.parametrize("inside, outside, passes", [
+    (DEVICE, "", True),
+    ("X1 qm CLK VSS VSS sg13_lv_nmos\n+ w=1u l=0.13u\nRqn qm qn 10\n", "", True),
+    ("", DEVICE, False),
+    ("* " + DEVICE, "", False),
+    ("", "", False),
+])
+def test_state_net_must_be_inside_the_divider(tmp_path, inside, outside, passes):
+    path = tmp_path / "div2.spice"
+    path.write_text(f".subckt other A\n{outside}.ends\n.subckt div2 CLK Q QB VDD VSS\n"
+                    f"X0 qm CLK VSS VSS sg13_lv_nmos w=1u l=0.13u\n{inside}.ends\n")
+    if passes:
+        characterise.state_check(DIVIDER, path)
+    else:
+        with pytest.raises(SpiceError, match="has no net qn"):
+            characterise.state_check(DIVIDER, path)
+
+
+def divider_outputs(jobs, energy=20e-15):
+    """What the runs of a divider would print, with the stated edge energy."""
+    outputs = []
+    for kind, info, _ in jobs:
+        if kind == "leakage":
+            values = {f"l{k}": -1e-10 for k in range(4)}
+            for k, (clock, state) in enumerate(characterise.divider_states()):
+                values[f"v{k}"], values[f"w{k}"] = 1.2 * state, 1.2 * (1 - state)
+        elif kind == "arcs":
+            values = divider_arc_values(info[1], energy=energy)
+        else:
+            values = {"ogee_reference": 2e-10, "ogee_high_passes": 1, "ogee_low_passes": 0, "ogee_boundary": 1.5e-10}
+        outputs.append(values)
+    return outputs
+
+
+def test_divider_energy_is_shared_between_its_outputs(tmp_path):
+    netlist = tmp_path / "div2.spice"
+    netlist.write_text(".subckt div2 CLK Q QB VDD VSS\nX0 qn CLK VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    jobs = characterise.plan_cell(DIVIDER, TYPICAL, netlist, tmp_path / "runs")
+    assert [kind for kind, _, _ in jobs].count("pulse") == 2 * len(CONSTRAINT_SLEWS)
+    operating = {**{f"p{k}": 1e-10 for k in range(4)},
+                 **{f"r{k}_{pin}": 0.6 for k in range(4) for pin in ("q", "qb")}}
+    found = characterise.collect(DIVIDER, TYPICAL, 10.0, jobs, divider_outputs(jobs), operating)
+    # 20 fJ an edge, less 0.1 nA of leakage at 1.2 V over its window
+    plan = next(info[1] for kind, info, _ in jobs if kind == "arcs")
+    half = {edge: (20e-15 - 1.2e-10 * (plan[edge].end - plan[edge].start)) / 2 / 1e-12 for edge in ("rise", "fall")}
+    assert found.tables["Q"]["energy_rise"][3] == pytest.approx([half["rise"]] * len(LOADS))
+    assert found.tables["QB"]["energy_fall"][3] == pytest.approx([half["rise"]] * len(LOADS))
+    assert found.tables["QB"]["energy_rise"][3] == pytest.approx([half["fall"]] * len(LOADS))
+    assert found.clock_power["rise"] == [0.0] * len(characterise.SLEWS)
+    assert found.pulse == {"high": [0.15] * 3, "low": [0.15] * 3}
+
+
+def divider_result(dont_use=True):
+    found = characterise.Result(Divider("div2", dont_use=dont_use), TYPICAL, 34.0)
+    grid = [[0.1] * len(LOADS) for _ in characterise.SLEWS]
+    for pin in ("Q", "QB"):
+        found.tables[pin] = {key: grid for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                                   "energy_rise", "energy_fall")}
+    line = [0.01] * len(characterise.SLEWS)
+    found.clock_power = {"rise": [0.0] * len(line), "fall": line}
+    found.capacitance = {"CLK": {"rise": 0.002, "fall": 0.003}}
+    found.pulse = {"high": [0.1] * 3, "low": [0.1] * 3}
+    found.leakage = {state: 100.0 + k for k, state in enumerate(characterise.divider_states())}
+    return found
+
+
+def test_divider_library_reads_back():
+    library = liberty.parse(characterise.library("ogee_case_typ", TYPICAL, [result(), divider_result()]))
+    cell = library.one("cell", "div2")
+    assert cell.get("dont_use") == "true"
+    assert cell.get("cell_leakage_power") == "101.5"
+    assert [g.get("when") for g in cell.find("leakage_power")] == ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"]
+    storage = cell.one("ff")
+    assert (storage.name, storage.get("clocked_on"), storage.get("next_state")) == ("IQ, IQN", "CLK", "IQN")
+    assert sorted(pin.name for pin in cell.find("pin")) == ["CLK", "Q", "QB"]
+    assert cell.one("pin", "Q").get("function") == "IQ"
+    assert cell.one("pin", "QB").get("function") == "IQN"
+    for name in ("Q", "QB"):
+        timing = cell.one("pin", name).one("timing")
+        assert (timing.get("timing_type"), timing.get("timing_sense")) == ("rising_edge", "non_unate")
+    assert cell.one("pin", "CLK").one("timing").get("timing_type") == "min_pulse_width"
+    assert "dont_use" not in library.one("cell", "dff_case_x1").attributes
+
+
+def test_divider_leakage_deck_starts_every_copy_in_state_0(tmp_path):
+    # the schematic, so that the test needs no extraction
+    netlist = schematic(tmp_path, "div2")
+    ports = spice.subcircuit_ports(netlist, "div2")
+    job = characterise.divider_leakage_job(DIVIDER, TYPICAL, netlist, ports, tmp_path / "leakage")
+    # qn before the first clock edge; without the .ic lines it starts halfway
+    extra = [f".meas tran qn{k} find v(x{k}.qn) at=0.5n" for k in range(4)]
+    job.deck = job.deck.replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
+    job.names += [f"qn{k}" for k in range(4)]
+    values = spice.run(job)
+    assert [values[f"qn{k}"] for k in range(4)] == pytest.approx([1.2] * 4, abs=0.05 * 1.2)
+    found = characterise.read_divider_leakage(values, TYPICAL, "div2 schematic")
+    assert sorted(found) == characterise.divider_states()
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_toggle_job_on_the_schematic(tmp_path, swapped):
+    netlist = schematic(tmp_path, "div2")
+    ports = spice.subcircuit_ports(netlist, "div2")
+    search = characterise.toggle_search(1.2, characterise.ramp(0.01), "high")
+    if swapped:
+        # each copy then enters the pulse in the other's state
+        search.clocks = {0: search.clocks[1], 1: search.clocks[0]}
+    job = characterise.toggle_job(DIVIDER, TYPICAL, netlist, ports, search, "toggle", tmp_path / "run")
+    if swapped:
+        with pytest.raises(SpiceError, match="tq0 is not available"):
+            spice.boundary(spice.run(job), "toggle", search.floor)
+    else:
+        found = spice.boundary(spice.run(job), "toggle", search.floor)
+        assert search.floor < found < search.high
+
+
+
+NETS = """.subckt cell A Y VDD VSS
+X0 n1 A VSS VSS sg13_lv_nmos w=1u
++ l=0.13u
+X1 Y n1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+R0 n1 n1__a 12.5
+C0 n1__a VSS 1f
+* X9 hidden A VSS VSS sg13_lv_nmos
+.ends
+"""
+
+
+def test_internal_nets_are_the_nets_that_are_not_ports(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETS)
+    assert characterise.internal_nets(path, "cell") == ["n1", "n1__a"]
+
+
+@pytest.mark.parametrize("body, says", [
+    ("M0 n1 A VSS VSS nmos\n", "whose nets are not read here"),
+    ("X0 Y A VSS VSS sg13_lv_nmos w=1u\n", "no internal net"),
+])
+def test_internal_nets_refuse_what_they_cannot_read(tmp_path, body, says):
+    path = tmp_path / "cell.spice"
+    path.write_text(f".subckt cell A Y VDD VSS\n{body}.ends\n")
+    with pytest.raises(SpiceError, match=says):
+        characterise.internal_nets(path, "cell")
+
+
+def test_operating_job_sets_every_net_and_holds_the_inputs(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETS.replace("A Y VDD VSS", "D CLK Q VDD VSS").replace(" A ", " D ").replace("X1 Y", "X1 Q"))
+    copies = characterise.leakage_copies(CELL)[:2]
+    values = {"o0_q": 0.01, "o1_q": 1.19, "n0_0": 1.2, "n0_1": 1.1, "n1_0": 0.0, "n1_1": 0.02}
+    job = characterise.operating_job("cell", TYPICAL, path, PORTS, copies, values, tmp_path)
+    assert ".nodeset v(x1.n1__a)=0.02" in job.deck and ".nodeset v(q0)=0.01" in job.deck
+    assert "vc1 c1 0 0" in job.deck and "vd1 d1 0 0" in job.deck
+    assert "\nop\n" in job.deck and job.names == ["p0", "r0_q", "p1", "r1_q"]
+
+
+@pytest.mark.parametrize("dynamic, level, power, says", [
+    (False, 0.05, 1e-10, None),
+    (False, 0.07, 1e-10, "holds Q at 0.070 V"),
+    (True, 0.6, 1e-10, None),
+    (True, 0.0, 0.0, "takes 0 W"),
+    (False, 0.0, -1e-12, "takes -1e-12 W"),
+])
+def test_operating_powers_at_and_past_their_limits(dynamic, level, power, says):
+    copies = [characterise.Copy({"Q": "q0"}, {"CLK": 0}, {"Q": 0})]
+    values = {"p0": power, "r0_q": level}
+    if says is None:
+        assert characterise.operating_powers(values, copies, 1.2, "test", dynamic) == [power]
+    else:
+        with pytest.raises(SpiceError, match=says):
+            characterise.operating_powers(values, copies, 1.2, "test", dynamic)
+
+
+@pytest.mark.parametrize("step, chosen", [("20p", "5p"), ("2p", "2p"), ("5p", "5p"), ("4.9p", "4.9p"), ("1n", "5p")])
+def test_arcs_run_at_the_finer_step(step, chosen):
+    assert characterise.finer(step) == chosen
+
+
+@pytest.mark.parametrize("step", ["", "five", "5x", "-5p"])
+def test_a_garbled_step_is_refused(step):
+    with pytest.raises(SpiceError, match="not a number"):
+        characterise.seconds(step)

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -202,12 +203,28 @@ def test_a_missing_or_garbled_signoff_environment_fails(tmp_path, change):
 
 def test_versus_kit_fails_without_the_kit_netlist(tmp_path):
     with pytest.raises(StudyError, match="signoff extract"):
-        study.versus_kit("dff_tgms_x1", tmp_path / "sg13g2_dfrbp_1.spice", signoff_environment(tmp_path))
+        study.versus_kit(["dff_tgms_x1"], tmp_path / "sg13g2_dfrbp_1.spice", signoff_environment(tmp_path))
 
 
-def test_versus_kit_refuses_the_kit_cell_against_itself(tmp_path):
-    with pytest.raises(StudyError):
-        study.versus_kit(study.KIT_CELL, tmp_path / "sg13g2_dfrbp_1.spice", signoff_environment(tmp_path))
+@pytest.mark.parametrize("cells, says", [
+    ([study.KIT_CELL], "the kit flip-flop"),
+    (["dff_tgms_x1", study.KIT_CELL], "the kit flip-flop"),
+    (["dff_tgms_x1", "dff_tgms_x1"], "named twice"),
+    ([], "no cell"),
+    ("dff_tgms_x1", "a list of cells"),
+])
+def test_versus_kit_refuses_cells_it_cannot_compare(tmp_path, cells, says):
+    with pytest.raises(StudyError, match=says):
+        study.versus_kit(cells, tmp_path / "sg13g2_dfrbp_1.spice", signoff_environment(tmp_path))
+
+
+def test_versus_kit_needs_every_cell_in_the_netlist(tmp_path):
+    kit_netlist = tmp_path / "sg13g2_dfrbp_1.spice"
+    kit_netlist.write_text("* kit\n")
+    environment = signoff_environment(tmp_path)
+    Path(environment["SIGNOFF_NETLIST"]).write_text(".subckt dff_tgms_x1 D CLK Q VDD VSS\n.ends\n")
+    with pytest.raises(SpiceError, match="holds no subcircuit dff_tspc_x1"):
+        study.versus_kit(["dff_tgms_x1", "dff_tspc_x1"], kit_netlist, environment)
 
 
 def test_the_hold_reader_takes_its_own_name():

@@ -1,10 +1,12 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from ogee import characterise, liberty, verilog
 from ogee.liberty import LibertyError
-from tests.test_characterise import TYPICAL, result
+from tests.test_characterise import TYPICAL, divider_result, result
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -79,3 +81,58 @@ def test_committed_models_match_the_committed_library():
     for cell in committed.find("cell"):
         model = ROOT / "cells" / f"{cell.name}.v"
         assert verilog.update(model, committed, source) == model.read_text(), f"make verilog rewrites {model.name}"
+
+
+def divider_library():
+    found = divider_result()
+    found.tables["Q"] = dict(found.tables["Q"], cell_rise=[[0.2] * 7] * 7, cell_fall=[[0.3] * 7] * 7)
+    found.tables["QB"] = dict(found.tables["QB"], cell_rise=[[0.25] * 7] * 7, cell_fall=[[0.35] * 7] * 7)
+    found.pulse = {"high": [0.1, 0.12, 1.0], "low": [0.04, 0.14, 1.0]}
+    return liberty.parse(characterise.library("ogee_case_typ", TYPICAL, [found]))
+
+
+def test_specify_of_a_divider_takes_each_output_from_the_other():
+    lines = verilog.specify(divider_library().one("cell", "div2"))
+    assert lines == ["    $width(posedge CLK, 0.120);", "    $width(negedge CLK, 0.140);",
+                     "    (posedge CLK => (Q : QB)) = (0.200, 0.300);",
+                     "    (posedge CLK => (QB : Q)) = (0.250, 0.350);"]
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda cell: cell.one("ff").attributes.update(next_state="IQX"), "no port gives the next value of Q"),
+    (lambda cell: cell.one("pin", "QB").attributes.update(function="IQ"), "no port gives the next value of Q"),
+    (lambda cell: cell.groups.remove(cell.one("ff")), "an edge arc without an ff group"),
+])
+def test_edge_path_without_a_port_for_the_next_value_is_refused(edit, says):
+    cell = divider_library().one("cell", "div2")
+    edit(cell)
+    with pytest.raises(LibertyError, match=says):
+        verilog.specify(cell)
+
+
+def test_divider_model_compiles_with_its_block_and_toggles(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    model = tmp_path / "div2.v"
+    model.write_text(verilog.update(ROOT / "cells" / "div2.v", divider_library(), "lib/case.lib"))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+  reg clk = 0;
+  wire q, qb;
+  div2 dut (clk, q, qb);
+  initial begin
+    #1 $display("%b%b", q, qb);
+    repeat (3) begin
+      #1 clk = 1;
+      #1 $display("%b%b", q, qb);
+      clk = 0;
+    end
+  end
+endmodule
+""")
+    run = subprocess.run(["iverilog", "-g2012", "-o", tmp_path / "bench.vvp", model, bench],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    run = subprocess.run(["vvp", "-n", tmp_path / "bench.vvp"], capture_output=True, text=True)
+    assert run.stdout.split() == ["01", "10", "01", "10"], run.stdout + run.stderr

@@ -1,4 +1,4 @@
-* Stand-ins for dff_tgms_x1 in the stopped-clock bench's own test. Each has
+* Stand-ins for the flip-flops of the stopped-clock bench in its own test. Each has
 * the cell's ports and a known way of holding data.
 
 * holds nothing: Q follows D through a resistor
