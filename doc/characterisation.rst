@@ -49,7 +49,7 @@ Tables
 
 One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails.
 
-The delay, slew and energy transients take a largest time step of 5 ps, and every other run 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, dff_tgms_x1's figures at 5 ps lie within 0.8 ps. At 20 ps its output transitions at the smallest loads came out up to 16 % long, and on div2 a rising Q into 2 fF read 26 ps where signoff's arcs check found 17 ps, so the tables no longer run at 20 ps. The constraint searches stay at 20 ps, which puts one hold time of dff_tgms_x1 4.3 ps short of the 2 ps run. A characterisation at 5 ps throughout took 391 s for dff_tgms_x1 alone on two cores, more than the three cells now take together at the mixed steps. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
+The delay, slew and energy transients take a largest time step of 5 ps, and every other run 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, dff_tgms_x1's figures at 5 ps lie within 0.8 ps. At 20 ps its output transitions at the smallest loads came out up to 16 % long, and on div2 a rising Q into 2 fF read 26 ps where signoff's arcs check found 17 ps, so the tables no longer run at 20 ps. The constraint searches stay at 20 ps, which puts one hold time of dff_tgms_x1 4.3 ps short of the 2 ps run. A characterisation at 5 ps throughout took 391 s for dff_tgms_x1 alone on two cores, close to the 424 s that the three cells now take together at the mixed steps. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
 
 Each constraint point is found by bisection on one copy loaded with 5 fF. One ngspice process runs the whole bisection, moving the data or clock edge for each trial without parsing the circuit again. The bisection runs until the bracket is under 1 ps, and the Liberty figure is the passing end. Before the search the run checks that the bracket's passing end passes and its failing end fails, and it stops with an error where either does not hold.
 
@@ -249,4 +249,4 @@ Workers and run time
 
 Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
 
-The characterisation of dff_tgms_x1 at both CI corners took 136, 248 and 203 s under ``taskset -c 0,1`` in three clean-clone runs of ``.ci/run`` on the same commit's characteriser (126 runs, ``make lib``). The runs are the same each time, so the spread is the machine's. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present drawing.
+The characterisation of dff_tgms_x1, dff_tspc_x1 and div2 at both CI corners took 424 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``). Each flip-flop takes 63 runs at each corner and div2 14, and each cell adds one operating-point run at each corner. Before the two dynamic cells and the 5 ps delay tables, dff_tgms_x1 alone took 136, 248 and 203 s in three clean-clone runs on one commit, so the machine's spread is large. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present cells.

@@ -305,3 +305,54 @@ One reviewer who had no part in the work was given the requirements of the issue
      - low
      - The test holds the edges of both CLK edges to the pin's slew of the same edge. doc/slice.rst states that the command runs signoff's LVS match and no DRC.
      - ``tests/test_study.py`` (``test_internal_clock_by_hand``).
+
+Findings on dff_tspc_x1, div2 and their retention
+-------------------------------------------------
+
+One reviewer who had no part in the work was given the requirements of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C" and the change. All four findings rest on commands the reviewer ran. For E1 and E3 the reviewer ran the retention bench at the kit's ff, sf and fs models at 125 C from a limits file of its own, corners that CI does not run. The reviewer also found the 5 ps step of the delay tables within 0.4 ps of a 1 ps step, div2's edges into 45 fF as doc/slice.rst gives them, and the dont_use test, both planted faults and the stopped-clock control working.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the clock held high in state 1, div2's x leaks up and y comes to rest at about 0.68 V, just above its trip point, 0.33 us after the edge at tt 125 C.
+       Q keeps its level, so the bench counts the case as holding, but the next phase starts from those levels.
+       At sf 1.2 V 125 C the bench's rate of 0.495 MHz then fails its own confirming transient at 1.25 times that rate, and clocked runs put the lowest rate between 0.62 and 0.8 MHz.
+     - medium
+     - None in this issue.
+       Where the lowest rate is too low, the confirming transient fails the bench, so no figure passes that the cell cannot keep.
+       At the CI corners the confirming transient keeps every bit, and the reviewer's runs kept every bit over 16 cycles.
+       A search of the rate with the confirming deck, or a stronger N1, belongs with the five-corner configurations.
+     - The confirming transient of the bench ``retention``.
+   * - E2
+     - Where the stage that a node drives never crosses half the supply in the node's DC sweep, the bench stopped with an error, although the node then holds.
+       At fs 1.08 V 125 C this stopped the bench on dff_tspc_x1, whose x held Q at 0 V for the whole 1 ms.
+     - medium
+     - Such a node holds.
+     - Fixed.
+       ``tests/test_retention.py`` (``test_trip_point_where_the_next_stage_crosses_half_the_supply`` and ``test_a_node_whose_next_stage_never_turns_over_holds``, each just short of half the supply and just past it).
+   * - E3
+     - The integral on div2's x with the clock held high in state 1 holds y at its level, which keeps qn, the gate of N1, at 0 V.
+       The cell's own loop from qn to N1 is then missing, and the integral gives 0.30 us at tt 125 C where the transient holds for 1 ms.
+       Only the case that sets the figure is compared, so this passes at the CI corners.
+       At fs 1.08 V 125 C this case sets the figure, and a ratio of 5.95 fails the bench on a cell that works.
+     - medium
+     - None in this issue.
+       The bench fails rather than printing a figure that the integral does not bear out, and doc/characterisation.rst describes the case.
+       A sweep of x with qn solved belongs with the five-corner configurations.
+     - The factor-of-2 check of the bench ``retention``.
+   * - E4
+     - Liberty's leakage of a dynamic cell is the operating point of each state, which can lose the state.
+       The states that differ only in Q then carry one figure, the typ_1p20V_27C figures exceed those of slow_1p08V_125C, and div2 gives 8.19 uW with the clock high, where the running cell draws 0.4 to 83 nA.
+     - medium
+     - None.
+       signoff's arcs check finds the same operating points and compares each state in which the operating point keeps Q.
+       A figure taken at the stored levels would differ from the one that the check finds there.
+       doc/characterisation.rst says what the figure is, and the energies leave out the running cell's standing draw instead.
+     - signoff's arcs check in the states that keep Q.

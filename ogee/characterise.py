@@ -881,13 +881,20 @@ def read_operating(cell, corner, values):
     return {state: power * 1e12 for state, power in zip(keys, powers)}
 
 
+def standing_draw(cell, corner, values):
+    """The mean over the states of the running cell's standing draw in W, which the energies leave out."""
+    where = f"{cell.name} at {corner.name}"
+    read = read_divider_leakage if isinstance(cell, Divider) else read_leakage
+    standing = read(values, corner, where, storage.kind(cell.name) == "dynamic")
+    return sum(standing.values()) / len(standing)
+
+
 def collect(cell, corner, area, jobs, outputs, operating):
     if isinstance(cell, Divider):
         return collect_divider(cell, corner, area, jobs, outputs, operating)
     result = Result(cell, corner, area)
     where = f"{cell.name} at {corner.name}"
-    standing = read_leakage(outputs[0], corner, where, storage.kind(cell.name) == "dynamic")
-    mean_leakage = sum(standing.values()) / len(standing)
+    mean_leakage = standing_draw(cell, corner, outputs[0])
     result.leakage = read_operating(cell, corner, operating)
     arcs, pins = {}, {}
     bounds = {"setup": {}, "hold": {}, "pulse": {}}
@@ -931,8 +938,7 @@ def collect(cell, corner, area, jobs, outputs, operating):
 def collect_divider(cell, corner, area, jobs, outputs, operating):
     result = Result(cell, corner, area)
     where = f"{cell.name} at {corner.name}"
-    standing = read_divider_leakage(outputs[0], corner, where, storage.kind(cell.name) == "dynamic")
-    mean_leakage = sum(standing.values()) / len(standing)
+    mean_leakage = standing_draw(cell, corner, outputs[0])
     result.leakage = read_operating(cell, corner, operating)
     arcs, pulse = {}, {}
     for (kind, info, job), values in zip(jobs[1:], outputs[1:]):

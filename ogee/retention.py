@@ -345,7 +345,8 @@ def read_sweep(path, start, stop):
 
 
 def trip_point(volts, outputs, half):
-    """The node voltage at which the next stage's output first crosses half the supply, going from volts[0]."""
+    """The node voltage at which the next stage's output first crosses half the supply, going from volts[0];
+    None where it never does, so that the node holds whatever level it reaches."""
     if outputs[0] == half:
         raise RetentionError("the next stage's output sits at half the supply with the node at its stored level")
     high = outputs[0] > half
@@ -353,8 +354,7 @@ def trip_point(volts, outputs, half):
         if (outputs[k] > half) != high:
             share = (half - outputs[k - 1]) / (outputs[k] - outputs[k - 1])
             return volts[k - 1] + share * (volts[k] - volts[k - 1])
-    raise RetentionError(f"the next stage's output never crosses half the supply between "
-                         f"{volts[0]:g} and {volts[-1]:g} V")
+    return None
 
 
 def interpolate(xs, ys, x):
@@ -536,6 +536,8 @@ def read_node(case, node, folder, vdd, following=None):
     capacitances = capacitance(sweep, ramp, (end - begin) / RAMP_TIME)
     if following is None:
         trip = trip_point(sweep.volts, sweep.outputs, vdd / 2)
+        if trip is None:
+            return Node(node, begin, math.nan, Integral(turns=None), math.nan)
     else:
         # the held output's source takes in what the cell draws from the output
         drawn = [(1 if following.stored > following.trip else -1) * -current for current in sweep.outputs]

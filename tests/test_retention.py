@@ -115,8 +115,10 @@ def test_integral_refuses_a_capacitance_below_zero():
 def test_trip_point_where_the_next_stage_crosses_half_the_supply():
     outputs = [1.2 - 2 * volts for volts in VOLTS]
     assert retention.trip_point(VOLTS, outputs, 0.6) == pytest.approx(0.3)
-    with pytest.raises(RetentionError, match="never crosses"):
-        retention.trip_point(VOLTS, [1.2] * 13, 0.6)
+    assert retention.trip_point(VOLTS, [1.2] * 13, 0.6) is None
+    # just short of half the supply at the far end, and just past it
+    assert retention.trip_point(VOLTS, [1.2] * 12 + [0.6001], 0.6) is None
+    assert retention.trip_point(VOLTS, [1.2] * 12 + [0.5999], 0.6) == pytest.approx(VOLTS[-1], abs=1e-3)
 
 
 def test_charge_trip_and_margin():
@@ -169,6 +171,19 @@ def test_a_garbled_sweep_fails_the_node(tmp_path):
     case = Case("dff_tspc_x1", "high", 0, True)
     with pytest.raises(RetentionError, match="not a row of numbers"):
         retention.read_node(case, "y", tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("far, holds", [(0.6001, True), (0.5999, False)])
+def test_a_node_whose_next_stage_never_turns_over_holds(tmp_path, far, holds):
+    # y of dff_tspc_x1 with the clock high and 0 captured rises from 0 V; the stage it drives turns over only
+    # where its output passes half the supply
+    rows = [(volts, volts, NA, 1.2 if volts < 1.2 else far) for volts in (0.0, 0.4, 0.8, 1.2)]
+    (tmp_path / "sweep.txt").write_text(sweep_text(rows))
+    (tmp_path / "ramp.txt").write_text("time v(force) i(vforce)\n" + "".join(
+        f"{1e-9 + k * 2e-9:.6e} {0.12 * k:.6e} {-100 * NA:.6e}\n" for k in range(11)))
+    node = retention.read_node(Case("dff_tspc_x1", "high", 0, True), "y", tmp_path, 1.2)
+    assert node.integral.holds == holds
+    assert holds or node.trip == pytest.approx(1.2, abs=1e-3)
 
 
 def transient_output(settled, end, lost=None):
