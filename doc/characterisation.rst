@@ -219,7 +219,7 @@ The shortest retention of a cell is the shortest transient over its cases. On th
      - 0.0357
      -
 
-The figures are those of ``python -m ogee.retention measure --cell CELL --netlist build/extracted/CELL.spice --corner-limits signoff/central.limits.toml --corner CORNER --temp 125``, which prints every case and node, on the cells as drawn. The bench of ``signoff run signoff/central.toml`` printed the same lowest clocks. The flip of D shortens dff_tspc_x1's retention seven times. With D held, the shortest case is the clock held low with 1 captured, where qn floats low. With the flip, x floats low and leaks up through P2 until N2 discharges y.
+The figures are those of ``python -m ogee.retention measure --cell CELL --netlist build/extracted/CELL.spice --corner-limits signoff/central.limits.toml --corner CORNER --temp 125``, which prints every case and node, on the cells as drawn. The bench of ``signoff run signoff/central.toml`` printed the same lowest clocks. The flip of D shortens dff_tspc_x1's retention seven times at tt and six times at ss. With D held, the shortest case is the clock held low with 1 captured, where qn floats low. With the flip, x floats low and leaks up through P2 until N2 discharges y.
 
 In div2 with the clock held high in state 1, the integral on x gives 0.30 us at tt, but the transient keeps Q for the whole 1 ms. As x rises, y falls towards its trip point and qn rises a little, and qn on N1's gate pulls x back down. The loop then rests with y at about 0.66 V, between the rails, and the cell keeps its state while its stages draw current. The operating point of that state draws 8.2 uW at typ_1p20V_27C in Liberty.
 
