@@ -1,5 +1,5 @@
 from ogee import template
-from ogee.draw import DrawError, Part, Port, column_strap, common_gate, gap_strap, rails, run
+from ogee.draw import DrawError, Part, Port, column_strap, common_gate, gap_strap, middle, rails, run
 from ogee.magic import Device
 
 # Transistor names follow the thesis's TGMS (Appendix A, Table 3). N1 and P1
@@ -28,8 +28,8 @@ PORTS = [
 ]
 
 WIDTH = 24 * template.SITE
-N_BOTTOM = 0.48
-P_TOP = 3.28
+N_BOTTOM = template.NMOS_BOTTOM
+P_TOP = template.PMOS_TOP
 
 # Metal1 tracks of the band between the two device rows. cn runs on the
 # lowest and cp on the highest, the data nets between them.
@@ -151,10 +151,6 @@ def stub(canvas, pad, track):
         canvas.box("Metal1", pad.x1, track - 0.08, pad.x2, pad.y1)
 
 
-def centre(box):
-    return (box.x1 + box.x2) / 2
-
-
 def draw(canvas, sizes):
     check_fit(sizes)
     canvas.template()
@@ -189,20 +185,20 @@ def draw(canvas, sizes):
     canvas.box("Metal1", CP_EDGE - 0.08, left_n.y1, CP_EDGE + 0.08, left_p.y2)
     run(canvas, CP_EDGE - 0.08, CP_CLIMB + 0.08, T3)
     canvas.box("Metal1", CP_CLIMB - 0.08, T3 - 0.08, CP_CLIMB + 0.08, T4 + 0.08)
-    last = centre(tg4n.gates[0])
+    last = middle(tg4n.gates[0])
     run(canvas, CP_CLIMB - 0.08, last + 0.13, T4)
 
     # cn from the first clock inverter, on T1 to the last transmission gate
     cn_n, cn_p = c1n.pads[-1], c1p.pads[-1]
     stub(canvas, cn_n, T1)
     stub(canvas, cn_p, T4)
-    first = centre(c2n.gates[0])
+    first = middle(c2n.gates[0])
     run(canvas, first - 0.13, last + 0.13, T1)
     run(canvas, first - 0.13, cn_p.x2, T4)
 
     # CLK
     clock = STRAPS["CLK"]
-    run(canvas, centre(c1n.gates[0]), clock, T2)
+    run(canvas, middle(c1n.gates[0]), clock, T2)
     canvas.via1(clock, T2)
     canvas.pin("CLK", "Metal2", clock - 0.1, template.PIN_SPAN[0], clock + 0.1, template.PIN_SPAN[1])
 
@@ -211,14 +207,14 @@ def draw(canvas, sizes):
 
     # m1 to the master's forward inverter on T2, m2 back to its feedback inverter on T3
     gap_strap(canvas, STRAPS["m1"], tg1n.pads[1], tg2n.pads[0], tg1p.pads[1], tg2p.pads[0], T2)
-    run(canvas, STRAPS["m1"], centre(i1n.gates[0]), T2)
+    run(canvas, STRAPS["m1"], middle(i1n.gates[0]), T2)
     gap_strap(canvas, STRAPS["mx"], tg2n.pads[1], i2n.pads[0], tg2p.pads[1], i2p.pads[0])
     gap_strap(canvas, STRAPS["m2"], i1n.pads[1], tg3n.pads[0], i1p.pads[1], tg3p.pads[0], T3)
-    run(canvas, centre(i2n.gates[0]), STRAPS["m2"], T3)
+    run(canvas, middle(i2n.gates[0]), STRAPS["m2"], T3)
 
     # s1 to the slave's forward inverter and the output inverter on T2
     gap_strap(canvas, STRAPS["s1"], tg3n.pads[1], tg4n.pads[0], tg3p.pads[1], tg4p.pads[0], T2)
-    run(canvas, STRAPS["s1"], centre(on.gates[-1]), T2)
+    run(canvas, STRAPS["s1"], middle(on.gates[-1]), T2)
 
     # sx over its shared column
     column_strap(canvas, STRAPS["sx"], tg4n.pads[1], tg4p.pads[1], N_LAND, P_LAND)
@@ -227,7 +223,7 @@ def draw(canvas, sizes):
     s2_n, s2_p = i3n.pads[0], i3p.pads[0]
     stub(canvas, s2_n, T1)
     stub(canvas, s2_p, T4)
-    gate = centre(i4n.gates[0])
+    gate = middle(i4n.gates[0])
     run(canvas, gate, s2_n.x2, T1)
     run(canvas, gate, s2_p.x2, T4)
 

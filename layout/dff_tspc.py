@@ -1,5 +1,5 @@
 from ogee import template
-from ogee.draw import DrawError, Part, Port, column_strap, common_gate, jog, land, lone_gate, rails, run
+from ogee.draw import DrawError, Part, Port, column_strap, common_gate, jog, land, lone_gate, middle, rails, run
 from ogee.magic import Device
 
 # Transistor names follow the thesis's 9T TSPC (Appendix A, Table 9): P1, P2
@@ -25,8 +25,8 @@ PORTS = [
 ]
 
 WIDTH = 12 * template.SITE
-N_BOTTOM = 0.48
-P_TOP = 3.28
+N_BOTTOM = template.NMOS_BOTTOM
+P_TOP = template.PMOS_TOP
 
 # Metal1 tracks of the band. A carries x and y, B the data input and qn, C the
 # clock. They lie 0.37 um apart, because a via's Metal1 on one track needs
@@ -118,7 +118,7 @@ def core(canvas, sizes, data, output="Q", names=("MNO", "MPO")):
     common_gate(canvas, no, po, B)
 
     # CLK on track C to P2, P3 and N3, and N4
-    run(canvas, centre(p2.gates[0]) - 0.13, centre(n4.gates[0]) + 0.13, C)
+    run(canvas, middle(p2.gates[0]) - 0.13, middle(n4.gates[0]) + 0.13, C)
     canvas.via1(STRAPS["CLK"], C)
     canvas.pin("CLK", "Metal2", STRAPS["CLK"] - 0.1, template.PIN_SPAN[0], STRAPS["CLK"] + 0.1,
                template.PIN_SPAN[1])
@@ -126,20 +126,20 @@ def core(canvas, sizes, data, output="Q", names=("MNO", "MPO")):
     # x: P2's column, N1's column jogged left under it, and N2's gate on track A
     x = STRAPS["x"]
     column_strap(canvas, x, jog(canvas, n1.pads[0], x), p2.pads[0], N_LAND, P_LAND, tracks=[A])
-    run(canvas, x - 0.145, centre(n2.gates[0]) + 0.13, A)
+    run(canvas, x - 0.145, middle(n2.gates[0]) + 0.13, A)
 
     # y: both columns jogged right to the strap, and on track A to the third stage's common gate
     y = STRAPS["y"]
     column_strap(canvas, y, jog(canvas, n2.pads[-1], y), jog(canvas, p3.pads[-1], y), N_LAND, P_LAND, tracks=[A])
-    run(canvas, y - 0.145, centre(n5.gates[0]) + 0.13, A)
+    run(canvas, y - 0.145, middle(n5.gates[0]) + 0.13, A)
 
     # qn: N4's column, P4's column jogged left over it, on track B to the inverter's gates
     qn = STRAPS["qn"]
     column_strap(canvas, qn, n4.pads[0], jog(canvas, p4.pads[0], qn), N_LAND, P_LAND, tracks=[B])
-    run(canvas, qn - 0.145, centre(no.gates[-1]) + 0.13, B)
+    run(canvas, qn - 0.145, middle(no.gates[-1]) + 0.13, B)
 
     # the first stage's gate, on track B
-    gate = centre(n1.gates[0])
+    gate = middle(n1.gates[0])
     if data == "qn":
         run(canvas, gate - 0.13, qn, B)
     else:
@@ -149,10 +149,6 @@ def core(canvas, sizes, data, output="Q", names=("MNO", "MPO")):
         canvas.pin(data, "Metal2", STRAPS[data] - 0.1, template.PIN_SPAN[0], STRAPS[data] + 0.1,
                    template.PIN_SPAN[1])
     return no, po
-
-
-def centre(box):
-    return (box.x1 + box.x2) / 2
 
 
 def draw(canvas, sizes):

@@ -1,7 +1,7 @@
 from layout import dff_tspc
-from layout.dff_tspc import B, C, N_BOTTOM, N_LAND, P_LAND, P_TOP, centre
+from layout.dff_tspc import B, C, N_BOTTOM, N_LAND, P_LAND, P_TOP
 from ogee import template
-from ogee.draw import DrawError, Part, Port, column_strap, common_gate, rails, run
+from ogee.draw import DrawError, Part, Port, column_strap, common_gate, middle, rails, run
 from ogee.magic import Device
 
 # The TSPC core of dff_tspc_x1 with qn on its first stage's gate. Its
@@ -76,12 +76,12 @@ def draw(canvas, sizes):
     # q1 from the middle column of its inverter
     q1 = STRAPS["q1"]
     column_strap(canvas, q1, na.pads[1], pa.pads[1], N_LAND, P_LAND, tracks=[C])
-    run(canvas, q1 - 0.145, centre(nqb.gates[-1]) + 0.13, C)
+    run(canvas, q1 - 0.145, middle(nqb.gates[-1]) + 0.13, C)
 
     # q2 from the output strip's first column
     q2 = STRAPS["q2"]
     column_strap(canvas, q2, nb.pads[0], pb.pads[0], N_LAND, P_LAND, tracks=[B])
-    run(canvas, q2 - 0.145, centre(nq.gates[-1]) + 0.13, B)
+    run(canvas, q2 - 0.145, middle(nq.gates[-1]) + 0.13, B)
 
     column_strap(canvas, STRAPS["QB"], nqb.pads[1], pqb.pads[1], N_LAND, P_LAND, "QB")
     column_strap(canvas, STRAPS["Q"], nq.pads[1], pq.pads[1], N_LAND, P_LAND, "Q")

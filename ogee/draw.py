@@ -376,10 +376,15 @@ def gap_strap(canvas, x, n_left, n_right, p_left, p_right, *tracks):
     strap(canvas, x, heights + list(tracks))
 
 
+def middle(box):
+    """The x centre of a box, such as a gate."""
+    return (box.x1 + box.x2) / 2
+
+
 def common_gate(canvas, n, p, *tracks):
     """One poly line from each NMOS gate to the PMOS gate above it, contacted on the given tracks."""
     for gn, gp in zip(n.gates, p.gates):
-        x = (gn.x1 + gn.x2) / 2
+        x = middle(gn)
         canvas.box("GatPoly", gn.x1, gn.y2, gn.x2, gp.y1)
         for y in tracks:
             canvas.poly_contact(x, y)
@@ -388,7 +393,7 @@ def common_gate(canvas, n, p, *tracks):
 def lone_gate(canvas, device, track, finger=0):
     """A gate of one row alone, its poly run into the band to a contact on the track."""
     gate = device.gates[finger]
-    x = (gate.x1 + gate.x2) / 2
+    x = middle(gate)
     if track > gate.y2:
         canvas.box("GatPoly", gate.x1, gate.y2, gate.x2, track)
     else:
