@@ -2,9 +2,9 @@ SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := dff_tgms_x1 dff_tspc_x1 div2
+CELLS := dff_tgms_x1 dff_tspc_x1 div2 prbs_xor
 # kit cells that the benches measure beside the project's
-KIT_CELLS := sg13g2_dfrbp_1
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_xor2_1
 CONFIGURATIONS := central
 LIBRARY := ogee_central
 TYPICAL := typ_1p20V_27C

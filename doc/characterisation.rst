@@ -87,6 +87,43 @@ div2 has no data input, so it has no setup or hold. Every copy in every run star
 
 The minimum pulse widths come from a bisection on two copies, one toggling up from state 0 and one down from state 1. A trial passes where both copies toggle, with clock-to-output within 5 % of its value after a wide pulse. The leakage states are CLK low or high with each state, reached by the rising edges that lead to it.
 
+Combinational cells
+-------------------
+
+A combinational cell such as prbs_xor is given by its Liberty function, from which the characteriser finds every arc. An input has an arc in each side state, the levels of the other inputs, in which its edge moves the output. The arc is positive unate where a rising input raises the output and negative unate where it lowers it. An input with both senses, such as A and B of prbs_xor, gets one timing group for each sense, with a ``when`` that holds in exactly its side states. An input with one sense gets one timing group with no ``when``. Where a group covers more than one side state, each table entry is the delay of the slowest of them, with the slew of that same state, because signoff's arcs check compares a delay with the slowest side state that its ``when`` allows. START of prbs_xor raises Y with A and B both low or both high, and its tables take the slower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc of prbs_xor
+     - Sense
+     - ``when``
+     - Side states
+   * - A to Y
+     - positive unate
+     - ``!B&!START``
+     - B low
+   * - A to Y
+     - negative unate
+     - ``B&!START``
+     - B high
+   * - B to Y
+     - positive unate
+     - ``!A&!START``
+     - A low
+   * - B to Y
+     - negative unate
+     - ``A&!START``
+     - A high
+   * - START to Y
+     - positive unate
+     - none
+     - A and B both low or both high
+
+One transient for each input slew carries a copy of the cell for each load, each copy with its own supply and input sources. In it each input rises and falls in every side state of each of its arcs. The edges that set a side state up are 10 ps ramps, and one that moves the output waits as long as a measured edge, so that the largest load has settled before the next. The output must lie within 5 % of its rail both when a measured edge's window opens and when it ends, or the run fails. The window after a measured edge of prbs_xor is the ramp plus 4 ns for A and B and plus 7 ns for START, where a flip-flop's is the ramp plus 2 ns. At slow_1p08V_125C the two stages from A or B take about 3 ns to settle into 100 fF, and the small holder that START switches takes longer.
+
+The output's internal power is given for each timing group, with the same ``when``, as the mean energy over the group's side states. The edges of an input that leave the output as it is run in a second transient on one copy at the least load. Their mean energy is the input pin's internal power, with a ``when`` for the states in which the output stays (START for A and B, and A and B unequal for START), so that a power tool does not add it to an edge that moves the output. Pin capacitance is the largest charge over swing of the input's rising or falling edges in any state, at an 80 ps slew. The cell has no storage, so its leakage in each of the eight input states is the DC operating point alone, and the mean over the states is the standing draw that the energies leave out.
+
 Study bench
 -----------
 

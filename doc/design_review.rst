@@ -166,9 +166,9 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
      - high
      - A start input forces a 1 into one LFSR bit through an OR gate.
        A loopback run begins with every LFSR bit at 0 and is started by that input alone.
-     - Not built yet.
-       Neither the PRBS generator nor the demonstrator exists.
-       The pending row ``unbuilt:case:prbs_zero_start`` stands for them.
+     - Partly built.
+       prbs_xor carries the start input on every feedback slice, as row S2 below has it, instead of an OR gate on one bit.
+       The run from all zeros comes with the demonstrator, and the pending row ``unbuilt:case:prbs_zero_start`` stands for it.
    * - 2
      - In Liberty dff_tspc_x1 looks like a plain rising-edge D flip-flop, as dff_tgms_x1 does, and with nine transistors it is likely the smallest.
        A flip-flop mapper in a user's OpenROAD flow may then choose it for ordinary registers behind a clock gate, and those registers lose their data when the clock is gated off for 1 ms at 125 C.
@@ -206,6 +206,53 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
 
 The renewed lock lets signoff/pending take a row ``unbuilt:case:NAME`` for each case whose part is not built.
 Cases 1 and 4 keep theirs, since their parts do not exist yet.
+
+Rows S1 to S3 of the plan's second review
+-----------------------------------------
+
+The plan's change after the first landing had a review of its own, whose rows S1 to S3 are restated here in the project's terms.
+The reviewer worked the cases with a Python model of the generator of four bits per word clock and one OpenROAD floorplan.
+The column "Covered by" gives the state at the landing of the issue "prbs_xor: the PRBS feedback slice and its start, with combinational Liberty".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - S1
+     - The run from all zeros cannot be set up while one seed file feeds the ngspice .ic, the Icarus deposit and the model and refuses zero.
+       That run is then refused, or it starts from a DC solution that nobody stated, and Icarus keeps the seven flip-flops at x, which an OR on one bit never clears.
+     - high
+     - The run from all zeros has a start state of its own, which may be zero.
+       Every other run keeps refusing a zero seed, and each of the three paths has its own test.
+     - Not built yet.
+       The seed file, the model and the demonstrator's start rows come with the demonstrator in step 6 of the plan's order of work.
+       The pending row ``unbuilt:case:prbs_zero_start`` stands for them.
+   * - S2
+     - With START ORed into one new bit only, one to four sampled START words leave four different states, 22, 50, 119 and 123 bits into the sequence.
+       The word-clock edge that samples the bench's START edge moves with div2's delay from corner to corner, so the stream runs shifted at one CI corner, where the counter of fixed latency finds 64 errors in 127 bits.
+     - high
+     - Every feedback slice has the START input, Y = (A xor B) or START, and START is held for two word clocks or more.
+       All seven flip-flops are then 1 whatever the count and whether they started at zero or at x.
+       START's edges sit mid-word with a stated margin.
+     - Built for the cell.
+       The logic check of ``signoff run signoff/central.toml`` drives the extracted prbs_xor through 21 input steps at typ_1p20V_27C and at slow_1p08V_125C and finds Y as its Verilog model and its Liberty function, ``(A^B)|START``, give it.
+       ``tests/test_prbs_start.py`` builds the LFSR of seven flip-flop models and four prbs_xor models in Icarus, starts it from all x and from all zeros, and finds all ones after two, three and four START words, and a different state after one.
+       The demonstrator's start rows at both CI corners come with the demonstrator.
+   * - S3
+     - Nothing checks the hold of D0 of mux2_ser.
+       ``signoff`` simulates a setup or hold only where the Liberty function differs between the two orders of events, and for D0 it does not.
+       The 5 % rule on clock-to-output cannot serve either, because the output at the deselecting edge carries the latch.
+       A hold off by a factor of 2, or taken on the wrong edge, would pass CI and feed the demonstrator's hold slack.
+     - medium
+     - The D0 hold has its own criterion, a limit on the output glitch, the one exception to the 5 % rule.
+       An own bench moves D0 at the written hold and 30 % short of it for both data values, with a case just past the limit, and compares one point with a second simulation of the driving flip-flop and mux2_ser together.
+     - Not built yet.
+       mux2_ser comes with the next issue, and the pending rows ``unbuilt:case:mux2_ser_d0_hold`` and ``unbuilt:cell:mux2_ser`` stand for it.
 
 Findings on the slice template as built
 ---------------------------------------

@@ -91,6 +91,11 @@ Cells
      - 9.12
      - 34.47
      - 17
+   * - prbs_xor
+     - 18
+     - 8.64
+     - 32.66
+     - 14
 
 The area is the one that ``signoff run signoff/central.toml`` reports (``CELL.area_um2``).
 
@@ -150,13 +155,33 @@ Pins
      - Metal2
      - 8.16
      - signal
+   * - prbs_xor
+     - B
+     - Metal2
+     - 2.88
+     - signal
+   * - prbs_xor
+     - A
+     - Metal2
+     - 4.80
+     - signal
+   * - prbs_xor
+     - Y
+     - Metal2
+     - 5.76
+     - signal
+   * - prbs_xor
+     - START
+     - Metal2
+     - 8.16
+     - signal
    * - every cell
      - VDD, VSS
      - Metal1
      - rails
      - power, ground
 
-dff_tgms_x1 takes Metal2 tracks at x = 3.36, 4.32, 6.24, 7.20 and 8.16 um for its own straps. dff_tspc_x1 takes Metal2 tracks at x = 0.48, 2.88 and 3.36 um, and div2 takes Metal2 tracks at x = 0.48, 2.88, 3.36, 4.80 and 6.24 um. Each LEF covers its straps with OBS, and the tiler keeps its Metal2 runs off them.
+dff_tgms_x1 takes Metal2 tracks at x = 3.36, 4.32, 6.24, 7.20 and 8.16 um for its own straps. dff_tspc_x1 takes Metal2 tracks at x = 0.48, 2.88 and 3.36 um, div2 takes Metal2 tracks at x = 0.48, 2.88, 3.36, 4.80 and 6.24 um, and prbs_xor takes the Metal2 track at x = 1.44 um. Each LEF covers its straps with OBS, and the tiler keeps its Metal2 runs off them.
 
 Abstracts
 ---------
@@ -416,3 +441,87 @@ The output inverters are sized so that the 20 % to 80 % edges on Q and QB stay u
      - 157
      - 132
      - 50 to 67
+
+prbs_xor
+--------
+
+prbs_xor is the feedback slice of the demonstrator's PRBS generator, with Y = (A xor B) or START. MN1, MN2, MP1 and MP2 make n = A nor B. The output stage pulls Y low through MNA and MNB in series or through MNN, all three over the footer MNF, whose gate is sb = not START, and pulls Y high through MPN over MPA and MPB in parallel. MNS and MPS make sb. While START is low, MNF conducts and Y = A xor B. While START is high, MNF is off and MPH holds Y high, whatever A and B are.
+
+Topology
+~~~~~~~~
+
+The cell keeps the PDK's XOR form, in which a NOR gate makes n from A and B and a second stage makes Y = not (A and B or n), and it folds START into that second stage. A footer MNF, driven by sb, the inverse of START, stands under both pull-down branches, and a PMOS holder MPH pulls Y up while START is asserted. A and B therefore reach Y through at most two stages, as in sg13g2_xor2_1, and the footer, which is on whenever START is low, costs one series device and no stage. START itself is held for two word clocks or more, so the slower path through the holder costs nothing in operation.
+
+The load that the demonstrator gives each slice is the D pin of one dff_tgms_x1 and its own wire, 6.0 fF from the Liberty and 3 fF taken for about 30 um of Metal2. ``tests/test_prbs_xor.py`` drives three forms at the cell's widths into that load, with 80 ps input edges, and holds the chosen form to be the fastest. Its run (``pytest -s tests/test_prbs_xor.py``) printed these worst delays from A or B to Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - typ_1p20V_27C (ps)
+     - slow_1p08V_125C (ps)
+   * - one footer under both branches (chosen)
+     - 147.1
+     - 216.0
+   * - a footer of half the width under each branch
+     - 147.4
+     - 222.7
+   * - the XOR, then a NOR with START and an inverter
+     - 212.7
+     - 324.7
+
+A footer under each branch would spare the drawing the node m that joins both branches, and it is as fast at typical, but at slow_1p08V_125C each branch then pulls through its half-width footer alone and the worst edge is 6.7 ps later. The XOR followed by a NOR and an inverter adds two stages to every edge of A and B.
+
+Drawing
+~~~~~~~
+
+The devices stand in six strips. The NOR stands in both rows at the left edge, with A and B on common gates, and its NMOS has n at both ends. The PMOS half of the output stage (MPB, MPA and MPN) stands over an empty stretch of the NMOS row, and the NMOS half (MNB, MNA, MNN and the two fingers of MNF) under an empty stretch of the PMOS row. MPH and MPS share a VDD column over MNF, and MNS stands alone at the right edge. The node m joins three columns of the NMOS half and j two columns of the PMOS half, each on a Metal1 line next to its own row. Between a 0.74 um NMOS row and a 1.12 um PMOS row the band holds only two Metal1 lines, so with the halves one over the other these two lines would leave no room for the gates' contacts.
+
+The band has no fixed tracks. Each net keeps one Metal1 line, and the lines step between the stretches in an order that lets none cross another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch
+     - Metal1 lines, y (um)
+   * - over the NOR
+     - n 1.41, A 1.75
+   * - under the PMOS half
+     - n 1.00, A 1.63, j 1.97
+   * - over the NMOS half
+     - m 1.41, n 1.75, A 2.55, Y 3.00
+   * - over MNF and MNS
+     - m 1.41, sb 1.75, START 2.13
+
+A is contacted on the NOR's common gate and runs to the gates of MPA and MNA, which reach its line from above and below. B has no Metal1 line. The common gate of MN2 and MP2 reaches MPB through poly below the PMOS row, and MNB through poly that runs low through the empty stretch of the NMOS row, where B's pin has its contact. The NOR's two NMOS n columns are joined over its VSS column. Its right NMOS n column and its PMOS n column are jogged to a Metal2 strap at x = 1.44 um, and the n line runs to the gates of MPN and MNN. The two gates of MNF are joined in poly, the first continues as MPH's gate, and a contact there puts sb on its line to the sb columns of MPS and MNS. START runs in poly from MPS's gate to MNS's gate, and its pin is contacted over MNS. The Y pin stands over the column between MNA and MNN, and the Y line joins MPN's and MPH's Y columns.
+
+A and n keep apart wherever the band allows. A falling edge on A couples into n while the NOR's series pull-up raises it, so their coupling capacitance counts on the slowest edge, where Y falls after A or B falls with the other input low. Over the NOR, where the 1.30 um PMOS leaves room for only two lines, they stay 0.18 um apart. The drawing was settled with scratch testbenches on earlier drawings, which are not kept, so no figure of them is given here.
+
+Sizes
+~~~~~
+
+The sizes are parameters of ``layout/prbs_xor.py``, which refuses sizes that would break a shared column or reach a line of the band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS w (um)
+     - PMOS w (um)
+   * - MN1, MN2, MP1, MP2, the NOR
+     - 0.74
+     - 1.30
+   * - MNA, MNB, MNN, MPA, MPB, MPN
+     - 0.74
+     - 1.12
+   * - MNF, footer, two fingers
+     - 1.48
+     -
+   * - MPH
+     -
+     - 0.42
+   * - MNS, MPS, the START inverter
+     - 0.30
+     - 0.42
+
+Every length is 0.13 um. MP1 and MP2 are wider than the 1.00 um of the PDK's XOR, because the wiring of n loads the NOR's series pull-up. doc/study.rst compares the extracted cell with sg13g2_xor2_1 on the study bench.

@@ -3,7 +3,7 @@ Flip-flop study
 
 The study redoes the flip-flop comparison of Comparative study on low-power high-performance flip-flops in SG13G2, on the thesis's bench (Chapter 3) and with its metrics (Sections 1.2 and 1.7). The bench and the definition of each metric are in doc/characterisation.rst. The thesis's own figures come from another 0.13 um process and are context only.
 
-So far the study compares dff_tgms_x1 and dff_tspc_x1 with the PDK's sg13g2_dfrbp_1. The sizing sweeps and their Pareto fronts come later.
+So far the study compares dff_tgms_x1 and dff_tspc_x1 with the PDK's sg13g2_dfrbp_1, and prbs_xor with the PDK's sg13g2_xor2_1. The sizing sweeps and their Pareto fronts come later.
 
 Comparison with the PDK's flip-flop
 -----------------------------------
@@ -138,3 +138,34 @@ The same run gives dff_tspc_x1 beside the PDK's flip-flop, whose figures are tho
      - 0.481
 
 The stretch row tspc_delay_vs_kit asks for a total delay ratio of at most 0.5, and it is missed at both corners. dff_tspc_x1 takes 11 % less total delay than dff_tgms_x1 at typical and 35 % less energy per transition, because it has no internal clock inverters and its clock reaches only four transistors. Its clock-to-output is set by the falling Q, which runs through three stages after the clock edge. It is a dynamic cell, and doc/characterisation.rst gives the lowest clock rate at which it keeps its data.
+
+prbs_xor against the PDK's XOR
+------------------------------
+
+The same bench ``versus_kit`` runs prbs_xor, with START tied low, beside sg13g2_xor2_1, both extracted by ``signoff extract``. A and B are each driven by the bench's data inverter and Y carries four of its load inverters. The inputs step through all four states and back, one input edge per 1 ns cycle, so that each input moves the output both ways at both levels of the other input once in eight cycles. The sequence runs twice and the second pass is measured. The delay is the largest of the eight, from the input pin at 50 % to Y at 50 %. The energy per output transition is the energy that the cell's supply and both drivers' supplies deliver over the eight cycles, divided by the eight output transitions, with leakage left in as on the flip-flop bench. The area is that of each cell's LEF. The table gives the figures that ``signoff run signoff/central.toml`` printed from its bench ``versus_kit``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - prbs_xor, typ_1p20V_27C
+     - sg13g2_xor2_1, typ_1p20V_27C
+     - prbs_xor, slow_1p08V_125C
+     - sg13g2_xor2_1, slow_1p08V_125C
+   * - delay into four inverters (ps)
+     - 129.1
+     - 103.4
+     - 211.1
+     - 167.7
+   * - energy per output transition (fJ)
+     - 16.6
+     - 13.1
+     - 13.3
+     - 10.4
+   * - area (um2)
+     - 32.66
+     - 14.52
+     - 32.66
+     - 14.52
+
+prbs_xor takes 1.25 times the delay of sg13g2_xor2_1 at typical and 1.26 times at slow, 1.27 and 1.28 times its energy, and 2.25 times its area. The slowest edge of both cells is a falling A with B low, where Y falls after the NOR stage raises n. The footer stands in series with every falling edge of Y, and the holder adds diffusion on Y. The NOR's devices are wider than the PDK's, 0.74 and 1.30 um against 0.55 and 1.00 um, which puts more capacitance on A and B and slows the bench's drivers, and the START inverter, the footer and the holder take the cell to 18 sites against 8. In the demonstrator each slice lies on a path from one LFSR flip-flop to the next, which has one word-clock period, 1 ns at 4 Gb/s.

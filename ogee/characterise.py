@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import re
 import time
 from dataclasses import dataclass, field
@@ -82,10 +83,32 @@ class Divider:
     dont_use: bool = False
 
 
+@dataclass(frozen=True)
+class Gate:
+    """A combinational cell with one output, whose logic is its Liberty function.
+
+    The function may use !, &, ^, | and parentheses on the input pins. slow
+    gives (pin, seconds) for an input whose edges need a longer window than
+    the usual one to settle into the largest load."""
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+    dont_use: bool = False
+    slow: tuple = ()
+
+    def settle(self, pin):
+        return dict(self.slow).get(pin, SETTLE["arc"])
+
+
 CELLS = {
     "dff_tgms_x1": FlipFlop("dff_tgms_x1"),
     "dff_tspc_x1": FlipFlop("dff_tspc_x1", dont_use=True),
     "div2": Divider("div2", dont_use=True),
+    # At slow_1p08V_125C, A and B take 3 ns to settle into 100 fF through the
+    # two-stage path, and START, through its small holder, longer still.
+    "prbs_xor": Gate("prbs_xor", ("A", "B", "START"), "Y", "(A^B)|START",
+                     slow=(("A", 4e-9), ("B", 4e-9), ("START", 7e-9))),
 }
 
 
@@ -369,9 +392,11 @@ def leakage_job(cell, corner, netlist, ports, folder):
 
 def operating_job(cell_name, corner, netlist, ports, copies, values, folder):
     """Each copy's DC operating point with its inputs held and its nets set near their levels at rest;
-    prints the power that all sources give and the outputs' levels."""
+    prints the power that all sources give and the outputs' levels.
+
+    A static cell with no storage needs no levels at rest, and takes None."""
     vdd = corner.vdd
-    internal = internal_nets(netlist, cell_name)
+    internal = internal_nets(netlist, cell_name) if values is not None else []
     body, control, names = [], [], []
     for k, copy in enumerate(copies):
         supply = copy.nets["VDD"]
@@ -381,7 +406,7 @@ def operating_job(cell_name, corner, netlist, ports, copies, values, folder):
             net = copy.nets[pin]
             body.append(f"v{net} {net} 0 {level * vdd:g}")
             power.append(f"{level * vdd:g} * i(v{net})")
-        for pin in copy.outputs:
+        for pin in copy.outputs if values is not None else ():
             body.append(f".nodeset v({copy.nets[pin]})={values[f'o{k}_{pin.lower()}']:.6g}")
         body += [f".nodeset v(x{k}.{net})={values[f'n{k}_{i}']:.6g}" for i, net in enumerate(internal)]
         control += [f"let p{k} = -({' + '.join(power)})", f'echo "p{k} = $&p{k}"']
@@ -774,6 +799,292 @@ def toggle_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq0", "tq1"))
 
 
+# combinational cells: one transient per input slew, a copy for each load
+
+def evaluate(function, levels):
+    """A Liberty function's value, 0 or 1, at the given levels of its pins."""
+    text = []
+    for word in re.findall(r"[A-Za-z_]\w*|\S", function):
+        if word in levels:
+            text.append(str(int(levels[word])))
+        elif word in ("&", "^", "|", "(", ")"):
+            text.append(word)
+        elif word == "!":
+            text.append("~")
+        else:
+            raise SpiceError(f"function {function!r}: {word!r} is neither an input pin nor an operator")
+    # Python's ~, &, ^ and | bind in Liberty's order of !, &, ^ and |
+    try:
+        value = eval(" ".join(text), {"__builtins__": {}}, {})
+    except SyntaxError:
+        raise SpiceError(f"function {function!r} cannot be read") from None
+    return value & 1
+
+
+def side_states(cell, pin):
+    """Every state of the other inputs, as (pin, level) pairs in the cell's pin order."""
+    others = [p for p in cell.inputs if p != pin]
+    return [tuple(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def sensitised(cell):
+    """The side states in which each input moves the output, by (pin, sense), and those in which it does not, by pin."""
+    arcs, idle = {}, {}
+    for pin in cell.inputs:
+        for side in side_states(cell, pin):
+            low = evaluate(cell.function, {**dict(side), pin: 0})
+            high = evaluate(cell.function, {**dict(side), pin: 1})
+            if low == high:
+                idle.setdefault(pin, []).append(side)
+            else:
+                arcs.setdefault((pin, "positive_unate" if high else "negative_unate"), []).append(side)
+    for pin in cell.inputs:
+        if not any(key[0] == pin for key in arcs):
+            raise SpiceError(f"{cell.name}: input {pin} never moves {cell.output}")
+    return arcs, idle
+
+
+def literal(pin, level):
+    return pin if level else f"!{pin}"
+
+
+def condition(sides):
+    """A Liberty `when` that holds in exactly the given side states, or None where it holds in all of them.
+
+    It is one literal where one pin's level alone picks the states, and a sum
+    of whole states otherwise."""
+    pins = [pin for pin, _ in sides[0]]
+    wanted = {tuple(level for _, level in side) for side in sides}
+    every = set(itertools.product((0, 1), repeat=len(pins)))
+    if wanted == every:
+        return None
+    for k, pin in enumerate(pins):
+        for level in (0, 1):
+            if wanted == {state for state in every if state[k] == level}:
+                return literal(pin, level)
+    return " | ".join("&".join(literal(pin, level) for pin, level in zip(pins, state)) for state in sorted(wanted))
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One measured input edge: its pin, the side state, the pin's new level and whether the output moves."""
+    pin: str
+    side: tuple
+    level: int
+    moves: bool
+
+
+def gate_edges(cell):
+    """Each input rising then falling in every side state, those that move the output first."""
+    arcs, idle = sensitised(cell)
+    edges = []
+    for (pin, _), sides in arcs.items():
+        edges += [Edge(pin, side, level, True) for side in sides for level in (1, 0)]
+    for pin, sides in idle.items():
+        edges += [Edge(pin, side, level, False) for side in sides for level in (1, 0)]
+    return edges
+
+
+def gate_nets(cell, k):
+    return {**{pin: f"{pin.lower()}{k}" for pin in cell.inputs}, cell.output: f"y{k}", "VDD": f"vdd{k}", "VSS": "0"}
+
+
+def gate_arc_job(cell, corner, netlist, ports, slew, folder, step=TMAX, moving=True):
+    """Every input edge that moves the output at one input slew, a copy of the cell for each load,
+    or with moving False every edge that leaves it, on one copy at the least load.
+
+    Each copy has sources of its own, so that the first copy's give each
+    input's charge at the least load. Edges that only set a side state up are
+    fast, and one that moves the output waits as long as a measured one, so
+    that the largest load has settled before the next edge. The plan holds
+    each measured edge with its event and the output's level before and after."""
+    vdd = corner.vdd
+    full = ramp(slew)
+    fast = ramp(SLEWS[0])
+    levels = {pin: 0 for pin in cell.inputs}
+    line = Timeline(vdd, full, levels)
+    plan = []
+    for edge in (edge for edge in gate_edges(cell) if edge.moves == moving):
+        if edge.level == 1:
+            for pin, level in (*edge.side, (edge.pin, 0)):
+                if levels[pin] != level:
+                    before = evaluate(cell.function, levels)
+                    levels[pin] = level
+                    moved = evaluate(cell.function, levels) != before
+                    line.add(pin, level, LEAD + fast + (cell.settle(pin) if moved else SETTLE["data"]), fast)
+        before = evaluate(cell.function, levels)
+        window = full + (cell.settle(edge.pin) if edge.moves else SETTLE["pin"])
+        event = line.add(edge.pin, edge.level, window)
+        levels[edge.pin] = edge.level
+        plan.append((edge, event, before, evaluate(cell.function, levels)))
+    body, names = [], []
+    for k, load in enumerate(LOADS if moving else LOADS[:1]):
+        nets = gate_nets(cell, k)
+        body += [f"v{nets[pin]} {nets[pin]} 0 {line.source(pin)}" for pin in cell.inputs]
+        body += [f"vdd{k} vdd{k} 0 {vdd:g}", instance(k, cell.name, ports, nets), f"cload{k} y{k} 0 {load:g}p",
+                 f".save v(y{k}) i(vdd{k})" + "".join(f" i(v{nets[pin]})" for pin in cell.inputs)]
+        for i, (edge, event, _, output) in enumerate(plan):
+            tag = f"{i}_{k}"
+            window = f"from={event.start:.6g} to={event.end:.6g}"
+            body += [f".meas tran e{tag} integ i(vdd{k}) {window}",
+                     f".meas tran w{tag} find v(y{k}) at={event.start:.6g}",
+                     f".meas tran v{tag} find v(y{k}) at={event.end - 1e-12:.6g}"]
+            names += [f"e{tag}", f"w{tag}", f"v{tag}"]
+            if edge.moves:
+                rising = sense(output)
+                first, last = (0.2, 0.8) if output else (0.8, 0.2)
+                body += [crossing(f"t{tag}", f"y{k}", vdd / 2, rising, event.start),
+                         crossing(f"a{tag}", f"y{k}", first * vdd, rising, event.start),
+                         crossing(f"b{tag}", f"y{k}", last * vdd, rising, event.start)]
+                names += [f"t{tag}", f"a{tag}", f"b{tag}"]
+            if k == 0:
+                body.append(f".meas tran c{tag} integ i(v{nets[edge.pin]}) {window}")
+                names.append(f"c{tag}")
+    what = "input edges that move the output" if moving else "input edges that leave the output"
+    text = deck(f"{cell.name} {what} at slew {slew} ns", corner, netlist, body,
+                f".tran 1p {line.stop:.6g} 0 {step}")
+    return Job(text, folder, names), plan
+
+
+@dataclass
+class Measured:
+    """One input edge at one slew: delay and slew in ns and energy in pJ by load for an edge that moves
+    the output, the energy at the least load for one that does not, and the input's charge over the
+    swing in pF."""
+    edge: Edge
+    output: int
+    delay: list
+    slew: list
+    energy: list
+    capacitance: float
+
+
+def read_gate_arcs(values, plan, cell, corner, leakage, where):
+    vdd = corner.vdd
+    found = []
+    for i, (edge, event, before, output) in enumerate(plan):
+        delays, slews, energies = [], [], []
+        for k, load in enumerate(LOADS if edge.moves else LOADS[:1]):
+            tag = f"{i}_{k}"
+            here = f"{where}, load {load} pF, {edge.pin} to {edge.level} with {condition([edge.side]) or 'no side input'}"
+            if abs(values[f"w{tag}"] - before * vdd) > SETTLED * vdd:
+                raise SpiceError(f"{here}: the output is at {values[f'w{tag}']:.3f} V when the edge's window opens, "
+                                 f"not at {before * vdd:.2f} V, so the window before it is too short")
+            settled(values[f"v{tag}"], output, vdd, here)
+            spent = -vdd * values[f"e{tag}"] - leakage * (event.end - event.start)
+            if edge.moves:
+                delay = values[f"t{tag}"] - event.time
+                slew = values[f"b{tag}"] - values[f"a{tag}"]
+                if delay <= 0 or slew <= 0:
+                    raise SpiceError(f"{here}: delay {delay:.3g} s or slew {slew:.3g} s is not positive")
+                delays.append(delay / NS)
+                slews.append(slew / NS)
+                # a rising output draws its load's C V^2 from the supply
+                if output:
+                    spent -= load * PF * vdd * vdd
+            energies.append(spent / PF)
+        charge = abs(values[f"c{i}_0"]) / vdd / PF
+        found.append(Measured(edge, output, delays, slews, energies, charge))
+    return found
+
+
+def slowest(rows):
+    """Per load, the delay and slew of the side state whose delay is the largest.
+
+    rows holds (delays, slews) of each side state over the loads."""
+    if not rows:
+        raise SpiceError("no side state to take the slowest of")
+    delays, slews = [], []
+    for k in range(len(rows[0][0])):
+        delay, slew = max(((row[0][k], row[1][k]) for row in rows), key=lambda pair: pair[0])
+        delays.append(delay)
+        slews.append(slew)
+    return delays, slews
+
+
+def gate_copies(cell):
+    return [Copy(gate_nets(cell, k), dict(zip(cell.inputs, state)),
+                 {cell.output: evaluate(cell.function, dict(zip(cell.inputs, state)))})
+            for k, state in enumerate(gate_states(cell))]
+
+
+def gate_states(cell):
+    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+
+
+def plan_gate(cell, corner, netlist, folder, step=TMAX):
+    ports = spice.subcircuit_ports(netlist, cell.name)
+    sensitised(cell)
+    # A static gate's leakage is its operating point, which also gives the standing draw.
+    jobs = [("leakage", None, operating_job(cell.name, corner, netlist, ports, gate_copies(cell), None,
+                                            folder / "operating"))]
+    for slew in SLEWS:
+        job, plan = gate_arc_job(cell, corner, netlist, ports, slew, folder / f"arcs_{slew}", finer(step))
+        jobs.append(("arcs", (slew, plan), job))
+        job, plan = gate_arc_job(cell, corner, netlist, ports, slew, folder / f"pins_{slew}", step, moving=False)
+        jobs.append(("pins", (slew, plan), job))
+    return jobs
+
+
+@dataclass
+class GateArc:
+    """One Liberty timing arc of a gate: the related pin, its sense, its `when`, and delay, slew and
+    energy tables by output edge."""
+    pin: str
+    sense: str
+    when: str
+    tables: dict
+
+
+def collect_gate(cell, corner, area, jobs, outputs):
+    result = Result(cell, corner, area)
+    where = f"{cell.name} at {corner.name}"
+    copies = gate_copies(cell)
+    powers = operating_powers(outputs[0], copies, corner.vdd, where, dynamic=False)
+    result.leakage = {state: power * 1e12 for state, power in zip(gate_states(cell), powers)}
+    mean_leakage = sum(powers) / len(powers)
+    measured = {}
+    for (kind, info, job), values in zip(jobs[1:], outputs[1:]):
+        slew, plan = info
+        measured.setdefault(slew, []).extend(
+            read_gate_arcs(values, plan, cell, corner, mean_leakage, f"{where}, slew {slew} ns"))
+
+    arcs, idle = sensitised(cell)
+    non_unate = {pin for pin, _ in arcs if (pin, "positive_unate") in arcs and (pin, "negative_unate") in arcs}
+    result.tables = []
+    for (pin, sense_name), sides in arcs.items():
+        tables = {}
+        for output in (1, 0):
+            edge = sense(output)
+            level = output if sense_name == "positive_unate" else 1 - output
+            rows, energy = [], []
+            for slew in SLEWS:
+                chosen = [m for m in measured[slew] if m.edge.pin == pin and m.edge.moves
+                          and m.edge.level == level and m.edge.side in sides]
+                delays, slews = slowest([(m.delay, m.slew) for m in chosen])
+                rows.append((delays, slews))
+                energy.append([sum(values) / len(chosen) for values in zip(*(m.energy for m in chosen))])
+            tables[f"cell_{edge}"] = [row[0] for row in rows]
+            tables[f"{edge}_transition"] = [row[1] for row in rows]
+            tables[f"energy_{edge}"] = energy
+        when = condition(sides) if pin in non_unate else None
+        result.tables.append(GateArc(pin, sense_name, when, tables))
+
+    # an input edge that leaves the output still has its own energy, given on the input pin
+    for pin, sides in idle.items():
+        result.data_power[pin] = {"when": condition(sides), **{
+            sense(level): [sum(m.energy[0] for m in chosen) / len(chosen)
+                           for chosen in ([m for m in measured[slew] if m.edge.pin == pin and not m.edge.moves
+                                           and m.edge.level == level] for slew in SLEWS)]
+            for level in (1, 0)}}
+    for pin in cell.inputs:
+        at = measured[CAPACITANCE_SLEW]
+        result.capacitance[pin] = {sense(level): max(m.capacitance for m in at if m.edge.pin == pin
+                                                     and m.edge.level == level)
+                                   for level in (1, 0)}
+    return result
+
+
 # one cell at one corner
 
 def capacitances(cell, charge):
@@ -800,8 +1111,9 @@ def pulse_widths(bounds):
 
 @dataclass
 class Result:
-    """A divider's tables are kept by output pin, a flip-flop's by table."""
-    cell: FlipFlop | Divider
+    """A divider's tables are kept by output pin, a flip-flop's by table and a gate's as a list of GateArc.
+    A gate's data_power holds the energy of each input's edges that leave the output as it is."""
+    cell: FlipFlop | Divider | Gate
     corner: spice.Corner
     area: float
     tables: dict = field(default_factory=dict)
@@ -818,6 +1130,8 @@ def plan_cell(cell, corner, netlist, folder, step=TMAX):
     """Every job of one cell at one corner, with what each one's reader needs."""
     if isinstance(cell, Divider):
         return plan_divider(cell, corner, netlist, folder, step)
+    if isinstance(cell, Gate):
+        return plan_gate(cell, corner, netlist, folder, step)
     ports = spice.subcircuit_ports(netlist, cell.name)
     jobs = [("leakage", None, leakage_job(cell, corner, netlist, ports, folder / "leakage"))]
     for slew in SLEWS:
@@ -863,7 +1177,11 @@ def plan_divider(cell, corner, netlist, folder, step=TMAX):
 
 
 def operating_plan(cell, corner, netlist, folder, leakage_values):
-    """The job that finds the operating point of each leakage state, from the leakage transient's levels at rest."""
+    """The job that finds the operating point of each leakage state, from the leakage transient's levels at rest.
+
+    A gate has none, because its first job is already its operating point."""
+    if isinstance(cell, Gate):
+        return None
     ports = spice.subcircuit_ports(netlist, cell.name)
     copies = divider_copies(cell) if isinstance(cell, Divider) else leakage_copies(cell)
     return operating_job(cell.name, corner, netlist, ports, copies, leakage_values, folder / "operating")
@@ -892,6 +1210,8 @@ def standing_draw(cell, corner, values):
 def collect(cell, corner, area, jobs, outputs, operating):
     if isinstance(cell, Divider):
         return collect_divider(cell, corner, area, jobs, outputs, operating)
+    if isinstance(cell, Gate):
+        return collect_gate(cell, corner, area, jobs, outputs)
     result = Result(cell, corner, area)
     where = f"{cell.name} at {corner.name}"
     mean_leakage = standing_draw(cell, corner, outputs[0])
@@ -978,8 +1298,13 @@ TEMPLATES = [
 
 
 def state_condition(cell, state):
-    """A flip-flop's state is (CLK, D, Q) and a divider's (CLK, Q)."""
-    pins = (cell.clock, cell.output) if isinstance(cell, Divider) else (cell.clock, cell.data, cell.output)
+    """A flip-flop's state is (CLK, D, Q), a divider's (CLK, Q) and a gate's its inputs in order."""
+    if isinstance(cell, Gate):
+        pins = cell.inputs
+    elif isinstance(cell, Divider):
+        pins = (cell.clock, cell.output)
+    else:
+        pins = (cell.clock, cell.data, cell.output)
     return "&".join(("" if value else "!") + pin for pin, value in zip(pins, state))
 
 
@@ -996,6 +1321,9 @@ def write_cell(out, result):
         out.attribute("when", state_condition(cell, state), quoted=True)
         out.attribute("value", liberty.number(power))
         out.close()
+    if isinstance(cell, Gate):
+        write_gate(out, result)
+        return
     divider = isinstance(cell, Divider)
     out.open("ff", "IQ, IQN")
     out.attribute("clocked_on", cell.clock, quoted=True)
@@ -1065,6 +1393,48 @@ def write_output(out, cell, pin, function, tables):
     out.attribute("related_pin", cell.clock, quoted=True)
     out.table("rise_power", "energy_7x7", tables["energy_rise"])
     out.table("fall_power", "energy_7x7", tables["energy_fall"])
+    out.close()
+    out.close()
+
+
+def write_gate(out, result):
+    cell = result.cell
+    for pin in cell.inputs:
+        out.open("pin", pin)
+        out.attribute("direction", "input")
+        write_capacitance(out, result.capacitance[pin])
+        out.attribute("max_transition", liberty.number(SLEWS[-1]))
+        if pin in result.data_power:
+            power = result.data_power[pin]
+            out.open("internal_power")
+            if power["when"]:
+                out.attribute("when", power["when"], quoted=True)
+            out.table("rise_power", "energy_7", power["rise"])
+            out.table("fall_power", "energy_7", power["fall"])
+            out.close()
+        out.close()
+
+    out.open("pin", cell.output)
+    out.attribute("direction", "output")
+    out.attribute("function", cell.function, quoted=True)
+    out.attribute("max_capacitance", liberty.number(LOADS[-1]))
+    for arc in result.tables:
+        out.open("timing")
+        out.attribute("related_pin", arc.pin, quoted=True)
+        out.attribute("timing_sense", arc.sense)
+        if arc.when:
+            out.attribute("when", arc.when, quoted=True)
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            out.table(key, "delay_7x7", arc.tables[key])
+        out.close()
+    for arc in result.tables:
+        out.open("internal_power")
+        out.attribute("related_pin", arc.pin, quoted=True)
+        if arc.when:
+            out.attribute("when", arc.when, quoted=True)
+        out.table("rise_power", "energy_7x7", arc.tables["energy_rise"])
+        out.table("fall_power", "energy_7x7", arc.tables["energy_fall"])
+        out.close()
     out.close()
     out.close()
 
@@ -1155,9 +1525,11 @@ def characterise(config, root, out, name, step=TMAX):
     for cell, corner, jobs in plans:
         firsts.append(outputs[at])
         at += len(jobs)
-    operating = spice.run_all([operating_plan(cell, corner, root / "build" / "extracted" / f"{cell.name}.spice",
-                                              root / "build" / "characterise" / cell.name / corner.name, first)
-                               for (cell, corner, _), first in zip(plans, firsts)])
+    second = [operating_plan(cell, corner, root / "build" / "extracted" / f"{cell.name}.spice",
+                             root / "build" / "characterise" / cell.name / corner.name, first)
+              for (cell, corner, _), first in zip(plans, firsts)]
+    ran = iter(spice.run_all([job for job in second if job is not None]))
+    operating = [None if job is None else next(ran) for job in second]
     results, at = {}, 0
     for (cell, corner, jobs), points in zip(plans, operating):
         cell_area = area(root / "build" / "lef" / f"{cell.name}.lef", cell.name)

@@ -1,11 +1,13 @@
 import argparse
+import math
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogee import kit, metrics, spice
+from ogee import characterise, kit, metrics, spice
 from ogee.characterise import PUSHOUT, SETTLED, TOLERANCE
 from ogee.metrics import MetricsError
 from ogee.spice import Job, Moving, SpiceError
@@ -501,6 +503,232 @@ def versus(result, kit_result):
              result.metrics["energy_per_transition"] / kit_result.metrics["energy_per_transition"])]
 
 
+# the gate bench: an xor cell against the kit's, START tied low
+
+GATE_KIT_CELL = "sg13g2_xor2_1"
+GATE_KIT_NETLIST = Path("build") / "extracted" / f"{GATE_KIT_CELL}.spice"
+LEF_FOLDER = Path("lef")
+
+# A and B step through every state and back the other way, one input edge a
+# cycle, so that each input moves the output both ways at both levels of the
+# other once in eight cycles. The sequence runs twice, and the second pass is
+# measured, where the tail that enters its first cycle equals the one that
+# leaves its last.
+GATE_SEQUENCE = ((0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0))
+GATE_STATES = GATE_SEQUENCE + GATE_SEQUENCE[1:]
+GATE_MEASURED = (len(GATE_SEQUENCE), len(GATE_STATES))
+# each input edge sits mid-cycle
+GATE_EDGE = PERIOD / 2
+GATE_STOP = len(GATE_STATES) * PERIOD + 10e-12
+GATE_PINS = ("A", "B")
+
+# supplies whose energy is counted: the cell's and both drivers'
+GATE_COUNTED = ("vcell", "va", "vb")
+GATE_TIED = {"START": "0"}
+GATE_OUTPUTS = ("Y", "X")
+
+
+def xor(state):
+    return state[0] ^ state[1]
+
+
+def gate_arcs():
+    """Each measured cycle's arc as (cycle, name).
+
+    The name gives the moving pin, its edge and the other pin's level."""
+    found = []
+    for cycle in range(*GATE_MEASURED):
+        before, after = GATE_STATES[cycle - 1], GATE_STATES[cycle]
+        moved = [k for k in range(2) if before[k] != after[k]]
+        if len(moved) != 1:
+            raise StudyError(f"cycle {cycle} of the gate bench moves {len(moved)} inputs, not one")
+        pin, other = moved[0], 1 - moved[0]
+        edge = "rise" if after[pin] else "fall"
+        found.append((cycle, f"{GATE_PINS[pin].lower()}_{edge}_{GATE_PINS[other].lower()}{after[other]}"))
+    names = [name for _, name in found]
+    if len(set(names)) != 8:
+        raise StudyError(f"the gate bench measures the arcs {', '.join(names)}, not each of the eight once")
+    return found
+
+
+def output_edges():
+    """The output transitions of the measured cycles."""
+    first, last = GATE_MEASURED
+    return sum(xor(GATE_STATES[k]) != xor(GATE_STATES[k - 1]) for k in range(first, last))
+
+
+def gate_connections(cell, netlist, ports):
+    """The bench's net for each port of a two-input gate, in port order."""
+    nets = {"A": "a", "B": "b", "VDD": "vdd_cell", "VSS": "0"}
+    missing = [port for port in nets if port not in ports]
+    outputs = [port for port in ports if port in GATE_OUTPUTS]
+    if missing or len(outputs) != 1:
+        raise StudyError(f"{netlist}: {cell} has ports {' '.join(ports)}, not A, B, VDD, VSS and one of "
+                         f"{' or '.join(GATE_OUTPUTS)}")
+    placed = []
+    for port in ports:
+        if port in nets:
+            placed.append(nets[port])
+        elif port in outputs:
+            placed.append("y")
+        elif port in GATE_TIED:
+            placed.append(GATE_TIED[port])
+        else:
+            raise StudyError(f"{netlist}: the gate bench has no place for port {port} of {cell}")
+    return placed
+
+
+def gate_points(vdd, pin):
+    """The driver input of one pin over the whole sequence; the driver inverts."""
+    points = [(0.0, (1 - GATE_STATES[0][pin]) * vdd)]
+    for k in range(1, len(GATE_STATES)):
+        old, new = GATE_STATES[k - 1][pin], GATE_STATES[k][pin]
+        if new != old:
+            middle = k * PERIOD + GATE_EDGE
+            points += [(middle - RAMP / 2, (1 - old) * vdd), (middle + RAMP / 2, (1 - new) * vdd)]
+    return points
+
+
+def gate_names():
+    names = [f"delay_{name}" for _, name in gate_arcs()]
+    names += ["a_rise_low", "a_rise_high", "a_fall_low", "a_fall_high"]
+    names += [f"level{k}" for k in range(len(GATE_STATES))]
+    return names + energy_names("e_gate", GATE_COUNTED)
+
+
+def gate_job(cell, corner, netlist, ports, folder, header, step=STEP):
+    """The gate bench: inverter drivers on A and B, four inverters on the output, the sequence run twice."""
+    vdd = corner.vdd
+    half = vdd / 2
+    lines = [f"{source} {net} 0 {vdd:g}" for source, net in
+             (("vcell", "vdd_cell"), ("va", "vdd_a"), ("vb", "vdd_b"), ("vload", "vdd_load"))]
+    lines += [f"va_in a_in 0 {spice.pwl(gate_points(vdd, 0))}", f"vb_in b_in 0 {spice.pwl(gate_points(vdd, 1))}",
+              f"xa a_in a vdd_a 0 study_inverter size={DATA_DRIVER}",
+              f"xb b_in b vdd_b 0 study_inverter size={DATA_DRIVER}",
+              f"xcell {' '.join(gate_connections(cell, netlist, ports))} {cell}"]
+    # the load inverters' outputs are left open
+    lines += [f"xload{k} y load{k} vdd_load 0 study_inverter size=1" for k in range(1, LOAD_INVERTERS + 1)]
+    lines.append(".save v(a) v(b) v(y) " + " ".join(f"i({supply})" for supply in GATE_COUNTED))
+    # Each delay runs from the moving pin to the output, both found after the
+    # cycle starts. An arc's name begins with the pin's net and its edge.
+    for cycle, name in gate_arcs():
+        pin, edge = name.split("_")[:2]
+        output = "rise" if xor(GATE_STATES[cycle]) else "fall"
+        start = cycle * PERIOD
+        lines.append(f".meas tran delay_{name} trig v({pin}) val={half:.6g} {edge}=1 td={start:.9g} "
+                     f"targ v(y) val={half:.6g} {output}=1 td={start:.9g}")
+    # the pin's slews, 20 % to 80 %, on A's first edges of the measured pass
+    start = GATE_MEASURED[0] * PERIOD
+    for edge in ("rise", "fall"):
+        lines += [f".meas tran a_{edge}_{level} when v(a)={fraction * vdd:.6g} {edge}=1 td={start:.9g}"
+                  for level, fraction in (("low", 0.2), ("high", 0.8))]
+    # the output's level at the end of every cycle, before the next input edge
+    lines += [f".meas tran level{k} find v(y) at={(k + 1) * PERIOD - 1e-12:.9g}" for k in range(len(GATE_STATES))]
+    lines += energy_measures("e_gate", GATE_MEASURED[0] * PERIOD, GATE_MEASURED[1] * PERIOD, GATE_COUNTED)[0]
+    text = deck(f"{cell} on the gate bench at {corner.name}", header, netlist, lines,
+                f".tran 1p {GATE_STOP:.9g} 0 {step}")
+    return Job(text, folder, gate_names())
+
+
+def worst_delay(delays):
+    """The largest of a gate's arc delays, each of which must lie above 0."""
+    if not delays:
+        raise StudyError("no arc delay to pick from")
+    for name, value in delays.items():
+        if not (math.isfinite(value) and value > 0):
+            raise StudyError(f"the delay {name} is {value!r}, not a time above 0")
+    return max(delays.values())
+
+
+def gate_figures(values, vdd, where):
+    """Arc delays, the worst delay and pin slews in s and energy per output transition in J."""
+    for k, state in enumerate(GATE_STATES):
+        found = values[f"level{k}"]
+        if abs(found - xor(state) * vdd) > SETTLED * vdd:
+            raise SpiceError(f"{where}: the output is at {found:.3f} V at the end of cycle {k} with A = {state[0]} "
+                             f"and B = {state[1]}, not at {xor(state) * vdd:.2f} V")
+    delays = {name: values[f"delay_{name}"] for _, name in gate_arcs()}
+    for name, value in delays.items():
+        if not 0 < value < PERIOD - GATE_EDGE:
+            raise SpiceError(f"{where}: the delay {name} is {value:.3g} s")
+    figures = {f"delay_{name}": value for name, value in delays.items()}
+    figures["delay"] = worst_delay(delays)
+    for edge in ("rise", "fall"):
+        figures[f"input_slew_{edge}"] = abs(values[f"a_{edge}_high"] - values[f"a_{edge}_low"])
+    # leakage over the eight cycles stays in, as in the flip-flop bench's energies
+    figures["energy"] = energy(values, "e_gate", vdd, GATE_COUNTED, where) / output_edges()
+    return figures
+
+
+def read_gate(text, vdd, where="ngspice"):
+    """The gate bench's figures from the text that ngspice printed."""
+    return gate_figures(spice.parse(text, gate_names(), where), vdd, where)
+
+
+def lef_area(path, cell):
+    """The area in um2 of a macro's SIZE in a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"LEF {path} does not exist")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      path.read_text(), re.S | re.M)
+    if not macro:
+        raise StudyError(f"{path} holds no macro {cell}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except (AttributeError, ValueError):
+        raise StudyError(f"{path} gives no SIZE of two numbers for {cell}") from None
+    if not (width > 0 and height > 0):
+        raise StudyError(f"{path} gives {cell} a SIZE of {width} by {height}")
+    return width * height
+
+
+@dataclass
+class GateResult:
+    cell: str
+    corner: spice.Corner
+    figures: dict
+
+
+# printed name, key in the figures, unit
+GATE_REPORT = [
+    ("delay_ps", "delay", PS),
+    *((f"delay_{name}_ps", f"delay_{name}", PS) for _, name in gate_arcs()),
+    ("input_slew_rise_ps", "input_slew_rise", PS),
+    ("input_slew_fall_ps", "input_slew_fall", PS),
+    ("energy_fj", "energy", FJ),
+    ("area_um2", "area", 1.0),
+]
+
+
+def gate_report(result):
+    return [(f"{result.cell}_{name}", result.figures[key] / unit) for name, key, unit in GATE_REPORT]
+
+
+def gate_versus(result, kit_result):
+    """The gate's delay, energy per output transition and area over the kit gate's."""
+    return [(f"{result.cell}_{name}_ratio", result.figures[name] / kit_result.figures[name])
+            for name in ("delay", "energy", "area")]
+
+
+def comparison(cell):
+    """The kit cell that a cell is compared with, by the characteriser's kind of cell.
+
+    A gate whose output is A xor B while its other inputs are low is compared
+    with sg13g2_xor2_1, and every cell that is not a gate with sg13g2_dfrbp_1
+    on the flip-flop bench."""
+    found = characterise.CELLS.get(cell)
+    if not isinstance(found, characterise.Gate):
+        return KIT_CELL
+    if set(GATE_PINS) <= set(found.inputs):
+        low = {pin: 0 for pin in found.inputs if pin not in GATE_PINS}
+        if all(characterise.evaluate(found.function, {**low, "A": a, "B": b}) == a ^ b
+               for a in (0, 1) for b in (0, 1)):
+            return GATE_KIT_CELL
+    raise StudyError(f"{cell} is a gate of function {found.function}, which no kit cell is compared with")
+
+
 # command line
 
 SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -526,42 +754,73 @@ def signoff_corner(environ):
     return corner, header.resolve(), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"])
 
 
-def versus_kit(cells, kit_netlist=KIT_NETLIST, environ=None, count=None):
-    """The ratios to the kit flip-flop and every cell's figures, as (name, value), at the corner that `signoff` sets.
+def versus_kit(cells, kit_netlist=KIT_NETLIST, environ=None, count=None, kit_gate_netlist=GATE_KIT_NETLIST,
+               lef_folder=LEF_FOLDER, kit_lef=None):
+    """The ratios to the kit cells and every cell's figures, as (name, value), at the corner that `signoff` sets.
 
-    `signoff` hands the bench one netlist that holds every cell of its `cell` key."""
+    A flip-flop is compared with sg13g2_dfrbp_1 and an xor gate with
+    sg13g2_xor2_1, each on its own bench. The kit cells' own figures follow
+    those of the cells. `signoff` hands the bench one netlist that holds every
+    cell of its `cell` key."""
     if isinstance(cells, str):
         raise StudyError(f"versus_kit takes a list of cells, not the string {cells!r}")
     cells = list(cells)
     if not cells:
-        raise StudyError("no cell to compare with the kit flip-flop")
-    if KIT_CELL in cells:
-        raise StudyError(f"{KIT_CELL} is the kit flip-flop that the cells are compared with")
+        raise StudyError("no cell to compare with the kit's cells")
+    kit_netlists = {KIT_CELL: Path(kit_netlist), GATE_KIT_CELL: Path(kit_gate_netlist)}
+    for name, what in ((KIT_CELL, "flip-flop"), (GATE_KIT_CELL, "xor gate")):
+        if name in cells:
+            raise StudyError(f"{name} is the kit {what} that the cells are compared with")
     if len(set(cells)) != len(cells):
         raise StudyError(f"a cell is named twice in {', '.join(cells)}")
     corner, header, netlist, folder = signoff_corner(os.environ if environ is None else environ)
-    if not Path(kit_netlist).is_file():
-        raise StudyError(f"{kit_netlist} does not exist; `make` writes it with `signoff extract`")
-    netlists = {**{cell: netlist for cell in cells}, KIT_CELL: Path(kit_netlist)}
+    against = {name: comparison(name) for name in cells}
+    kits = [name for name in kit_netlists if name in against.values()]
+    for name in kits:
+        if not kit_netlists[name].is_file():
+            raise StudyError(f"{kit_netlists[name]} does not exist; `make` writes it with `signoff extract`")
+    netlists = {**{name: netlist for name in cells}, **{name: kit_netlists[name] for name in kits}}
+    gates = [name for name in netlists if against.get(name, name) == GATE_KIT_CELL]
+    # every area is read before the runs, so that a missing LEF fails at once
+    areas = {name: lef_area(kit_lef or kit.stdcell_lef(), name) if name in kits
+             else lef_area(Path(lef_folder) / f"{name}.lef", name) for name in gates}
     included = f".include {header}\n"
-    plans = {name: plan(corner, name, path, folder / name, included) for name, path in netlists.items()}
+    plans = {}
+    for name, path in netlists.items():
+        if name in gates:
+            ports = spice.subcircuit_ports(path, name)
+            plans[name] = [gate_job(name, corner, path, ports, folder / name, included)]
+        else:
+            plans[name] = plan(corner, name, path, folder / name, included)
     outputs = spice.run_all([job for jobs in plans.values() for job in jobs], count=count)
     results, at = {}, 0
     for name, jobs in plans.items():
-        results[name] = collect(name, corner, jobs, outputs[at:at + len(jobs)])
+        if name in gates:
+            figures = gate_figures(outputs[at], corner.vdd, str(jobs[0].folder))
+            results[name] = GateResult(name, corner, {**figures, "area": areas[name]})
+        else:
+            results[name] = collect(name, corner, jobs, outputs[at:at + len(jobs)])
         at += len(jobs)
     lines = []
     for name in cells:
-        lines += versus(results[name], results[KIT_CELL]) + report(results[name])
-    return lines + report(results[KIT_CELL])
+        if against[name] == GATE_KIT_CELL:
+            lines += gate_versus(results[name], results[GATE_KIT_CELL]) + gate_report(results[name])
+        else:
+            lines += versus(results[name], results[KIT_CELL]) + report(results[name])
+    for name in kits:
+        lines += gate_report(results[name]) if name == GATE_KIT_CELL else report(results[name])
+    return lines
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ogee.study", description="the flip-flop study bench")
+    parser = argparse.ArgumentParser(prog="ogee.study", description="the study benches")
     commands = parser.add_subparsers(dest="command", required=True)
-    against = commands.add_parser("versus-kit", help=f"a cell against {KIT_CELL}, as a bench command of `signoff`")
+    against = commands.add_parser("versus-kit", help=f"flip-flops against {KIT_CELL} and xor gates against "
+                                  f"{GATE_KIT_CELL}, as a bench command of `signoff`")
     against.add_argument("--cells", nargs="+", default=["dff_tgms_x1"])
-    against.add_argument("--kit-netlist", default=str(KIT_NETLIST))
+    against.add_argument("--kit-netlist", default=str(KIT_NETLIST), help=f"the netlist of {KIT_CELL}")
+    against.add_argument("--kit-gate-netlist", default=str(GATE_KIT_NETLIST), help=f"the netlist of {GATE_KIT_CELL}")
+    against.add_argument("--lef-folder", default=str(LEF_FOLDER), help="the folder of the cells' LEF abstracts")
     one = commands.add_parser("measure", help="one cell at one corner, with the project's own models")
     one.add_argument("--cell", required=True)
     one.add_argument("--netlist", required=True)
@@ -580,7 +839,8 @@ def main(argv=None):
     began = time.monotonic()
     try:
         if args.command == "versus-kit":
-            lines = versus_kit(args.cells, args.kit_netlist)
+            lines = versus_kit(args.cells, args.kit_netlist, kit_gate_netlist=args.kit_gate_netlist,
+                               lef_folder=args.lef_folder)
         elif args.command == "clock":
             corner = spice.corner(args.corner_limits, args.corner)
             folder = Path(args.dir or Path("build") / "study" / args.cell / corner.name / "clock")

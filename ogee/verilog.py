@@ -53,14 +53,102 @@ def data_source(cell, pin):
     raise LibertyError(f"cell {cell.name}: no port gives the next value of {pin}")
 
 
+def input_pins(cell):
+    return {pin.name for pin in cell.find("pin") if pin.attributes.get("direction") == "input"}
+
+
+_condition_token = re.compile(r"[A-Za-z_]\w*|\S")
+# Liberty binds ! before &, & before ^ and ^ before |
+_binding = {"|": 1, "^": 2, "&": 3}
+_verilog_operator = {"|": "||", "^": "^", "&": "&&"}
+
+
+def condition(cell, when):
+    """A Liberty `when` on the cell's input pins as a Verilog expression for a state-dependent path.
+
+    The writer takes the operators that the characteriser writes (!, &, ^, |
+    and parentheses). Every other form is refused, because a path whose
+    condition Icarus or a timing tool reads otherwise would carry the wrong
+    delay without a word."""
+    inputs = input_pins(cell)
+
+    def refuse(what):
+        raise LibertyError(f"cell {cell.name}: when {when!r} {what}")
+
+    tokens = _condition_token.findall(when)
+    for token in tokens:
+        if not re.fullmatch(r"[A-Za-z_]\w*|[!&^|()]", token):
+            refuse(f"has {token!r}, which the writer does not turn into Verilog")
+    position = 0
+
+    def operand():
+        nonlocal position
+        if position >= len(tokens):
+            refuse("ends where a pin is wanted")
+        token = tokens[position]
+        position += 1
+        if token == "!":
+            return ("!", operand())
+        if token == "(":
+            inner = expression(1)
+            if position >= len(tokens) or tokens[position] != ")":
+                refuse("has an unclosed parenthesis")
+            position += 1
+            return inner
+        if token in inputs:
+            return token
+        if token in "!&^|()":
+            refuse(f"has {token!r} where a pin is wanted")
+        refuse(f"names {token}, which is not an input pin of the cell")
+
+    def expression(least):
+        nonlocal position
+        left = operand()
+        while position < len(tokens) and tokens[position] in _binding and _binding[tokens[position]] >= least:
+            operator = tokens[position]
+            position += 1
+            left = (operator, left, expression(_binding[operator] + 1))
+        return left
+
+    def text(node, parent=None):
+        if isinstance(node, str):
+            return node
+        if node[0] == "!":
+            return "!" + text(node[1], "!")
+        written = f" {_verilog_operator[node[0]]} ".join(text(child, node[0]) for child in node[1:])
+        return written if parent in (None, node[0]) else f"({written})"
+
+    if not tokens:
+        refuse("is empty")
+    tree = expression(1)
+    if position != len(tokens):
+        refuse(f"has {tokens[position]!r} where an operator is wanted")
+    return text(tree)
+
+
 def specify(cell):
-    """The specify lines of one Liberty cell: clock-to-output paths, setup and hold, pulse widths."""
+    """The specify lines of one Liberty cell: clock-to-output and combinational paths, setup and hold,
+    pulse widths."""
     lines = []
     for pin in cell.find("pin"):
         for timing in pin.find("timing"):
-            kind = timing.get("timing_type")
-            related = timing.get("related_pin")
-            if kind in ("rising_edge", "falling_edge"):
+            kind = timing.attributes.get("timing_type", "combinational")
+            related = timing.attributes.get("related_pin")
+            if not related:
+                raise LibertyError(f"cell {cell.name}: an arc of pin {pin.name} has no related_pin")
+            if kind == "combinational":
+                if related not in input_pins(cell):
+                    raise LibertyError(f"cell {cell.name}: pin {pin.name} has an arc from {related!r}, "
+                                       "which is not one input pin")
+                rise = entry(timing.one("cell_rise"), DELAY_POINT)
+                fall = entry(timing.one("cell_fall"), DELAY_POINT)
+                path = f"({related} => {pin.name}) = ({ps(rise)}, {ps(fall)});"
+                when = timing.attributes.get("when")
+                if when is None:
+                    lines.append(f"    {path}")
+                else:
+                    lines.append(f"    if ({condition(cell, when)}) {path}")
+            elif kind in ("rising_edge", "falling_edge"):
                 source = data_source(cell, pin.name)
                 edge = "posedge" if kind == "rising_edge" else "negedge"
                 rise = entry(timing.one("cell_rise"), DELAY_POINT)
@@ -75,8 +163,9 @@ def specify(cell):
                 lines.append(f"    $width(negedge {pin.name}, {ps(low)});")
             else:
                 raise LibertyError(f"cell {cell.name}: timing type {kind} has no specify form here")
-        setups = {t.get("related_pin"): t for t in pin.find("timing") if t.get("timing_type") == "setup_rising"}
-        holds = {t.get("related_pin"): t for t in pin.find("timing") if t.get("timing_type") == "hold_rising"}
+        kinds = [(t.attributes.get("timing_type"), t) for t in pin.find("timing")]
+        setups = {t.get("related_pin"): t for kind, t in kinds if kind == "setup_rising"}
+        holds = {t.get("related_pin"): t for kind, t in kinds if kind == "hold_rising"}
         if set(setups) != set(holds):
             raise LibertyError(f"cell {cell.name}: pin {pin.name} has a setup without its hold or the reverse")
         for related in sorted(setups):

@@ -594,3 +594,193 @@ def test_arcs_run_at_the_finer_step(step, chosen):
 def test_a_garbled_step_is_refused(step):
     with pytest.raises(SpiceError, match="not a number"):
         characterise.seconds(step)
+
+
+# combinational cells
+
+GATE = characterise.CELLS["prbs_xor"]
+GATE_PORTS = ["A", "B", "START", "Y", "VDD", "VSS"]
+XOR3 = characterise.Gate("xor3_case", ("A", "B", "C"), "Y", "A^B^C")
+XOR3_PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]
+
+
+def test_prbs_xor_arcs_and_their_side_states():
+    arcs, idle = characterise.sensitised(GATE)
+    assert arcs[("A", "positive_unate")] == [(("B", 0), ("START", 0))]
+    assert arcs[("A", "negative_unate")] == [(("B", 1), ("START", 0))]
+    assert arcs[("START", "positive_unate")] == [(("A", 0), ("B", 0)), (("A", 1), ("B", 1))]
+    assert ("START", "negative_unate") not in arcs
+    assert [characterise.condition(sides) for sides in idle.values()] == ["START", "START", "!A&B | A&!B"]
+
+
+@pytest.mark.parametrize("function, levels, value", [
+    ("(A^B)|START", {"A": 1, "B": 1, "START": 0}, 0),
+    ("(A^B)|START", {"A": 1, "B": 1, "START": 1}, 1),
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 1),
+    ("!A|B", {"A": 1, "B": 0}, 0),
+    ("!(A&B)", {"A": 1, "B": 1}, 0),
+])
+def test_evaluate_follows_liberty_precedence(function, levels, value):
+    assert characterise.evaluate(function, levels) == value
+
+
+@pytest.mark.parametrize("function", ["A & Z", "A B", "A +", "A | (B", "import os"])
+def test_evaluate_refuses_a_function_it_cannot_read(function):
+    with pytest.raises(SpiceError, match="function"):
+        characterise.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_an_input_that_never_moves_the_output_is_refused():
+    with pytest.raises(SpiceError, match="input C never moves Y"):
+        characterise.sensitised(characterise.Gate("case", ("A", "B", "C"), "Y", "A&B"))
+
+
+@pytest.mark.parametrize("sides, when", [
+    ([(("B", 0), ("C", 0)), (("B", 1), ("C", 1))], "!B&!C | B&C"),
+    ([(("B", 1), ("C", 0)), (("B", 1), ("C", 1))], "B"),
+    ([(("B", 0),), (("B", 1),)], None),
+    ([(("B", 0), ("C", 1))], "!B&C"),
+])
+def test_condition_holds_in_exactly_its_states(sides, when):
+    assert characterise.condition(sides) == when
+
+
+@pytest.mark.parametrize("first, second", [(120e-12, 90e-12), (90e-12, 120e-12)])
+def test_slowest_takes_the_slower_side_state_in_either_order(first, second):
+    rows = [([first, 0.1], [11e-12, 0.2]), ([second, 0.05], [22e-12, 0.3])]
+    delays, slews = characterise.slowest(rows)
+    assert delays == [max(first, second), 0.1], "the slower side state is not the one written"
+    assert slews == [11e-12 if first > second else 22e-12, 0.2]
+
+
+def gate_netlist(tmp_path, cell, ports):
+    path = tmp_path / f"{cell.name}.spice"
+    path.write_text(f".subckt {cell.name} {' '.join(ports)}\nR1 Y VSS 1k\n.ends\n")
+    return path
+
+
+def gate_values(plan, delay, moving=True, vdd=1.2, energy=10e-15, charge=2e-15):
+    """What ngspice would print for a gate whose delay at each edge is delay(edge)."""
+    values = {}
+    for i, (edge, event, before, output) in enumerate(plan):
+        for k in range(len(LOADS) if moving else 1):
+            tag = f"{i}_{k}"
+            values[f"e{tag}"] = -energy / vdd
+            values[f"w{tag}"] = before * vdd
+            values[f"v{tag}"] = output * vdd
+            if moving:
+                crossing = event.time + delay(edge)
+                values[f"t{tag}"] = crossing
+                values[f"a{tag}"] = crossing - 20e-12
+                values[f"b{tag}"] = crossing + 20e-12
+            if k == 0:
+                values[f"c{tag}"] = charge if edge.level else -charge
+    return values
+
+
+def gate_outputs(jobs, delay, vdd=1.2):
+    outputs = [{**{f"p{k}": 1e-10 * (k + 1) for k in range(8)},
+                **{f"r{k}_y": 0.0 for k in range(8)}}]
+    for kind, (slew, plan), job in jobs[1:]:
+        outputs.append(gate_values(plan, delay, moving=kind == "arcs", vdd=vdd))
+    return outputs
+
+
+def gate_jobs(tmp_path, cell, ports):
+    return characterise.plan_gate(cell, TYPICAL, gate_netlist(tmp_path, cell, ports), tmp_path)
+
+
+def test_gate_jobs_print_what_their_readers_take(tmp_path):
+    for kind, (slew, plan), job in gate_jobs(tmp_path, GATE, GATE_PORTS)[1:]:
+        assert set(job.names) == set(gate_values(plan, lambda edge: 1e-10, moving=kind == "arcs"))
+
+
+@pytest.mark.parametrize("slow", [(("B", 0), ("C", 0)), (("B", 1), ("C", 1))])
+def test_a_non_unate_arc_takes_its_slower_side_state_in_either_order(tmp_path, slow):
+    jobs = gate_jobs(tmp_path, XOR3, XOR3_PORTS)
+
+    def delay(edge):
+        return 150e-12 if edge.pin == "A" and edge.side == slow else 100e-12
+
+    outputs = gate_outputs(jobs, delay)
+    for k, state in enumerate(characterise.gate_states(XOR3)):
+        outputs[0][f"r{k}_y"] = characterise.evaluate(XOR3.function, dict(zip(XOR3.inputs, state))) * 1.2
+    result = characterise.collect_gate(XOR3, TYPICAL, 5.0, jobs, outputs)
+    arcs = {(arc.pin, arc.sense): arc for arc in result.tables}
+    positive = arcs[("A", "positive_unate")]
+    assert positive.when == "!B&!C | B&C"
+    assert arcs[("A", "negative_unate")].when == "!B&C | B&!C"
+    for key in ("cell_rise", "cell_fall"):
+        assert positive.tables[key][0][0] == pytest.approx(150e-12 / characterise.NS)
+        assert arcs[("A", "negative_unate")].tables[key][0][0] == pytest.approx(100e-12 / characterise.NS)
+    assert positive.tables["rise_transition"][0][0] == pytest.approx(40e-12 / characterise.NS)
+
+
+def test_prbs_xor_result_and_its_library(tmp_path):
+    jobs = gate_jobs(tmp_path, GATE, GATE_PORTS)
+    outputs = gate_outputs(jobs, lambda edge: 100e-12)
+    for k, state in enumerate(characterise.gate_states(GATE)):
+        outputs[0][f"r{k}_y"] = characterise.evaluate(GATE.function, dict(zip(GATE.inputs, state))) * 1.2
+    result = characterise.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
+    assert [(arc.pin, arc.sense, arc.when) for arc in result.tables] == [
+        ("A", "positive_unate", "!B&!START"), ("A", "negative_unate", "B&!START"),
+        ("B", "positive_unate", "!A&!START"), ("B", "negative_unate", "A&!START"),
+        ("START", "positive_unate", None)]
+    assert result.capacitance["A"] == {"rise": pytest.approx(2e-15 / 1.2 / 1e-12),
+                                       "fall": pytest.approx(2e-15 / 1.2 / 1e-12)}
+    library = liberty.parse(characterise.library("ogee_case_typ", TYPICAL, [result]))
+    cell = library.one("cell", "prbs_xor")
+    assert cell.one("pin", "Y").get("function") == "(A^B)|START"
+    assert not cell.find("ff")
+    timing = cell.one("pin", "Y").find("timing")
+    assert [t.attributes.get("when") for t in timing] == ["!B&!START", "B&!START", "!A&!START", "A&!START", None]
+    assert cell.one("pin", "START").one("internal_power").get("when") == "!A&B | A&!B"
+    assert len(cell.find("leakage_power")) == 8
+    assert cell.find("leakage_power")[5].get("when") == "A&!B&START"
+
+
+def test_a_gate_operating_point_must_hold_its_output(tmp_path):
+    jobs = gate_jobs(tmp_path, GATE, GATE_PORTS)
+    outputs = gate_outputs(jobs, lambda edge: 100e-12)
+    with pytest.raises(SpiceError, match="operating point of state 1 holds Y at 0.000 V"):
+        characterise.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
+
+
+@pytest.mark.parametrize("name, level, says", [
+    ("w", 0.059, None), ("w", 0.061, "when the edge's window opens"),
+    ("v", 0.059, None), ("v", 0.061, "at the end of its window"),
+])
+def test_read_gate_arcs_at_and_past_the_settled_limits(tmp_path, name, level, says):
+    kind, (slew, plan), job = gate_jobs(tmp_path, GATE, GATE_PORTS)[1]
+    values = gate_values(plan, lambda edge: 100e-12)
+    # the first edge is A rising with B low, after which Y is high
+    values[f"{name}0_3"] = level if name == "w" else 1.2 - level
+    if says is None:
+        characterise.read_gate_arcs(values, plan, GATE, TYPICAL, 0.0, "test")
+    else:
+        with pytest.raises(SpiceError, match=says):
+            characterise.read_gate_arcs(values, plan, GATE, TYPICAL, 0.0, "test")
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda lines: lines[:-1], "no value printed for"),
+    (lambda lines: lines[:3] + [lines[3].split("=")[0] + "= 1.2e-0x"] + lines[4:], "not a number"),
+    (lambda lines: [], "no value printed for"),
+])
+def test_gate_run_with_missing_or_garbled_output_fails(tmp_path, monkeypatch, edit, says):
+    (tmp_path / "run").mkdir()
+    kind, (slew, plan), job = gate_jobs(tmp_path / "run", GATE, GATE_PORTS)[1]
+    lines = [f"{name} = {value:.6e}" for name, value in gate_values(plan, lambda edge: 1e-10).items()]
+    fake_ngspice(tmp_path, monkeypatch, "\n".join(edit(lines)) + "\n")
+    with pytest.raises(SpiceError, match=says):
+        spice.run(job)
+
+
+def test_gate_setup_edges_that_move_the_output_wait_for_it(tmp_path):
+    kind, (slew, plan), job = gate_jobs(tmp_path, GATE, GATE_PORTS)[1]
+    events = [event for _, event, _, _ in plan]
+    for (edge, event, before, output), after in zip(plan, events[1:] + [None]):
+        assert output != before
+    # every measured edge's window is at least the settling time of its pin
+    for edge, event, _, _ in plan:
+        assert event.end - event.start >= GATE.settle(edge.pin)

@@ -90,12 +90,12 @@ def test_cell_without_boundary(tmp_path, layers):
         write(canvas, tmp_path, layers)
 
 
-@pytest.mark.parametrize("cell", ["dff_tgms_x1", "dff_tspc_x1", "div2"])
+@pytest.mark.parametrize("cell", ["dff_tgms_x1", "dff_tspc_x1", "div2", "prbs_xor"])
 def test_strap_tracks_in_slice_document(cell):
     # the tracks that doc/slice.rst gives for a cell's own straps are those under its Metal2 OBS
     root = Path(__file__).resolve().parent.parent
     document = (root / "doc" / "slice.rst").read_text()
-    listed = re.search(rf"{cell} takes Metal2 tracks at x = ([0-9., and]+) um", document).group(1)
+    listed = re.search(rf"{cell} takes (?:the )?Metal2 tracks? at x = ([0-9., and]+) um", document).group(1)
     tracks = sorted(float(x) for x in re.findall(r"[0-9.]+", listed))
     text = (root / "lef" / f"{cell}.lef").read_text()
     layers = dict(re.findall(r"LAYER (\w+) ;\n((?:\s+RECT .*\n)+)", text[text.index("  OBS"):]))

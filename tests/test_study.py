@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ogee import metrics, spice, study
+from ogee import characterise, kit, metrics, spice, study
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "central.limits.toml"
@@ -166,3 +166,157 @@ def test_internal_clock_garbled():
     values = {name: 1e-10 for name in study.clock_names()}
     with pytest.raises(spice.SpiceError, match="pin_slew_rise is 0 s"):
         study.clock_figures(values, "garbled")
+
+
+# the gate bench
+
+KIT_GATE = ROOT / "build" / "extracted" / "sg13g2_xor2_1.spice"
+STAND_IN = ROOT / "tests" / "cases" / "xor_standin.spice"
+
+
+def gate_bench(cell, netlist, folder):
+    corner = spice.corner(LIMITS, CORNER)
+    assert Path(netlist).is_file(), f"{netlist} is missing; run make, which extracts it"
+    ports = spice.subcircuit_ports(netlist, cell)
+    job = study.gate_job(cell, corner, netlist, ports, folder, spice.header(corner))
+    return study.gate_figures(spice.run(job), corner.vdd, str(folder))
+
+
+@pytest.fixture(scope="module")
+def kit_gate(tmp_path_factory):
+    return gate_bench("sg13g2_xor2_1", KIT_GATE, tmp_path_factory.mktemp("gate"))
+
+
+@pytest.mark.parametrize("first, second", [(80e-12, 95e-12), (95e-12, 80e-12)])
+def test_worst_delay_is_the_larger(first, second):
+    assert study.worst_delay({"a_rise_b0": first, "b_fall_a1": second}) == 95e-12
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12, float("nan")])
+def test_worst_delay_refuses_a_delay_that_is_not_above_0(value):
+    with pytest.raises(study.StudyError, match="not a time above 0"):
+        study.worst_delay({"a_rise_b0": 80e-12, "b_fall_a1": value})
+
+
+def gate_values(vdd=1.2):
+    """A gate bench's printed values with every delay at 50 ps and 10 fC from each counted supply."""
+    values = {f"delay_{name}": 50e-12 for _, name in study.gate_arcs()}
+    values |= {"a_rise_low": 1e-9, "a_rise_high": 1.03e-9, "a_fall_low": 2e-9, "a_fall_high": 1.96e-9}
+    values |= {f"level{k}": study.xor(state) * vdd for k, state in enumerate(study.GATE_STATES)}
+    values |= {name: -10e-15 for name in study.energy_names("e_gate", study.GATE_COUNTED)}
+    return values
+
+
+def gate_text(values):
+    return "\n".join(f"{name} = {value:.6g}" for name, value in values.items()) + "\n"
+
+
+@pytest.mark.parametrize("arc", [0, 7])
+def test_gate_figures_take_the_slowest_arc(arc):
+    values = gate_values()
+    name = study.gate_arcs()[arc][1]
+    values[f"delay_{name}"] = 70e-12
+    figures = study.read_gate(gate_text(values), 1.2)
+    assert figures["delay"] == pytest.approx(70e-12)
+    assert figures["input_slew_rise"] == pytest.approx(30e-12)
+    # three supplies of 10 fC at 1.2 V over eight output edges
+    assert figures["energy"] == pytest.approx(3 * 10e-15 * 1.2 / 8)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("delay_b_fall_a1 = ", "delay_b_fall_a1_lost = "), "no value printed"),
+    (lambda text: text.replace("e_gate_vb = -1e-14", "e_gate_vb = -1e-14abc"), "not a number"),
+    (lambda text: text.replace("\nlevel4 = 0\n", "\nlevel4 = 0.6\n"), "at the end of cycle 4"),
+    (lambda text: text.replace("delay_a_fall_b0 = 5e-11", "delay_a_fall_b0 = -5e-11"), "delay a_fall_b0"),
+    (lambda text: text.replace("e_gate_vcell = -1e-14", "e_gate_vcell = 5e-14"), "gave"),
+])
+def test_garbled_gate_output_is_refused(edit, says):
+    text = edit(gate_text(gate_values()))
+    with pytest.raises(spice.SpiceError, match=says):
+        study.read_gate(text, 1.2)
+
+
+def signoff_environ(folder, netlist):
+    corner = spice.corner(LIMITS, CORNER)
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_CORNER": corner.name, "SIGNOFF_VDD": str(corner.vdd), "SIGNOFF_TEMP": str(corner.temp)}
+
+
+def test_gate_without_a_kit_netlist_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="none.spice does not exist"):
+        study.versus_kit(["prbs_xor"], environ=signoff_environ(tmp_path, tmp_path / "cells.spice"),
+                         kit_gate_netlist=tmp_path / "none.spice")
+
+
+def test_gate_without_a_lef_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="prbs_xor.lef does not exist"):
+        study.versus_kit(["prbs_xor"], environ=signoff_environ(tmp_path, tmp_path / "cells.spice"),
+                         kit_gate_netlist=KIT_GATE, lef_folder=tmp_path)
+
+
+def test_each_kind_has_its_kit_cell(monkeypatch):
+    assert study.comparison("prbs_xor") == "sg13g2_xor2_1"
+    assert study.comparison("dff_tspc_x1") == "sg13g2_dfrbp_1"
+    monkeypatch.setitem(characterise.CELLS, "nand_case", characterise.Gate("nand_case", ("A", "B"), "Y", "!(A&B)"))
+    with pytest.raises(study.StudyError, match="no kit cell is compared with"):
+        study.comparison("nand_case")
+
+
+@pytest.mark.parametrize("cells, says", [(["sg13g2_xor2_1"], "the kit xor gate"),
+                                         (["prbs_xor", "sg13g2_dfrbp_1"], "the kit flip-flop")])
+def test_kit_cells_are_not_compared_with_themselves(tmp_path, cells, says):
+    with pytest.raises(study.StudyError, match=says):
+        study.versus_kit(cells, environ=signoff_environ(tmp_path, tmp_path / "cells.spice"))
+
+
+def test_area_of_the_kit_xor():
+    assert study.lef_area(kit.stdcell_lef(), "sg13g2_xor2_1") == pytest.approx(3.84 * 3.78)
+
+
+@pytest.mark.parametrize("size, says", [("", "no SIZE"), ("  SIZE 4.8 BY ;\n", "no SIZE"),
+                                        ("  SIZE 0 BY 3.78 ;\n", "SIZE of 0.0 by 3.78")])
+def test_garbled_lef_size_is_refused(tmp_path, size, says):
+    path = tmp_path / "cell.lef"
+    path.write_text(f"MACRO cell\n  CLASS CORE ;\n{size}END cell\nMACRO other\n  SIZE 1 BY 1 ;\nEND other\n")
+    with pytest.raises(study.StudyError, match=says):
+        study.lef_area(path, "cell")
+
+
+def test_gate_energy_is_c_vdd_squared_on_a_stand_in(tmp_path):
+    # The stand-in's Y rises four times in the eight measured cycles and A and
+    # B twice each, and every rise takes C x VDD^2 from its supply. The
+    # drivers' own capacitances and the load inverters' inputs can only add,
+    # about 3 %, so leaving out the drivers or a factor of 2 fails.
+    corner = spice.corner(LIMITS, CORNER)
+    found = gate_bench("xor_standin", STAND_IN, tmp_path)["energy"]
+    expected = (4 * 200e-15 + 2 * 25e-15 + 2 * 25e-15) * corner.vdd ** 2 / 8
+    assert expected <= found <= 1.04 * expected, \
+        f"{found / 1e-15:.2f} fJ per output edge, against {expected / 1e-15:.2f} fJ by hand"
+
+
+def test_gate_delay_against_a_second_simulation(kit_gate, tmp_path):
+    # A plain deck drives A of the kit xor through the same inverter from one
+    # ramp up and one down, with B tied high, and must show the same two
+    # delays. They differ by more than the tolerance, so a swapped edge fails.
+    corner = spice.corner(LIMITS, CORNER)
+    vdd = corner.vdd
+    full = 50e-12 / 0.6
+    ramp = [(0.0, vdd), (1e-9, vdd), (1e-9 + full, 0.0), (2e-9, 0.0), (2e-9 + full, vdd)]
+    nets = {"A": "a", "B": "vdd", "X": "y", "VDD": "vdd", "VSS": "0"}
+    ports = spice.subcircuit_ports(KIT_GATE, "sg13g2_xor2_1")
+    body = [f"vdd vdd 0 {vdd:g}", f"vramp ramp 0 {spice.pwl(ramp)}",
+            f"xdriver ramp a vdd 0 study_inverter size={study.DATA_DRIVER}",
+            "xcell " + " ".join(nets[p] for p in ports) + " sg13g2_xor2_1"]
+    body += [f"xload{k} y load{k} vdd 0 study_inverter size=1" for k in range(study.LOAD_INVERTERS)]
+    body += [f".meas tran fall trig v(a) val={vdd / 2:g} rise=1 targ v(y) val={vdd / 2:g} fall=1",
+             f".meas tran rise trig v(a) val={vdd / 2:g} fall=1 targ v(y) val={vdd / 2:g} rise=1"]
+    text = study.deck("sg13g2_xor2_1 driven through an inverter into the study load", spice.header(corner),
+                      KIT_GATE, body, f".tran 1p 3n 0 {study.STEP}")
+    values = spice.run(spice.Job(text, tmp_path / "plain", ["rise", "fall"]))
+    for edge, arc in (("fall", "a_rise_b1"), ("rise", "a_fall_b1")):
+        measured = kit_gate[f"delay_{arc}"]
+        assert values[edge] == pytest.approx(measured, rel=0.03), \
+            f"A to Y {edge} is {measured:.4g} s on the bench and {values[edge]:.4g} s in the plain deck"
+    assert abs(kit_gate["delay_a_rise_b1"] / kit_gate["delay_a_fall_b1"] - 1) > 0.15

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -136,3 +137,104 @@ endmodule
     assert run.returncode == 0, run.stdout + run.stderr
     run = subprocess.run(["vvp", "-n", tmp_path / "bench.vvp"], capture_output=True, text=True)
     assert run.stdout.split() == ["01", "10", "01", "10"], run.stdout + run.stderr
+
+
+COMBINATIONAL = ROOT / "tests" / "cases" / "combinational.lib"
+
+
+def gate():
+    return liberty.read(COMBINATIONAL).one("cell", "prbs_xor")
+
+
+def test_specify_of_a_gate_has_a_conditional_path_for_each_when():
+    assert verilog.specify(gate()) == [
+        "    if (!B && !START) (A => Y) = (0.133, 0.233);",
+        "    if (B && !START) (A => Y) = (0.333, 0.433);",
+        "    if (!A && !START) (B => Y) = (0.143, 0.243);",
+        "    if (A && !START) (B => Y) = (0.343, 0.443);",
+        "    (START => Y) = (0.083, 0.093);",
+    ]
+
+
+@pytest.mark.parametrize("when, written", [
+    ("!B&!START", "!B && !START"),
+    ("A&B | !A&!B", "(A && B) || (!A && !B)"),
+    # Verilog binds ^ before &&, Liberty the other way round
+    ("A^B&START", "A ^ (B && START)"),
+    ("(A^B)&START", "(A ^ B) && START"),
+    ("!(A|B)", "!(A || B)"),
+])
+def test_when_becomes_a_verilog_condition(when, written):
+    assert verilog.condition(gate(), when) == written
+
+
+@pytest.mark.parametrize("when, says", [
+    ("B&", "ends where a pin is wanted"),
+    ("!(B&START", "unclosed parenthesis"),
+    ("B&&START", "'&' where a pin is wanted"),
+    ("B START", "'START' where an operator is wanted"),
+    ("C&!START", "names C"),
+    ("Y&!START", "names Y"),
+    ("B'&!START", "has \"'\""),
+    ("1&B", "has '1'"),
+    ("", "is empty"),
+])
+def test_garbled_when_is_refused(when, says):
+    cell = gate()
+    cell.one("pin", "Y").find("timing")[1].attributes["when"] = when
+    with pytest.raises(LibertyError, match=re.escape(says)):
+        verilog.specify(cell)
+
+
+def test_arc_without_a_related_pin_is_refused():
+    cell = gate()
+    del cell.one("pin", "Y").find("timing")[4].attributes["related_pin"]
+    with pytest.raises(LibertyError, match="an arc of pin Y has no related_pin"):
+        verilog.specify(cell)
+
+
+def test_arc_from_an_output_is_refused():
+    cell = gate()
+    cell.one("pin", "Y").find("timing")[4].attributes["related_pin"] = "Y"
+    with pytest.raises(LibertyError, match="not one input pin"):
+        verilog.specify(cell)
+
+
+XOR_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg a = 0, b = 0, start = 0;
+  wire y;
+  prbs_xor dut (a, b, start, y);
+  initial begin
+    #1 a = 1;
+    #0.130 $display("%b", y);
+    #0.006 $display("%b", y);
+    #1 b = 1;
+    #0.440 $display("%b", y);
+    #0.006 $display("%b", y);
+    #1 start = 1;
+    #0.080 $display("%b", y);
+    #0.006 $display("%b", y);
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("flags, expected", [
+    # A rises with B low (0.133 ns), B rises with A high (0.443 ns), START rises (0.083 ns)
+    (["-gspecify"], ["0", "1", "1", "0", "0", "1"]),
+    ([], ["1", "1", "0", "0", "1", "1"]),
+])
+def test_gate_model_compiles_with_its_block(tmp_path, flags, expected):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    model = tmp_path / "prbs_xor.v"
+    source = "tests/cases/combinational.lib"
+    model.write_text(verilog.update(ROOT / "cells" / "prbs_xor.v", liberty.read(ROOT / source), source))
+    bench = tmp_path / "bench.v"
+    bench.write_text(XOR_BENCH)
+    run = subprocess.run(["iverilog", *flags, "-o", tmp_path / "bench.vvp", model, bench],
+                         capture_output=True, text=True)
+    assert run.returncode == 0 and not run.stderr, run.stdout + run.stderr
+    run = subprocess.run(["vvp", "-n", tmp_path / "bench.vvp"], capture_output=True, text=True)
+    assert run.stdout.split() == expected, run.stdout + run.stderr
