@@ -90,7 +90,7 @@ The minimum pulse widths come from a bisection on two copies, one toggling up fr
 Combinational cells
 -------------------
 
-A combinational cell such as prbs_xor is given by its Liberty function, from which the characteriser finds every arc. An input has an arc in each side state, the levels of the other inputs, in which its edge moves the output. The arc is positive unate where a rising input raises the output and negative unate where it lowers it. An input with both senses, such as A and B of prbs_xor, gets one timing group for each sense, with a ``when`` that holds in exactly its side states. An input with one sense gets one timing group with no ``when``. Where a group covers more than one side state, each table entry is the delay of the slowest of them, with the slew of that same state, because signoff's arcs check compares a delay with the slowest side state that its ``when`` allows. START of prbs_xor raises Y with A and B both low or both high, and its tables take the slower.
+A combinational cell such as prbs_xor is given by its Liberty function, from which the characteriser finds every arc. It reads the function with Liberty's order of operators, ! before ^, ^ before & and & before |, as OpenSTA does. An input has an arc in each side state, the levels of the other inputs, in which its edge moves the output. The arc is positive unate where a rising input raises the output and negative unate where it lowers it. An input with both senses, such as A and B of prbs_xor, gets one timing group for each sense, with a ``when`` that holds in exactly its side states. An input with one sense gets one timing group with no ``when``. Where a group covers more than one side state, each table entry is the delay of the slowest of them, with the slew of that same state, because signoff's arcs check compares a delay with the slowest side state that its ``when`` allows. START of prbs_xor raises Y with A and B both low or both high, and its tables take the slower.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ A combinational cell such as prbs_xor is given by its Liberty function, from whi
 
 One transient for each input slew carries a copy of the cell for each load, each copy with its own supply and input sources. In it each input rises and falls in every side state of each of its arcs. The edges that set a side state up are 10 ps ramps, and one that moves the output waits as long as a measured edge, so that the largest load has settled before the next. The output must lie within 5 % of its rail both when a measured edge's window opens and when it ends, or the run fails. The window after a measured edge of prbs_xor is the ramp plus 4 ns for A and B and plus 7 ns for START, where a flip-flop's is the ramp plus 2 ns. At slow_1p08V_125C the two stages from A or B take about 3 ns to settle into 100 fF, and the small holder that START switches takes longer.
 
-The output's internal power is given for each timing group, with the same ``when``, as the mean energy over the group's side states. The edges of an input that leave the output as it is run in a second transient on one copy at the least load. Their mean energy is the input pin's internal power, with a ``when`` for the states in which the output stays (START for A and B, and A and B unequal for START), so that a power tool does not add it to an edge that moves the output. Pin capacitance is the largest charge over swing of the input's rising or falling edges in any state, at an 80 ps slew. The cell has no storage, so its leakage in each of the eight input states is the DC operating point alone, and the mean over the states is the standing draw that the energies leave out.
+The output's internal power is given for each timing group, with the same ``when``, as the mean energy over the group's side states. The edges of an input that leave the output as it is run in a second transient on one copy at the least load. Their mean energy over those side states is the input pin's internal power, with a ``when`` for the states in which the output stays (START for A and B, and A and B unequal for START), so that a power tool does not add it to an edge that moves the output. The states of one pin differ by more than a factor of 2, so one state's energy can differ from the mean by that much. A group for each state was tried and is not used, as doc/design_review.rst gives under finding P3. Pin capacitance is the largest charge over swing of the input's rising or falling edges in any state, at an 80 ps slew. The cell has no storage, so its leakage in each of the eight input states is the DC operating point alone, and the mean over the states is the standing draw that the energies leave out.
 
 Study bench
 -----------
@@ -286,4 +286,4 @@ Workers and run time
 
 Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
 
-The characterisation of dff_tgms_x1, dff_tspc_x1 and div2 at both CI corners took 424 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``). Each flip-flop takes 63 runs at each corner and div2 14, and each cell adds one operating-point run at each corner. Before the two dynamic cells and the 5 ps delay tables, dff_tgms_x1 alone took 136, 248 and 203 s in three clean-clone runs on one commit, so the machine's spread is large. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present cells.
+The characterisation of dff_tgms_x1, dff_tspc_x1, div2 and prbs_xor at both CI corners took 790 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``), where the three cells before prbs_xor had taken 424 s. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. Before the two dynamic cells and the 5 ps delay tables, dff_tgms_x1 alone took 136, 248 and 203 s in three clean-clone runs on one commit, so the machine's spread is large. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present cells.

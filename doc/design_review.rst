@@ -403,3 +403,45 @@ One reviewer who had no part in the work was given the requirements of the issue
        A figure taken at the stored levels would differ from the one that the check finds there.
        doc/characterisation.rst says what the figure is, and the energies leave out the running cell's standing draw instead.
      - signoff's arcs check in the states that keep Q.
+
+Findings on prbs_xor and the combinational arcs
+-----------------------------------------------
+
+One reviewer who had no part in the work was given the requirements of the issue "prbs_xor: the PRBS feedback slice and its start, with combinational Liberty" and the change, and worked in a clone of its own. Each finding rests on a command the reviewer ran. The reviewer also ran ngspice on the extracted cell around START's edges and found Y back at its rail within 3 ns in every case, with its deepest dip 86 mV at typ_1p20V_27C, where START is high and a move of A or B joins Y to a floating node of the pull-down. The made-up cells that the reviewer put through the characteriser's arc finder, a three-input XOR, a multiplexer, an AOI, a majority gate and an XNOR with a start input, all got the right senses, ``when`` conditions and idle states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The characteriser and the Verilog writer bound & before ^, but Liberty binds ^ before &.
+       OpenSTA reads ``A^B&C`` as ``(A^B)*C``, which is 0 at A = 1, B = 1, C = 0, where the characteriser gave 1.
+       A cell whose function mixes the two without brackets would have had arcs, senses and ``when`` conditions of another function, with no error.
+       prbs_xor's ``(A^B)|START`` has its brackets and was not affected.
+     - medium
+     - Both now bind ! before ^, ^ before & and & before |.
+     - Fixed.
+       ``tests/test_characterise.py`` (``test_evaluate_follows_liberty_precedence``) and ``tests/test_verilog.py`` (``test_when_becomes_a_verilog_condition``) hold ``A^B&C``, ``A&B^C`` and ``A|B&C``.
+   * - P2
+     - signoff's arcs check found START's tables a little fast in the state with A and B high.
+       At slow_1p08V_125C it gave 663.5 ps for a falling Y where the table gives 656.1 ps, and a rising Y's edge of 175.8 ps where the table gives 163.4 ps.
+       The characteriser's own runs found those figures as the slower of the two side states, so the pick is right.
+       The reviewer's reading, which was not tested, is that nodes which float in that state keep the level that the edges before them left, which differs between the two runs.
+     - low
+     - None.
+       Every item lies within the check's tolerance, and START is held for two word clocks or more in the demonstrator, so its delay is never on a timed path.
+     - signoff's arcs check of prbs_xor at both CI corners.
+   * - P3
+     - The input pins' internal power with START high is the mean of two side states that differ by more than a factor of 2.
+       At typ_1p20V_27C a rising A took -0.76 fJ with B low and -5.01 fJ with B high, and a falling A 14.30 and 5.22 fJ, so a power tool is off by up to 2.2 times in each state.
+     - low
+     - None.
+       A group for each side state was tried, and signoff's arcs check then failed B with A and START high, where the group gave -0.97 fJ for a rise and a fall together and ngspice 1.88 fJ at typ_1p20V_27C, and -0.76 against 1.41 fJ at slow_1p08V_125C.
+       The likely cause, which was not tested, is that with START high the pull-down's nodes float, so each state's figure depends on the levels that earlier edges left on them, which differ between the characteriser's sequence and the check's.
+       The mean stays, and doc/characterisation.rst states the spread.
+     - signoff's energy items of prbs_xor, which compare the mean with the spread of the states.

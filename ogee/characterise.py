@@ -801,24 +801,50 @@ def toggle_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
 
 # combinational cells: one transient per input slew, a copy for each load
 
+# Liberty binds ! before ^, ^ before & and & before |
+BINDING = {"|": 1, "&": 2, "^": 3}
+
+
 def evaluate(function, levels):
     """A Liberty function's value, 0 or 1, at the given levels of its pins."""
-    text = []
-    for word in re.findall(r"[A-Za-z_]\w*|\S", function):
+    words = re.findall(r"[A-Za-z_]\w*|\S", function)
+    position = 0
+
+    def refuse(why):
+        raise SpiceError(f"function {function!r}: {why}")
+
+    def operand():
+        nonlocal position
+        if position >= len(words):
+            refuse("it ends where a pin is wanted")
+        word = words[position]
+        position += 1
+        if word == "!":
+            return 1 - operand()
+        if word == "(":
+            value = expression(1)
+            if position >= len(words) or words[position] != ")":
+                refuse("a parenthesis is not closed")
+            position += 1
+            return value
         if word in levels:
-            text.append(str(int(levels[word])))
-        elif word in ("&", "^", "|", "(", ")"):
-            text.append(word)
-        elif word == "!":
-            text.append("~")
-        else:
-            raise SpiceError(f"function {function!r}: {word!r} is neither an input pin nor an operator")
-    # Python's ~, &, ^ and | bind in Liberty's order of !, &, ^ and |
-    try:
-        value = eval(" ".join(text), {"__builtins__": {}}, {})
-    except SyntaxError:
-        raise SpiceError(f"function {function!r} cannot be read") from None
-    return value & 1
+            return int(levels[word]) & 1
+        refuse(f"{word!r} is neither an input pin nor an operator in its place")
+
+    def expression(least):
+        nonlocal position
+        value = operand()
+        while position < len(words) and words[position] in BINDING and BINDING[words[position]] >= least:
+            operator = words[position]
+            position += 1
+            other = expression(BINDING[operator] + 1)
+            value = {"|": value | other, "&": value & other, "^": value ^ other}[operator]
+        return value
+
+    value = expression(1)
+    if position != len(words):
+        refuse(f"{words[position]!r} stands where an operator is wanted")
+    return value
 
 
 def side_states(cell, pin):
@@ -1070,13 +1096,17 @@ def collect_gate(cell, corner, area, jobs, outputs):
         when = condition(sides) if pin in non_unate else None
         result.tables.append(GateArc(pin, sense_name, when, tables))
 
-    # an input edge that leaves the output still has its own energy, given on the input pin
+    # An input edge that leaves the output still has its own energy, given on
+    # the input pin as the mean over the side states in which the output
+    # stays. Each state's figure depends on the levels that floating nodes
+    # keep from earlier edges, so a group for each state would be no truer
+    # (doc/design_review.rst, finding P3).
     for pin, sides in idle.items():
-        result.data_power[pin] = {"when": condition(sides), **{
+        result.data_power[pin] = [{"when": condition(sides), **{
             sense(level): [sum(m.energy[0] for m in chosen) / len(chosen)
                            for chosen in ([m for m in measured[slew] if m.edge.pin == pin and not m.edge.moves
                                            and m.edge.level == level] for slew in SLEWS)]
-            for level in (1, 0)}}
+            for level in (1, 0)}}]
     for pin in cell.inputs:
         at = measured[CAPACITANCE_SLEW]
         result.capacitance[pin] = {sense(level): max(m.capacitance for m in at if m.edge.pin == pin
@@ -1112,7 +1142,8 @@ def pulse_widths(bounds):
 @dataclass
 class Result:
     """A divider's tables are kept by output pin, a flip-flop's by table and a gate's as a list of GateArc.
-    A gate's data_power holds the energy of each input's edges that leave the output as it is."""
+    A gate's data_power holds, by input pin, the mean energy of its edges that leave the output as it is,
+    with the `when` of those side states."""
     cell: FlipFlop | Divider | Gate
     corner: spice.Corner
     area: float
@@ -1404,11 +1435,9 @@ def write_gate(out, result):
         out.attribute("direction", "input")
         write_capacitance(out, result.capacitance[pin])
         out.attribute("max_transition", liberty.number(SLEWS[-1]))
-        if pin in result.data_power:
-            power = result.data_power[pin]
+        for power in result.data_power.get(pin, []):
             out.open("internal_power")
-            if power["when"]:
-                out.attribute("when", power["when"], quoted=True)
+            out.attribute("when", power["when"], quoted=True)
             out.table("rise_power", "energy_7", power["rise"])
             out.table("fall_power", "energy_7", power["fall"])
             out.close()

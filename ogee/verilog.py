@@ -58,8 +58,8 @@ def input_pins(cell):
 
 
 _condition_token = re.compile(r"[A-Za-z_]\w*|\S")
-# Liberty binds ! before &, & before ^ and ^ before |
-_binding = {"|": 1, "^": 2, "&": 3}
+# Liberty binds ! before ^, ^ before & and & before |
+_binding = {"|": 1, "&": 2, "^": 3}
 _verilog_operator = {"|": "||", "^": "^", "&": "&&"}
 
 

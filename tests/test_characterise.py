@@ -616,7 +616,10 @@ def test_prbs_xor_arcs_and_their_side_states():
 @pytest.mark.parametrize("function, levels, value", [
     ("(A^B)|START", {"A": 1, "B": 1, "START": 0}, 0),
     ("(A^B)|START", {"A": 1, "B": 1, "START": 1}, 1),
-    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 1),
+    # Liberty binds ^ before &, as OpenSTA reads it
+    ("A^B&C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("A&B^C", {"A": 1, "B": 1, "C": 1}, 0),
+    ("A|B&C", {"A": 1, "B": 0, "C": 0}, 1),
     ("!A|B", {"A": 1, "B": 0}, 0),
     ("!(A&B)", {"A": 1, "B": 1}, 0),
 ])
@@ -624,7 +627,7 @@ def test_evaluate_follows_liberty_precedence(function, levels, value):
     assert characterise.evaluate(function, levels) == value
 
 
-@pytest.mark.parametrize("function", ["A & Z", "A B", "A +", "A | (B", "import os"])
+@pytest.mark.parametrize("function", ["A & Z", "A B", "A +", "A | (B", "import os", "A)", ""])
 def test_evaluate_refuses_a_function_it_cannot_read(function):
     with pytest.raises(SpiceError, match="function"):
         characterise.evaluate(function, {"A": 1, "B": 0})
@@ -734,7 +737,8 @@ def test_prbs_xor_result_and_its_library(tmp_path):
     assert not cell.find("ff")
     timing = cell.one("pin", "Y").find("timing")
     assert [t.attributes.get("when") for t in timing] == ["!B&!START", "B&!START", "!A&!START", "A&!START", None]
-    assert cell.one("pin", "START").one("internal_power").get("when") == "!A&B | A&!B"
+    assert [power.get("when") for power in cell.one("pin", "START").find("internal_power")] == ["!A&B | A&!B"]
+    assert [power.get("when") for power in cell.one("pin", "A").find("internal_power")] == ["START"]
     assert len(cell.find("leakage_power")) == 8
     assert cell.find("leakage_power")[5].get("when") == "A&!B&START"
 
@@ -784,3 +788,20 @@ def test_gate_setup_edges_that_move_the_output_wait_for_it(tmp_path):
     # every measured edge's window is at least the settling time of its pin
     for edge, event, _, _ in plan:
         assert event.end - event.start >= GATE.settle(edge.pin)
+
+
+def test_an_input_takes_the_mean_energy_of_its_idle_side_states(tmp_path):
+    jobs = gate_jobs(tmp_path, GATE, GATE_PORTS)
+    outputs = gate_outputs(jobs, lambda edge: 100e-12)
+    for k, state in enumerate(characterise.gate_states(GATE)):
+        outputs[0][f"r{k}_y"] = characterise.evaluate(GATE.function, dict(zip(GATE.inputs, state))) * 1.2
+    for (kind, (slew, plan), job), values in zip(jobs[1:], outputs[1:]):
+        if kind == "pins":
+            for i, (edge, *_) in enumerate(plan):
+                high = dict(edge.side).get("B") == 1
+                values[f"e{i}_0"] = -(14e-15 if high else 2e-15) / 1.2
+    result = characterise.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
+    [power] = result.data_power["A"]
+    assert power["when"] == "START"
+    # the mean of 2 and 14 fJ, less the standing draw over the window
+    assert power["rise"][0] == pytest.approx(0.008, rel=1e-2)

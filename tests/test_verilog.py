@@ -159,9 +159,10 @@ def test_specify_of_a_gate_has_a_conditional_path_for_each_when():
 @pytest.mark.parametrize("when, written", [
     ("!B&!START", "!B && !START"),
     ("A&B | !A&!B", "(A && B) || (!A && !B)"),
-    # Verilog binds ^ before &&, Liberty the other way round
-    ("A^B&START", "A ^ (B && START)"),
-    ("(A^B)&START", "(A ^ B) && START"),
+    # Liberty binds ^ before &, as OpenSTA reads it
+    ("A^B&START", "(A ^ B) && START"),
+    ("A&B^START", "A && (B ^ START)"),
+    ("A|B&START", "A || (B && START)"),
     ("!(A|B)", "!(A || B)"),
 ])
 def test_when_becomes_a_verilog_condition(when, written):
