@@ -801,50 +801,22 @@ def toggle_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
 
 # combinational cells: one transient per input slew, a copy for each load
 
-# Liberty binds ! before ^, ^ before & and & before |
-BINDING = {"|": 1, "&": 2, "^": 3}
-
-
 def evaluate(function, levels):
     """A Liberty function's value, 0 or 1, at the given levels of its pins."""
-    words = re.findall(r"[A-Za-z_]\w*|\S", function)
-    position = 0
+    try:
+        tree = liberty.function_tree(function, set(levels))
+    except LibertyError as error:
+        raise SpiceError(f"function {error}") from None
 
-    def refuse(why):
-        raise SpiceError(f"function {function!r}: {why}")
+    def value(node):
+        if isinstance(node, str):
+            return int(levels[node]) & 1
+        if node[0] == "!":
+            return 1 - value(node[1])
+        left, right = value(node[1]), value(node[2])
+        return {"|": left | right, "&": left & right, "^": left ^ right}[node[0]]
 
-    def operand():
-        nonlocal position
-        if position >= len(words):
-            refuse("it ends where a pin is wanted")
-        word = words[position]
-        position += 1
-        if word == "!":
-            return 1 - operand()
-        if word == "(":
-            value = expression(1)
-            if position >= len(words) or words[position] != ")":
-                refuse("a parenthesis is not closed")
-            position += 1
-            return value
-        if word in levels:
-            return int(levels[word]) & 1
-        refuse(f"{word!r} is neither an input pin nor an operator in its place")
-
-    def expression(least):
-        nonlocal position
-        value = operand()
-        while position < len(words) and words[position] in BINDING and BINDING[words[position]] >= least:
-            operator = words[position]
-            position += 1
-            other = expression(BINDING[operator] + 1)
-            value = {"|": value | other, "&": value & other, "^": value ^ other}[operator]
-        return value
-
-    value = expression(1)
-    if position != len(words):
-        refuse(f"{words[position]!r} stands where an operator is wanted")
-    return value
+    return value(tree)
 
 
 def side_states(cell, pin):

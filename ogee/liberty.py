@@ -180,3 +180,60 @@ def read(path):
         return parse(path.read_text())
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
+
+
+_function_word = re.compile(r"[A-Za-z_]\w*|\S")
+# Liberty binds ! before ^, ^ before & and & before |
+BINDING = {"|": 1, "&": 2, "^": 3}
+
+
+def function_tree(text, pins):
+    """A Liberty function or `when` over the given pins as a tree, whose nodes are a pin's name,
+    ("!", node) or (operator, left, right).
+
+    It reads !, &, ^, | and parentheses, and refuses every other form, such as
+    a space for AND, + for OR or a constant."""
+    def refuse(what):
+        raise LibertyError(f"{text!r} {what}")
+
+    words = _function_word.findall(text)
+    for word in words:
+        if not re.fullmatch(r"[A-Za-z_]\w*|[!&^|()]", word):
+            refuse(f"has {word!r}, which is not read here")
+    position = 0
+
+    def operand():
+        nonlocal position
+        if position >= len(words):
+            refuse("ends where a pin is wanted")
+        word = words[position]
+        position += 1
+        if word == "!":
+            return ("!", operand())
+        if word == "(":
+            inner = expression(1)
+            if position >= len(words) or words[position] != ")":
+                refuse("has an unclosed parenthesis")
+            position += 1
+            return inner
+        if word in pins:
+            return word
+        if word in "!&^|()":
+            refuse(f"has {word!r} where a pin is wanted")
+        refuse(f"names {word}, which is not an input pin of the cell")
+
+    def expression(least):
+        nonlocal position
+        left = operand()
+        while position < len(words) and words[position] in BINDING and BINDING[words[position]] >= least:
+            operator = words[position]
+            position += 1
+            left = (operator, left, expression(BINDING[operator] + 1))
+        return left
+
+    if not words:
+        refuse("is empty")
+    tree = expression(1)
+    if position != len(words):
+        refuse(f"has {words[position]!r} where an operator is wanted")
+    return tree

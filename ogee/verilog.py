@@ -57,59 +57,22 @@ def input_pins(cell):
     return {pin.name for pin in cell.find("pin") if pin.attributes.get("direction") == "input"}
 
 
-_condition_token = re.compile(r"[A-Za-z_]\w*|\S")
-# Liberty binds ! before ^, ^ before & and & before |
-_binding = {"|": 1, "&": 2, "^": 3}
 _verilog_operator = {"|": "||", "^": "^", "&": "&&"}
 
 
 def condition(cell, when):
     """A Liberty `when` on the cell's input pins as a Verilog expression for a state-dependent path.
 
-    The writer takes the operators that the characteriser writes (!, &, ^, |
-    and parentheses). Every other form is refused, because a path whose
-    condition Icarus or a timing tool reads otherwise would carry the wrong
-    delay without a word."""
-    inputs = input_pins(cell)
+    Every form that liberty.function_tree does not read is refused, because a
+    path whose condition Icarus or a timing tool reads otherwise would carry
+    the wrong delay without a word."""
+    try:
+        tree = liberty.function_tree(when, input_pins(cell))
+    except LibertyError as error:
+        raise LibertyError(f"cell {cell.name}: when {error}") from None
 
-    def refuse(what):
-        raise LibertyError(f"cell {cell.name}: when {when!r} {what}")
-
-    tokens = _condition_token.findall(when)
-    for token in tokens:
-        if not re.fullmatch(r"[A-Za-z_]\w*|[!&^|()]", token):
-            refuse(f"has {token!r}, which the writer does not turn into Verilog")
-    position = 0
-
-    def operand():
-        nonlocal position
-        if position >= len(tokens):
-            refuse("ends where a pin is wanted")
-        token = tokens[position]
-        position += 1
-        if token == "!":
-            return ("!", operand())
-        if token == "(":
-            inner = expression(1)
-            if position >= len(tokens) or tokens[position] != ")":
-                refuse("has an unclosed parenthesis")
-            position += 1
-            return inner
-        if token in inputs:
-            return token
-        if token in "!&^|()":
-            refuse(f"has {token!r} where a pin is wanted")
-        refuse(f"names {token}, which is not an input pin of the cell")
-
-    def expression(least):
-        nonlocal position
-        left = operand()
-        while position < len(tokens) and tokens[position] in _binding and _binding[tokens[position]] >= least:
-            operator = tokens[position]
-            position += 1
-            left = (operator, left, expression(_binding[operator] + 1))
-        return left
-
+    # Verilog binds its operators in another order, so every operand that
+    # is itself an operation takes brackets
     def text(node, parent=None):
         if isinstance(node, str):
             return node
@@ -118,11 +81,6 @@ def condition(cell, when):
         written = f" {_verilog_operator[node[0]]} ".join(text(child, node[0]) for child in node[1:])
         return written if parent in (None, node[0]) else f"({written})"
 
-    if not tokens:
-        refuse("is empty")
-    tree = expression(1)
-    if position != len(tokens):
-        refuse(f"has {tokens[position]!r} where an operator is wanted")
     return text(tree)
 
 

@@ -81,3 +81,28 @@ def test_committed_libraries_read(path):
     corner = library.one("operating_conditions").name
     assert path.name == f"{library.name}.lib"
     assert library.name.endswith(corner)
+
+
+@pytest.mark.parametrize("text, tree", [
+    ("A^B&C", ("&", ("^", "A", "B"), "C")),
+    ("A|!B&C", ("|", "A", ("&", ("!", "B"), "C"))),
+    ("(A^B)|START", ("|", ("^", "A", "B"), "START")),
+    ("!(A|B)", ("!", ("|", "A", "B"))),
+])
+def test_function_tree_binds_as_liberty_does(text, tree):
+    assert liberty.function_tree(text, {"A", "B", "C", "START"}) == tree
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "is empty"),
+    ("A &", "ends where a pin is wanted"),
+    ("(A | B", "unclosed parenthesis"),
+    ("A & | B", "'|' where a pin is wanted"),
+    ("A B", "'B' where an operator is wanted"),
+    ("A & Z", "names Z, which is not an input pin"),
+    ("A + B", "'\\+', which is not read here"),
+    ("A | 1", "'1', which is not read here"),
+])
+def test_function_tree_refuses_other_forms(text, says):
+    with pytest.raises(LibertyError, match=says):
+        liberty.function_tree(text, {"A", "B"})
