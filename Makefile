@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := dff_tgms_x1 dff_tspc_x1 div2 prbs_xor
+CELLS := dff_tgms_x1 dff_tspc_x1 div2 prbs_xor mux2_ser
 # kit cells that the benches measure beside the project's
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_xor2_1
 CONFIGURATIONS := central

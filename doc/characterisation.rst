@@ -62,7 +62,7 @@ Hold time is the time from the capturing clock edge to a later data edge, both a
 
 Each table entry is characterised for a rising and a falling data edge, and Liberty keeps the two as rise and fall constraints. A negative value means that the data may arrive after the clock edge (setup) or change before it (hold).
 
-The criterion is fixed once for every cell. The one exception is the hold of D0 of mux2_ser against the CK edge that deselects it, whose criterion is an output glitch limit. That constraint comes with mux2_ser.
+The criterion is fixed once for every cell. The one exception is the hold of D0 of mux2_ser against the CK edge that deselects it, whose criterion is an output glitch limit, given under Serialiser slice below.
 
 signoff's arcs check, run by ``signoff run signoff/central.toml``, simulates each setup and hold of dff_tgms_x1 at one grid point at both corners. It found that the cell works at the written value and is disturbed 30 % short of it, for both data edges, so the check agrees with this criterion on dff_tgms_x1.
 
@@ -123,6 +123,161 @@ A combinational cell such as prbs_xor is given by its Liberty function, from whi
 One transient for each input slew carries a copy of the cell for each load, each copy with its own supply and input sources. In it each input rises and falls in every side state of each of its arcs. The edges that set a side state up are 10 ps ramps, and one that moves the output waits as long as a measured edge, so that the largest load has settled before the next. The output must lie within 5 % of its rail both when a measured edge's window opens and when it ends, or the run fails. The window after a measured edge of prbs_xor is the ramp plus 4 ns for A and B and plus 7 ns for START, where a flip-flop's is the ramp plus 2 ns. At slow_1p08V_125C the two stages from A or B take about 3 ns to settle into 100 fF, and the small holder that START switches takes longer.
 
 The output's internal power is given for each timing group, with the same ``when``, as the mean energy over the group's side states. The edges of an input that leave the output as it is run in a second transient on one copy at the least load. Their mean energy over those side states is the input pin's internal power, with a ``when`` for the states in which the output stays (START for A and B, and A and B unequal for START), so that a power tool does not add it to an edge that moves the output. The states of one pin differ by more than a factor of 2, so one state's energy can differ from the mean by that much. A group for each state was tried and is not used, as doc/design_review.rst gives under finding P3. Pin capacitance is the largest charge over swing of the input's rising or falling edges in any state, at an 80 ps slew. The cell has no storage, so its leakage in each of the eight input states is the DC operating point alone, and the mean over the states is the standing draw that the energies leave out.
+
+Serialiser slice
+----------------
+
+mux2_ser has a latch on D1 and a select on CK, and its Liberty describes both. A ``latch`` group with ``enable : "!CK"`` and ``data_in : "D1"`` holds the latch state IQ, and the function of Y is ``(CK&IQ) | (!CK&D0)``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Pin
+     - Related pin
+     - Type
+     - Measured
+   * - delay
+     - Y
+     - CK
+     - ``rising_edge``
+     - Y from D0 to the latch, with D0 and D1 unequal
+   * - delay
+     - Y
+     - CK
+     - ``falling_edge``
+     - Y from the latch to D0, the slower of D1 low and high
+   * - delay
+     - Y
+     - D0
+     - positive unate, ``when : "!CK"``
+     - Y following D0, the slower of D1 low and high
+   * - constraint
+     - D1
+     - CK
+     - ``setup_rising``, ``hold_rising``
+     - the 5 % rule on the delay from CK to Y at the edge that closes the latch
+   * - constraint
+     - D0
+     - CK
+     - ``setup_falling``
+     - the 5 % rule on the delay from CK to Y at the edge that selects D0
+   * - constraint
+     - D0
+     - CK
+     - ``hold_rising``
+     - the glitch limit below, at the edge that deselects D0
+   * - pulse width
+     - CK
+     - CK
+     - ``min_pulse_width``, low only
+     - the 5 % rule on the delay from CK to Y after a low pulse that loads D1 into the latch
+
+The delay, slew and energy transients follow those of the combinational cells. One transient for each input slew carries a copy for each load, and in it CK rises and falls and D0 rises and falls in every state that moves Y. The edges that set a state up are 10 ps ramps, and a level that the latch must hold is loaded while CK is low, before CK rises. The setup and hold of D1 are those of a flip-flop at the rising edge of CK, with D0 held at the level that makes Y move at that edge. The setup of D0 before the falling edge of CK uses the same 5 % rule, with the latch holding the other level.
+
+A high pulse of CK loses nothing, because the latch is shut while CK is high and Y takes D0 again at the falling edge. Only the low pulse, which must load D1 into the latch, has a minimum width.
+
+The internal power of CK is the mean energy of its edges that leave Y as it is, with D0, D1 and the latch at one level, for each edge of CK. Y rises on both edges of CK, so the internal power of Y related to CK is the mean of the two edges, each less the clock pin's own energy for that edge. D0's edges while CK is high leave Y, and their mean energy is D0's internal power with ``when : "CK"``. D1's edges leave Y in both phases, and its internal power has one group for each, with ``when : "!CK"`` and ``when : "CK"``. The leakage has twelve states, the four of D0 and D1 with CK low, where the latch follows D1, and the eight of D0, D1 and the latch with CK high, where Y shows the latch, so that every ``when`` reads pins only.
+
+Hold of D0
+~~~~~~~~~~
+
+D0 has no latch, and the element that drives it launches its next value on the rising edge of CK, which deselects D0. The hold of D0 is the least time from that edge to D0's edge, both at 50 %, for which Y stays within 10 % of the supply of its rail from the earliest trial edge of D0 to the end of the run. The latch holds the level that D0 leaves, so Y must not move at all. This is the one exception to the 5 % rule, because Y at that edge shows the latch and not D0, and a late D0 changes no delay. The limit is the one within which signoff's logic check counts an output as settled.
+
+Each entry is found by bisection on one copy loaded with 5 fF, as the other constraints are, for a rising and a falling D0. The run's reference is Y's excursion at the latest trial edge, which must itself pass. A negative hold means that D0 may change before the rising edge of CK, because d0b and the select gate's node s take time to follow D0 while the gate that cn drives closes.
+
+The glitch searches run at a largest time step of 2 ps. At 20 ps the peak of a glitch some 50 ps wide falls between time points, and the hold came out up to 1.9 ps early against a run at 1 ps, enough to let Y 16 mV past the limit at the written hold.
+
+signoff simulates a setup or hold only where the function of Y gives different results for the two orders of the data and clock edges, and for D0 it does not, so signoff's arcs check notes both constraints of D0 as not simulated. ``python -m ogee.serialiser hold`` checks the hold of D0 instead. At each CI corner it runs the extracted cell with D0 moving at the hold of the committed Liberty, at 80 ps slews on D0 and CK, and again 30 % short of it, that is earlier by 30 % of the hold's size, for a rising and a falling D0. It fails unless Y stays within the limit at the hold and passes it short of it. ``tests/test_serialiser.py`` runs it in CI, and its run on the cell as drawn printed these excursions of Y from its rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D0
+     - Hold
+     - Excursion at the hold
+     - 30 % short
+     - Excursion there
+     - Limit
+   * - typ_1p20V_27C
+     - rise
+     - -61.2 ps
+     - 118.0 mV
+     - -79.6 ps
+     - 607.6 mV
+     - 120 mV
+   * - typ_1p20V_27C
+     - fall
+     - -113.3 ps
+     - 115.9 mV
+     - -147.3 ps
+     - 726.2 mV
+     - 120 mV
+   * - slow_1p08V_125C
+     - rise
+     - -90.5 ps
+     - 104.2 mV
+     - -117.6 ps
+     - 494.4 mV
+     - 108 mV
+   * - slow_1p08V_125C
+     - fall
+     - -158.9 ps
+     - 105.5 mV
+     - -206.5 ps
+     - 655.5 mV
+     - 108 mV
+
+The excursion at the hold lies just inside the limit by construction, because the written figure is the passing end of a bisection to 1 ps.
+
+``python -m ogee.serialiser pair`` compares the bench with a second simulation at one point, at typ_1p20V_27C for a rising D0. The extracted dff_tgms_x1 drives D0 of the extracted mux2_ser, and mux2_ser's CK comes later than the flip-flop's clock by a delay that puts D0 15 % short of the hold that Liberty gives at Q's own slew. In the run on the cell as drawn the flip-flop's clock-to-output was 210.1 ps, mux2_ser's CK came 262.4 ps after the flip-flop's, D0 crossed 50 % 52.3 ps before CK with a 40.0 ps slew, and Y moved 156.5 mV from its rail. The bench, with a straight ramp of that slew, gives the same excursion with D0 4.6 ps later, because Q's edge is slower than a ramp near its top. The comparison passes where the pair's excursion lies between the bench's with D0 10 ps earlier and 10 ps later, 549.7 mV and 71.6 mV. The same runs with twice or half the shift, against the falling edge of CK or with a falling D0 lie outside that range, 1154.7 mV or more, 15.4 mV or less, 1200 mV and 25.1 mV or less, so an error of that kind in the bench would fail the comparison.
+
+Speed
+~~~~~
+
+``python -m ogee.serialiser speed`` drives CK with 80 ps edges into two loads, 10 fF and the demonstrator's own load. That is the load of the last mux2_ser, whose Y drives the D pins of the two flip-flops of the deserialiser's 1:2 stage and about 30 um of Metal2, 2 x 5.96 fF from dff_tgms_x1's Liberty and 3 fF of wire, 14.9 fF in all. Its run on the cell as drawn printed these delays and 20 % to 80 % slews of Y. At 10 fF they equal the Liberty's entries at 80 ps and 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - CK rise, Y rise
+     - CK rise, Y fall
+     - CK fall, Y rise
+     - CK fall, Y fall
+     - Slew of Y
+   * - typ_1p20V_27C
+     - 10 fF
+     - 135.8 ps
+     - 179.1 ps
+     - 172.4 ps
+     - 153.1 ps
+     - 44.5 to 49.0 ps
+   * - typ_1p20V_27C
+     - 14.9 fF
+     - 145.1 ps
+     - 188.8 ps
+     - 181.6 ps
+     - 162.5 ps
+     - 53.4 to 56.7 ps
+   * - slow_1p08V_125C
+     - 10 fF
+     - 202.1 ps
+     - 271.3 ps
+     - 259.6 ps
+     - 227.7 ps
+     - 70.3 to 78.2 ps
+   * - slow_1p08V_125C
+     - 14.9 fF
+     - 216.7 ps
+     - 286.9 ps
+     - 274.1 ps
+     - 242.9 ps
+     - 83.9 to 90.7 ps
+
+The same command finds the highest half-rate clock at which Y still comes within 10 % of the supply of each rail in every half period. D0 is held high and D1 low, so Y is the inverse of CK and changes every half period, into the demonstrator's load. The clock has a 50 % duty cycle, and each edge is an 80 ps edge or a quarter of the period, whichever is shorter. After eight cycles to settle, three cycles are judged, and ten halvings of the period between 100 ps and 2 ns find the limit. The highest half-rate clock is 2.03 GHz at slow_1p08V_125C, where Y's falling side sets the limit, and 3.39 GHz at typ_1p20V_27C (``python -m ogee.serialiser speed --corner typ_1p20V_27C --rate-corner typ_1p20V_27C``). The stated rate of 4 Gb/s needs 2 GHz. The bench's runs are in ``build/serialiser/speed/CORNER/rate``.
 
 Study bench
 -----------

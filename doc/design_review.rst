@@ -8,7 +8,7 @@ Rows R1 to R13 come from the plan's design review, whose figures were taken from
 Findings of the plan's design review
 ------------------------------------
 
-The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C".
+The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C", and row R5 the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold".
 A row whose test is not built yet names the issue and the step that will build it.
 Steps are numbered as in the plan's section "Order of work".
 
@@ -70,8 +70,12 @@ Steps are numbered as in the plan's section "Order of work".
      - Each mux2_ser input is selected only in the phase after its flip-flop has settled, so every select constraint is one-sided.
        The stated rate is 4 Gb/s at every corner, which gives 250 ps per phase.
        5 Gb/s at every corner and 8 Gb/s at typical are stretch rows.
-     - Not built yet.
-       The demonstrator rows at every corner come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+     - Built for the cell.
+       mux2_ser shows D0 while CK is low and D1, through a latch that closes at the rising edge of CK, while CK is high, so D0 is selected in the phase after the rising edge that launches it and D1 after the edge that closes the latch.
+       Its Liberty writes D0's setup before the falling edge of CK and its hold after the rising edge, half a period apart, and D1's setup and hold at the rising edge (``tests/test_characterise.py``, ``tests/test_verilog.py``), and signoff's logic and arcs checks pass on the cell at both CI corners.
+       doc/slice.rst gives the phases that the demonstrator must use.
+       ``python -m ogee.serialiser speed`` gives the highest half-rate clock at which Y reaches both rails at slow_1p08V_125C, which doc/characterisation.rst records.
+       The demonstrator rows at every corner come with the demonstrator in steps 6 and 8.
    * - R6
      - The routed block loses cells.
        Yosys and the flow's dead-logic removal delete a spare instance whose outputs are unloaded, and endcap has no output and is never placed.
@@ -200,19 +204,20 @@ The severity is the project's own judgement, and the rule adopted is the fix tha
      - medium
      - The hold of D0 of mux2_ser is characterised against the CK edge that deselects it, with a limit on the output glitch.
        It is written in Liberty as a hold constraint and included in the hold_slack run.
-     - Not built yet.
-       mux2_ser does not exist.
-       The pending row ``unbuilt:case:mux2_ser_d0_hold`` stands for it.
+     - Built for the cell.
+       The hold of D0 against the rising edge of CK is characterised with a limit of 10 % of the supply on Y's excursion and written as ``hold_rising`` on D0, which OpenSTA reads as a hold check.
+       Row S3 below gives the tests.
+       The demonstrator's hold run comes with the demonstrator.
 
 The renewed lock lets signoff/pending take a row ``unbuilt:case:NAME`` for each case whose part is not built.
-Cases 1 and 4 keep theirs, since their parts do not exist yet.
+Case 1 keeps its row, since the demonstrator does not exist yet. Case 4 dropped its row with the landing of mux2_ser.
 
 Rows S1 to S3 of the plan's second review
 -----------------------------------------
 
 The plan's change after the first landing had a review of its own, whose rows S1 to S3 are restated here in the project's terms.
 The reviewer worked the cases with a Python model of the generator of four bits per word clock and one OpenROAD floorplan.
-The column "Covered by" gives the state at the landing of the issue "prbs_xor: the PRBS feedback slice and its start, with combinational Liberty".
+The column "Covered by" gives the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold".
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +256,11 @@ The column "Covered by" gives the state at the landing of the issue "prbs_xor: t
      - medium
      - The D0 hold has its own criterion, a limit on the output glitch, the one exception to the 5 % rule.
        An own bench moves D0 at the written hold and 30 % short of it for both data values, with a case just past the limit, and compares one point with a second simulation of the driving flip-flop and mux2_ser together.
-     - Not built yet.
-       mux2_ser comes with the next issue, and the pending rows ``unbuilt:case:mux2_ser_d0_hold`` and ``unbuilt:cell:mux2_ser`` stand for it.
+     - Built.
+       ``test_d0_holds_at_its_written_hold_and_glitches_30_percent_short`` in ``tests/test_serialiser.py`` runs the extracted mux2_ser with D0 at the hold of the committed Liberty and 30 % short of it, for both data edges at both CI corners, and fails unless Y stays within the limit at the hold and passes it short of it.
+       The unit tests in the same file take a point 1 mV past the limit and one 1 mV inside it, and a 30 %-short point within the limit.
+       ``test_the_bench_agrees_with_the_flip_flop_driving_d0`` runs the extracted dff_tgms_x1 driving D0 of mux2_ser, with mux2_ser's CK delayed so that D0 moves 15 % short of the hold, and compares Y's excursion with the bench's at the same shift and slew.
+       The same test fails where the bench would still agree at twice or half the shift, at the falling edge of CK or with the other data edge.
 
 Findings on the slice template as built
 ---------------------------------------

@@ -96,6 +96,11 @@ Cells
      - 8.64
      - 32.66
      - 14
+   * - mux2_ser
+     - 23
+     - 11.04
+     - 41.73
+     - 18
 
 The area is the one that ``signoff run signoff/central.toml`` reports (``CELL.area_um2``).
 
@@ -175,13 +180,33 @@ Pins
      - Metal2
      - 8.16
      - signal
+   * - mux2_ser
+     - CK
+     - Metal2
+     - 0.96
+     - clock
+   * - mux2_ser
+     - D1
+     - Metal2
+     - 1.44
+     - signal
+   * - mux2_ser
+     - Y
+     - Metal2
+     - 8.16
+     - signal
+   * - mux2_ser
+     - D0
+     - Metal2
+     - 10.08
+     - signal
    * - every cell
      - VDD, VSS
      - Metal1
      - rails
      - power, ground
 
-dff_tgms_x1 takes Metal2 tracks at x = 3.36, 4.32, 6.24, 7.20 and 8.16 um for its own straps. dff_tspc_x1 takes Metal2 tracks at x = 0.48, 2.88 and 3.36 um, div2 takes Metal2 tracks at x = 0.48, 2.88, 3.36, 4.80 and 6.24 um, and prbs_xor takes the Metal2 track at x = 1.44 um. Each LEF covers its straps with OBS, and the tiler keeps its Metal2 runs off them.
+dff_tgms_x1 takes Metal2 tracks at x = 3.36, 4.32, 6.24, 7.20 and 8.16 um for its own straps. dff_tspc_x1 takes Metal2 tracks at x = 0.48, 2.88 and 3.36 um, div2 takes Metal2 tracks at x = 0.48, 2.88, 3.36, 4.80 and 6.24 um, prbs_xor takes the Metal2 track at x = 1.44 um, and mux2_ser takes Metal2 tracks at x = 1.92, 2.88, 4.80, 5.76, 6.24, 6.72 and 9.12 um. Each LEF covers its straps with OBS, and the tiler keeps its Metal2 runs off them.
 
 Abstracts
 ---------
@@ -525,3 +550,73 @@ The sizes are parameters of ``layout/prbs_xor.py``, which refuses sizes that wou
      - 0.42
 
 Every length is 0.13 um. MP1 and MP2 are wider than the 1.00 um of the PDK's XOR, because the wiring of n loads the NOR's series pull-up. doc/study.rst compares the extracted cell with sg13g2_xor2_1 on the study bench.
+
+mux2_ser
+--------
+
+mux2_ser is the 2:1 serialiser slice. Y follows D0 while CK is low, and while CK is high it shows D1 as a retiming latch held it at the rising edge of CK. The latch is a transmission-gate latch like the master of dff_tgms_x1. MN1_L and MP1_L pass D1 onto l1 while CK is low, MN2_L and MP2_L make l2, and the weak inverter MN3_L and MP3_L closes the loop through MN4_L and MP4_L while CK is high. MN1_D and MP1_D make d0b from D0. Two transmission gates select onto s, MN1_S and MP1_S from d0b while CK is low and MN2_S and MP2_S from l2 while CK is high, and the output inverter MNO and MPO drives Y from s. MNC and MPC make cn, the inverse of CK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CK
+     - Latch
+     - Y
+   * - low
+     - transparent, follows D1
+     - D0
+   * - high
+     - holds the level D1 had at the rising edge of CK
+     - the latch
+
+Each input is therefore selected in the phase after the one in which it may change. D1 passes the latch while D0 is selected, and the latch has closed before D1 is selected, so D1 may change at any time except around the rising edge of CK. D0 is selected only while CK is low.
+
+Phases in the demonstrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The element that drives D0 launches its data on the rising edge of CK, the edge that deselects D0. The new value then settles while Y shows the latch, and it must be there by D0's setup before the falling edge of CK, which selects it. It must also not change before D0's hold after that rising edge, the constraint of doc/characterisation.rst that the launching element meets by its own clock-to-output. The element that drives D1 may launch on either edge, as long as its data meets D1's setup before the next rising edge of CK, which closes the latch, and its hold after it. Every select constraint is thus one-sided. D0 has half a period from the rising edge that launches it to the falling edge that selects it, and D1 has a whole period from its launching edge to the closing edge.
+
+Clock
+~~~~~
+
+Each transmission gate takes CK itself on one device and cn on the other, so the cell has one clock inverter and no buffered clock. At an edge of CK the devices that CK drives switch at once and those that cn drives one inverter later. A buffered clock from a second inverter, as dff_tgms_x1 has, would add that inverter's delay to every edge from CK to Y and to D0's hold. The CK pin carries the gates of the inverter and of four transmission-gate devices.
+
+Drawing
+~~~~~~~
+
+The devices stand in six strips, each an NMOS strip under a PMOS strip of the same nets. From the left they are the clock inverter, the latch's input gate, its feedback gate with its feedback inverter on the shared node lx, the two-finger forward inverter, the two select gates on the shared node s, and the four-finger output inverter with the two-finger D0 inverter on a shared rail column. The forward inverter stands alone, because its fingers are narrower than the select gates and a shared column needs one width. Six strips at the closest spacing that the rules allow need 10.32 um. The output strip stands 0.36 um further right, so that both Y columns lie 0.03 um from a Metal2 track, and the cell takes 23 sites.
+
+CK runs on the lowest Metal1 track of the band and cn on the highest, on the four tracks of dff_tgms_x1, which ``layout/mux2_ser.py`` takes from ``layout/dff_tgms.py``. cn joins its two rows left of the clock inverter's gate. The input gate's NMOS takes cn and its PMOS takes CK, so it reaches its tracks by the crossed poly paths of dff_tgms_x1. In the select strip the gate of MP1_S drops into the band and runs across to the CK contact of MN2_S, and the gate of MN1_S climbs to cn in the gap on its right. l1 runs on the second track from the strap between the input and feedback gates to the forward inverter. l2 runs on the third track from the feedback inverter's gate to the straps over the forward inverter's middle column and the outer column of MN2_S. s runs on the second track to the output inverter, and D0 on the same track to the D0 inverter. Y has a strap over each of its two columns, and the two straps join on the highest track, right of the end of cn. d0b joins its NMOS columns on the lowest track and its PMOS columns on the third, which the D0 inverter's PMOS column reaches across the cn track. Each strap over a contact column lies within 0.09 um of the column, which keeps the via's Metal1 at least 0.18 um from the pad across the next gate.
+
+Sizes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS w (um)
+     - PMOS w (um)
+   * - MNC, MPC, the clock inverter
+     - 0.42
+     - 0.64
+   * - MN1_L, MP1_L, the latch's input gate
+     - 0.42
+     - 0.64
+   * - MN2_L, MP2_L, the forward inverter, two fingers
+     - 0.74
+     - 1.12
+   * - MN3_L, MP3_L, MN4_L, MP4_L, the feedback
+     - 0.15
+     - 0.22
+   * - MN1_D, MP1_D, the D0 inverter, two fingers
+     - 0.74
+     - 1.12
+   * - MN1_S, MP1_S, MN2_S, MP2_S, the select gates
+     - 0.42
+     - 0.64
+   * - MNO, MPO, the output inverter, four fingers
+     - 1.48
+     - 2.24
+
+Every length is 0.13 um. The two inverters that drive the select gates are twice the width of the latch's input gate, because s, which they charge through a select gate, carries the output inverter's gates and the diffusion of both select gates. In a scratch sweep of these widths on the schematic, which is not kept, wider inverters shortened the slowest edge from CK to Y at slow_1p08V_125C and wider select gates did not, because their diffusion loads s too. The output inverter has four fingers because with two, in a drawing of 20 sites, ``python -m ogee.serialiser speed`` found that Y reached both rails within 10 % into the demonstrator's load only up to a half-rate clock of 1.90 GHz at slow_1p08V_125C, short of the 2 GHz of the stated rate. doc/characterisation.rst gives the figure of the cell as drawn.

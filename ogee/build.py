@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ogee import antenna, draw, kit, lef, magic
 
-FAMILIES = ["dff_tgms", "dff_tspc", "div2", "prbs_xor"]
+FAMILIES = ["dff_tgms", "dff_tspc", "div2", "prbs_xor", "mux2_ser"]
 SOURCES = Path(__file__).resolve().parent.parent
 
 

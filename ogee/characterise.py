@@ -1,4 +1,5 @@
 import argparse
+import functools
 import itertools
 import re
 import time
@@ -39,6 +40,10 @@ TMAX = "20p"
 # The delay and slew tables run at this step or a finer one. At 20 ps a
 # 17 ps output edge into 2 fF read 26 ps.
 ARC_TMAX = "5p"
+# The glitch searches of D0's hold run at this step or a finer one. At 20 ps
+# the peak of a 50 ps glitch falls between time points, and the hold of
+# mux2_ser came out up to 1.9 ps early against a run at 1 ps.
+GLITCH_TMAX = "2p"
 
 
 def seconds(step):
@@ -101,6 +106,23 @@ class Gate:
         return dict(self.slow).get(pin, SETTLE["arc"])
 
 
+@dataclass(frozen=True)
+class Serialiser:
+    """A 2:1 serialiser slice. The output follows `first` while the clock is low, and while it is high
+    the level that `second` had at the clock's rising edge, through a latch that is transparent while
+    the clock is low."""
+    name: str
+    clock: str = "CK"
+    first: str = "D0"
+    second: str = "D1"
+    output: str = "Y"
+    dont_use: bool = False
+
+    @property
+    def inputs(self):
+        return (self.clock, self.first, self.second)
+
+
 CELLS = {
     "dff_tgms_x1": FlipFlop("dff_tgms_x1"),
     "dff_tspc_x1": FlipFlop("dff_tspc_x1", dont_use=True),
@@ -109,6 +131,7 @@ CELLS = {
     # two-stage path, and START, through its small holder, longer still.
     "prbs_xor": Gate("prbs_xor", ("A", "B", "START"), "Y", "(A^B)|START",
                      slow=(("A", 4e-9), ("B", 4e-9), ("START", 7e-9))),
+    "mux2_ser": Serialiser("mux2_ser"),
 }
 
 
@@ -557,13 +580,12 @@ def pulse_search(vdd, clock_full, level, phase):
     return Search(clock, data, floor, wide, origin, after, level, stop, floor=floor)
 
 
-def constraint_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
+def constraint_job(cell, corner, netlist, ports, search, title, folder, step=TMAX, data=None, fixed=None):
+    """A bisection on one copy. data names the moving data pin where it is not the cell's data pin, and
+    fixed gives the level of each other input, which holds still."""
     vdd = corner.vdd
     half = vdd / 2
-    nets = {cell.data: "d", cell.clock: "clk", cell.output: "q", "VDD": "vdd", "VSS": "0"}
-    body = [f"vclk clk 0 {spice.pwl(search.clock, search.high)}", f"vd d 0 {spice.pwl(search.data, search.high)}",
-            f"vdd vdd 0 {vdd:g}", instance(0, cell.name, ports, nets), f"cload q 0 {CONSTRAINT_LOAD:g}p",
-            ".save v(q)"]
+    body = constraint_circuit(cell, corner, ports, search, data, fixed)
     edge = sense(search.captured)
     final = "gt" if search.captured else "lt"
     when = f"meas tran tq when v(q)={half:.6g} {edge}=1 td={search.after:.9g}"
@@ -575,6 +597,17 @@ def constraint_job(cell, corner, netlist, ports, search, title, folder, step=TMA
     control = spice.bisection(moving, search.low, search.high, TOLERANCE,
                               f"tran 1p {search.stop:.9g} 0 {step}", measure, reference)
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq",))
+
+
+def constraint_circuit(cell, corner, ports, search, data=None, fixed=None):
+    vdd = corner.vdd
+    nets = {data or cell.data: "d", cell.clock: "clk", cell.output: "q", "VDD": "vdd", "VSS": "0"}
+    body = [f"vclk clk 0 {spice.pwl(search.clock, search.high)}", f"vd d 0 {spice.pwl(search.data, search.high)}",
+            f"vdd vdd 0 {vdd:g}"]
+    for pin, level in (fixed or {}).items():
+        nets[pin] = f"fixed_{pin.lower()}"
+        body.append(f"v{nets[pin]} {nets[pin]} 0 {level * vdd:g}")
+    return body + [instance(0, cell.name, ports, nets), f"cload q 0 {CONSTRAINT_LOAD:g}p", ".save v(q)"]
 
 
 # divider: every copy starts in state 0, and no data pin
@@ -807,16 +840,7 @@ def evaluate(function, levels):
         tree = liberty.function_tree(function, set(levels))
     except LibertyError as error:
         raise SpiceError(f"function {error}") from None
-
-    def value(node):
-        if isinstance(node, str):
-            return int(levels[node]) & 1
-        if node[0] == "!":
-            return 1 - value(node[1])
-        left, right = value(node[1]), value(node[2])
-        return {"|": left | right, "&": left & right, "^": left ^ right}[node[0]]
-
-    return value(tree)
+    return liberty.function_value(tree, levels)
 
 
 def side_states(cell, pin):
@@ -891,11 +915,9 @@ def gate_arc_job(cell, corner, netlist, ports, slew, folder, step=TMAX, moving=T
     """Every input edge that moves the output at one input slew, a copy of the cell for each load,
     or with moving False every edge that leaves it, on one copy at the least load.
 
-    Each copy has sources of its own, so that the first copy's give each
-    input's charge at the least load. Edges that only set a side state up are
-    fast, and one that moves the output waits as long as a measured one, so
-    that the largest load has settled before the next edge. The plan holds
-    each measured edge with its event and the output's level before and after."""
+    Edges that only set a side state up are fast, and one that moves the
+    output waits as long as a measured one, so that the largest load has
+    settled before the next edge."""
     vdd = corner.vdd
     full = ramp(slew)
     fast = ramp(SLEWS[0])
@@ -915,8 +937,20 @@ def gate_arc_job(cell, corner, netlist, ports, slew, folder, step=TMAX, moving=T
         event = line.add(edge.pin, edge.level, window)
         levels[edge.pin] = edge.level
         plan.append((edge, event, before, evaluate(cell.function, levels)))
+    what = "input edges that move the output" if moving else "input edges that leave the output"
+    return edge_job(cell, corner, netlist, ports, line, plan, LOADS if moving else LOADS[:1],
+                    f"{cell.name} {what} at slew {slew} ns", folder, step), plan
+
+
+def edge_job(cell, corner, netlist, ports, line, plan, loads, title, folder, step):
+    """The transient of a timeline of input edges on a copy of the cell for each load.
+
+    Each copy has sources of its own, so that the first copy's give each
+    input's charge at the least load. The plan holds each measured edge with
+    its event and the output's level before and after it."""
+    vdd = corner.vdd
     body, names = [], []
-    for k, load in enumerate(LOADS if moving else LOADS[:1]):
+    for k, load in enumerate(loads):
         nets = gate_nets(cell, k)
         body += [f"v{nets[pin]} {nets[pin]} 0 {line.source(pin)}" for pin in cell.inputs]
         body += [f"vdd{k} vdd{k} 0 {vdd:g}", instance(k, cell.name, ports, nets), f"cload{k} y{k} 0 {load:g}p",
@@ -938,10 +972,8 @@ def gate_arc_job(cell, corner, netlist, ports, slew, folder, step=TMAX, moving=T
             if k == 0:
                 body.append(f".meas tran c{tag} integ i(v{nets[edge.pin]}) {window}")
                 names.append(f"c{tag}")
-    what = "input edges that move the output" if moving else "input edges that leave the output"
-    text = deck(f"{cell.name} {what} at slew {slew} ns", corner, netlist, body,
-                f".tran 1p {line.stop:.6g} 0 {step}")
-    return Job(text, folder, names), plan
+    text = deck(title, corner, netlist, body, f".tran 1p {line.stop:.6g} 0 {step}")
+    return Job(text, folder, names)
 
 
 @dataclass
@@ -1087,6 +1119,323 @@ def collect_gate(cell, corner, area, jobs, outputs):
     return result
 
 
+# serialiser slice: the latch and the select
+
+LATCH = "latch"
+# D0's hold against the deselecting clock edge is judged by the output's
+# excursion from its rail, as a share of the supply (doc/characterisation.rst)
+GLITCH = 0.1
+
+
+def serialiser_state(cell, clock, first, second, latch):
+    return {cell.clock: clock, cell.first: first, cell.second: second, LATCH: latch}
+
+
+def serialiser_output(cell, state):
+    return state[LATCH] if state[cell.clock] else state[cell.first]
+
+
+def serialiser_after(cell, state, pin, level):
+    """The state after one input edge. The latch follows its data while the clock is low."""
+    new = {**state, pin: level}
+    if not new[cell.clock]:
+        new[LATCH] = new[cell.second]
+    return new
+
+
+def serialiser_reach(cell, state, want):
+    """The edges, as (pin, level), that lead the cell from one state to another.
+
+    A latch level that differs is loaded while the clock is low, before the
+    clock rises."""
+    edges = []
+
+    def move(pin, level):
+        nonlocal state
+        if state[pin] != level:
+            edges.append((pin, level))
+            state = serialiser_after(cell, state, pin, level)
+
+    if want[cell.clock] and (not state[cell.clock] or state[LATCH] != want[LATCH]):
+        move(cell.clock, 0)
+        move(cell.second, want[LATCH])
+        move(cell.clock, 1)
+    move(cell.clock, want[cell.clock])
+    move(cell.second, want[cell.second])
+    move(cell.first, want[cell.first])
+    if state != want:
+        raise SpiceError(f"{cell.name}: no edges lead to {want}, whose latch differs from "
+                         f"{cell.second} while {cell.clock} is low")
+    return edges
+
+
+def serialiser_edges(cell, moving):
+    """The measured edges, each as (pin, level, state before it).
+
+    Edges that move the output are both clock edges and D0's while it is
+    selected, each on both levels of D1 where D1 does not set the output.
+    Edges that leave it are the clock's with D0 at the latch's level, D0's
+    while it is not selected, and D1's with the latch open and closed."""
+    state = functools.partial(serialiser_state, cell)
+    clock, first, second = cell.inputs
+    if moving:
+        edges = [(clock, 1, state(0, 1 - level, level, level)) for level in (1, 0)]
+        edges += [(clock, 0, state(1, level, other, 1 - level)) for level in (1, 0) for other in (0, 1)]
+        edges += [(first, level, state(0, 1 - level, other, other)) for other in (0, 1) for level in (1, 0)]
+        return edges
+    edges = [(clock, new, state(1 - new, level, level, level)) for level in (0, 1) for new in (1, 0)]
+    edges += [(first, level, state(1, 1 - level, other, other)) for other in (0, 1) for level in (1, 0)]
+    edges += [(second, level, state(phase, 0, 1 - level, 1 - level)) for phase in (0, 1) for level in (1, 0)]
+    return edges
+
+
+def serialiser_job(cell, corner, netlist, ports, slew, folder, step=TMAX, moving=True):
+    """The edges of serialiser_edges at one slew, on a copy for each load where they move the output and
+    on one copy at the least load where they leave it. Edges that set a state up are fast."""
+    full = ramp(slew)
+    fast = ramp(SLEWS[0])
+    state = serialiser_state(cell, 0, 0, 0, 0)
+    line = Timeline(corner.vdd, full, {pin: state[pin] for pin in cell.inputs})
+    plan = []
+    for pin, level, want in serialiser_edges(cell, moving):
+        for step_pin, step_level in serialiser_reach(cell, state, want):
+            before = serialiser_output(cell, state)
+            state = serialiser_after(cell, state, step_pin, step_level)
+            moved = serialiser_output(cell, state) != before
+            line.add(step_pin, step_level, LEAD + fast + (SETTLE["arc"] if moved else SETTLE["data"]), fast)
+        before = serialiser_output(cell, state)
+        side = tuple((name, state[name]) for name in (*cell.inputs, LATCH) if name != pin)
+        state = serialiser_after(cell, state, pin, level)
+        after = serialiser_output(cell, state)
+        if (after != before) != moving:
+            raise SpiceError(f"{cell.name}: {pin} to {level} from {want} does not do what its list says")
+        event = line.add(pin, level, full + (SETTLE["arc"] if moving else SETTLE["pin"]))
+        plan.append((Edge(pin, side, level, moving), event, before, after))
+    what = "edges that move the output" if moving else "edges that leave the output"
+    return edge_job(cell, corner, netlist, ports, line, plan, LOADS if moving else LOADS[:1],
+                    f"{cell.name} {what} at slew {slew} ns", folder, step), plan
+
+
+def serialiser_states():
+    """(CK, D0, D1, latch) of each leakage state. The latch follows D1 while the clock is low."""
+    return ([(0, first, second, second) for first in (0, 1) for second in (0, 1)]
+            + [(1, first, second, latch) for first in (0, 1) for second in (0, 1) for latch in (0, 1)])
+
+
+def serialiser_copies(cell):
+    copies = []
+    for k, (clock, first, second, latch) in enumerate(serialiser_states()):
+        state = serialiser_state(cell, clock, first, second, latch)
+        copies.append(Copy(gate_nets(cell, k), {pin: state[pin] for pin in cell.inputs},
+                           {cell.output: serialiser_output(cell, state)}))
+    return copies
+
+
+def serialiser_leakage_job(cell, corner, netlist, ports, folder):
+    """Every state at once, a copy for each, led there from all zeros by edges 2 ns apart."""
+    vdd = corner.vdd
+    full = ramp(0.04)
+    copies = serialiser_copies(cell)
+    body, names = [], []
+    for k, (levels, copy) in enumerate(zip(serialiser_states(), copies)):
+        want = serialiser_state(cell, *levels)
+        points = {pin: [(0.0, 0.0)] for pin in cell.inputs}
+        start = serialiser_state(cell, 0, 0, 0, 0)
+        for n, (pin, level) in enumerate(serialiser_reach(cell, start, want)):
+            time = 1e-9 + 2e-9 * n
+            points[pin] += [(time, (1 - level) * vdd), (time + full, level * vdd)]
+        nets = copy.nets
+        body += [f"v{nets[pin]} {nets[pin]} 0 {spice.pwl(points[pin])}" for pin in cell.inputs]
+        body += [f"vdd{k} vdd{k} 0 {vdd:g}", instance(k, cell.name, ports, nets),
+                 f".meas tran l{k} avg i(vdd{k}) from={SETTLED_AT - 10e-9:.6g} to={SETTLED_AT:.6g}",
+                 f".meas tran v{k} find v({nets[cell.output]}) at={SETTLED_AT:.6g}"]
+        names += [f"l{k}", f"v{k}"]
+    lines, more = levels_at_rest(copies, internal_nets(netlist, cell.name))
+    text = deck(f"{cell.name} leakage in every state", corner, netlist, body + lines,
+                f".tran 1p {SETTLED_AT:.6g} 0 100p")
+    return Job(text, folder, names + more)
+
+
+def read_serialiser_leakage(cell, values, corner, where):
+    """The standing draw in W by state (CK, D0, D1, latch) at the end of the leakage transient."""
+    for k, (state, copy) in enumerate(zip(serialiser_states(), serialiser_copies(cell))):
+        settled(values[f"v{k}"], copy.outputs[cell.output], corner.vdd, f"{where}, state {state}")
+    return supply_powers({state: values[f"l{k}"] for k, state in enumerate(serialiser_states())}, corner.vdd,
+                         False, where)
+
+
+def select_setup_search(vdd, data_full, clock_full, level):
+    """D0's edge to `level` comes `shift` before the falling clock edge that selects it, while the latch
+    holds the other level. A fast rising edge first closes the latch."""
+    settle = SETTLE["constraint"]
+    fast = ramp(SLEWS[0])
+    rise = 0.2e-9 + LEAD + fast / 2
+    early = (data_full + clock_full) / 2 + MARGIN
+    edge = rise + fast / 2 + settle + early + data_full / 2
+    clock = [(0, 0), (rise - fast / 2, 0), (rise + fast / 2, vdd), (edge - clock_full / 2, vdd),
+             (edge + clock_full / 2, 0)]
+    old = 1 - level
+    data = [(0, old * vdd), (Moving(edge - data_full / 2, -1), old * vdd),
+            (Moving(edge + data_full / 2, -1), level * vdd)]
+    return Search(clock, data, -early, early, f"{edge:.9g}", edge - clock_full / 2, level,
+                  edge + clock_full / 2 + settle)
+
+
+def select_hold_search(vdd, data_full, clock_full, level):
+    """D0 moves to `level` `shift` after the rising clock edge that deselects it, while the latch holds
+    the other level, which the output must keep.
+
+    after is the earliest time at which D0 may start to move."""
+    settle = SETTLE["constraint"]
+    late = (data_full + clock_full) / 2 + MARGIN
+    edge = 0.2e-9 + settle + late + data_full / 2
+    old = 1 - level
+    clock = [(0, 0), (edge - clock_full / 2, 0), (edge + clock_full / 2, vdd)]
+    data = [(0, old * vdd), (Moving(edge - data_full / 2, 1), old * vdd),
+            (Moving(edge + data_full / 2, 1), level * vdd)]
+    return Search(clock, data, -late, late, f"{edge:.9g}", edge - late - data_full / 2, old,
+                  edge + late + data_full / 2 + settle)
+
+
+def glitch_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
+    """A bisection on one copy whose output must stay within GLITCH of its rail from the earliest data
+    edge to the end. The reference is the excursion at the latest data edge."""
+    vdd = corner.vdd
+    body = constraint_circuit(cell, corner, ports, search, cell.first,
+                              {cell.second: search.captured})
+    if search.captured:
+        peak = f"meas tran peak min v(q) from={search.after:.9g} to={search.stop - 1e-12:.9g}"
+        measure = ["let peak = 0", peak, f"let ok = peak gt {(1 - GLITCH) * vdd:.6g}"]
+        reference = [peak, f"let reference = {vdd:g} - peak"]
+    else:
+        peak = f"meas tran peak max v(q) from={search.after:.9g} to={search.stop - 1e-12:.9g}"
+        measure = ["let peak = 1", peak, f"let ok = peak lt {GLITCH * vdd:.6g}"]
+        reference = [peak, "let reference = peak"]
+    control = spice.bisection({"vd": search.data}, search.low, search.high, TOLERANCE,
+                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference)
+    return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES)
+
+
+def plan_serialiser(cell, corner, netlist, folder, step=TMAX):
+    ports = spice.subcircuit_ports(netlist, cell.name)
+    jobs = [("leakage", None, serialiser_leakage_job(cell, corner, netlist, ports, folder / "leakage"))]
+    for slew in SLEWS:
+        job, plan = serialiser_job(cell, corner, netlist, ports, slew, folder / f"arcs_{slew}", finer(step))
+        jobs.append(("arcs", (slew, plan), job))
+        job, plan = serialiser_job(cell, corner, netlist, ports, slew, folder / f"pins_{slew}", step, moving=False)
+        jobs.append(("pins", (slew, plan), job))
+    vdd = corner.vdd
+    searches = [("setup", setup_search, cell.second, lambda level: 1 - level),
+                ("hold", hold_search, cell.second, lambda level: level),
+                ("select_setup", select_setup_search, cell.first, lambda level: 1 - level),
+                ("select_hold", select_hold_search, cell.first, None)]
+    for data_slew in CONSTRAINT_SLEWS:
+        for clock_slew in CONSTRAINT_SLEWS:
+            for level in (1, 0):
+                for kind, make, pin, other in searches:
+                    search = make(vdd, ramp(data_slew), ramp(clock_slew), level)
+                    title = (f"{cell.name} {kind} of a {sense(level)} on {pin}, {pin} slew {data_slew} ns, "
+                             f"{cell.clock} slew {clock_slew} ns")
+                    where = folder / f"{kind}_{sense(level)}_{data_slew}_{clock_slew}"
+                    if other is None:
+                        job = glitch_job(cell, corner, netlist, ports, search, title, where, finer(step, GLITCH_TMAX))
+                    else:
+                        fixed = {cell.first if pin == cell.second else cell.second: other(level)}
+                        job = constraint_job(cell, corner, netlist, ports, search, title, where, step, pin, fixed)
+                    jobs.append((kind, (sense(level), data_slew, clock_slew, search), job))
+    for clock_slew in CONSTRAINT_SLEWS:
+        for level in (1, 0):
+            search = pulse_search(vdd, ramp(clock_slew), level, "low")
+            title = f"{cell.name} low pulse loading {level} into the latch, {cell.clock} slew {clock_slew} ns"
+            job = constraint_job(cell, corner, netlist, ports, search, title, folder / f"pulse_low_{level}_{clock_slew}",
+                                 step, cell.second, {cell.first: 1 - level})
+            jobs.append(("pulse", ("low", level, clock_slew, search), job))
+    return jobs
+
+
+def serialiser_edge_tables(measured, choose):
+    """Delay, slew and mean energy tables by output edge of the measured edges that `choose` picks,
+    the slowest side state's delay and slew at each point."""
+    tables = {}
+    for output in (1, 0):
+        edge = sense(output)
+        rows, energy = [], []
+        for slew in SLEWS:
+            chosen = [m for m in measured[slew] if m.edge.moves and m.output == output and choose(m.edge)]
+            rows.append(slowest([(m.delay, m.slew) for m in chosen]))
+            energy.append([sum(values) / len(chosen) for values in zip(*(m.energy for m in chosen))])
+        tables[f"cell_{edge}"] = [row[0] for row in rows]
+        tables[f"{edge}_transition"] = [row[1] for row in rows]
+        tables[f"energy_{edge}"] = energy
+    return tables
+
+
+def idle_energy(measured, choose):
+    """The mean energy of the edges that leave the output and that `choose` picks, by the pin's new level."""
+    found = {}
+    for level in (1, 0):
+        row = []
+        for slew in SLEWS:
+            chosen = [m.energy[0] for m in measured[slew] if not m.edge.moves and m.edge.level == level
+                      and choose(m.edge)]
+            if not chosen:
+                raise SpiceError("no measured edge leaves the output there")
+            row.append(sum(chosen) / len(chosen))
+        found[sense(level)] = row
+    return found
+
+
+def collect_serialiser(cell, corner, area, jobs, outputs, operating):
+    result = Result(cell, corner, area)
+    where = f"{cell.name} at {corner.name}"
+    standing = read_serialiser_leakage(cell, outputs[0], corner, where)
+    mean_leakage = sum(standing.values()) / len(standing)
+    powers = operating_powers(operating, serialiser_copies(cell), corner.vdd, where, dynamic=False)
+    result.leakage = {state: power * 1e12 for state, power in zip(serialiser_states(), powers)}
+    measured, bounds = {}, {}
+    for (kind, info, job), values in zip(jobs[1:], outputs[1:]):
+        if kind in ("arcs", "pins"):
+            slew, plan = info
+            measured.setdefault(slew, []).extend(
+                read_gate_arcs(values, plan, cell, corner, mean_leakage, f"{where}, slew {slew} ns"))
+        else:
+            *key, search = info
+            bounds.setdefault(kind, {})[tuple(key)] = spice.boundary(values, f"{job.folder}", search.floor) / NS
+
+    def side(edge, pin):
+        return dict(edge.side)[pin]
+
+    clock_power = idle_energy(measured, lambda edge: edge.pin == cell.clock)
+    # The output's energy on a clock edge is that edge's less the clock
+    # pin's own, which Liberty gives on CK. Y rises on either clock edge, so
+    # each of its tables is the mean of the two.
+    rising = serialiser_edge_tables(measured, lambda edge: edge.pin == cell.clock and edge.level == 1)
+    falling = serialiser_edge_tables(measured, lambda edge: edge.pin == cell.clock and edge.level == 0)
+    selected = serialiser_edge_tables(measured, lambda edge: edge.pin == cell.first)
+    energy = {}
+    for edge in ("rise", "fall"):
+        energy[f"energy_{edge}"] = [
+            [((up - clock_power["rise"][s]) + (down - clock_power["fall"][s])) / 2 for up, down in zip(row_up, row_down)]
+            for s, (row_up, row_down) in enumerate(zip(rising[f"energy_{edge}"], falling[f"energy_{edge}"]))]
+    result.tables = {"rising_edge": rising, "falling_edge": falling, "selected": selected, "clock_energy": energy}
+    result.clock_power = clock_power
+    result.data_power = {
+        cell.first: [{"when": cell.clock, **idle_energy(measured, lambda edge: edge.pin == cell.first)}],
+        cell.second: [{"when": literal(cell.clock, phase),
+                       **idle_energy(measured, lambda edge, phase=phase: edge.pin == cell.second
+                                     and side(edge, cell.clock) == phase)} for phase in (0, 1)],
+    }
+    at = measured[CAPACITANCE_SLEW]
+    result.capacitance = {pin: {sense(level): max(m.capacitance for m in at if m.edge.pin == pin and m.edge.level == level)
+                                for level in (1, 0)} for pin in cell.inputs}
+    for kind in ("setup", "hold", "select_setup", "select_hold"):
+        result.constraints[kind] = {
+            edge: [[bounds[kind][(edge, d, c)] for c in CONSTRAINT_SLEWS] for d in CONSTRAINT_SLEWS]
+            for edge in ("rise", "fall")}
+    result.pulse = {"low": [max(bounds["pulse"][("low", level, s)] for level in (0, 1)) for s in CONSTRAINT_SLEWS]}
+    return result
+
+
 # one cell at one corner
 
 def capacitances(cell, charge):
@@ -1116,7 +1465,7 @@ class Result:
     """A divider's tables are kept by output pin, a flip-flop's by table and a gate's as a list of GateArc.
     A gate's data_power holds, by input pin, the mean energy of its edges that leave the output as it is,
     with the `when` of those side states."""
-    cell: FlipFlop | Divider | Gate
+    cell: FlipFlop | Divider | Gate | Serialiser
     corner: spice.Corner
     area: float
     tables: dict = field(default_factory=dict)
@@ -1127,6 +1476,7 @@ class Result:
     hold: dict = field(default_factory=dict)
     pulse: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
+    constraints: dict = field(default_factory=dict)
 
 
 def plan_cell(cell, corner, netlist, folder, step=TMAX):
@@ -1135,6 +1485,8 @@ def plan_cell(cell, corner, netlist, folder, step=TMAX):
         return plan_divider(cell, corner, netlist, folder, step)
     if isinstance(cell, Gate):
         return plan_gate(cell, corner, netlist, folder, step)
+    if isinstance(cell, Serialiser):
+        return plan_serialiser(cell, corner, netlist, folder, step)
     ports = spice.subcircuit_ports(netlist, cell.name)
     jobs = [("leakage", None, leakage_job(cell, corner, netlist, ports, folder / "leakage"))]
     for slew in SLEWS:
@@ -1186,7 +1538,12 @@ def operating_plan(cell, corner, netlist, folder, leakage_values):
     if isinstance(cell, Gate):
         return None
     ports = spice.subcircuit_ports(netlist, cell.name)
-    copies = divider_copies(cell) if isinstance(cell, Divider) else leakage_copies(cell)
+    if isinstance(cell, Divider):
+        copies = divider_copies(cell)
+    elif isinstance(cell, Serialiser):
+        copies = serialiser_copies(cell)
+    else:
+        copies = leakage_copies(cell)
     return operating_job(cell.name, corner, netlist, ports, copies, leakage_values, folder / "operating")
 
 
@@ -1215,6 +1572,8 @@ def collect(cell, corner, area, jobs, outputs, operating):
         return collect_divider(cell, corner, area, jobs, outputs, operating)
     if isinstance(cell, Gate):
         return collect_gate(cell, corner, area, jobs, outputs)
+    if isinstance(cell, Serialiser):
+        return collect_serialiser(cell, corner, area, jobs, outputs, operating)
     result = Result(cell, corner, area)
     where = f"{cell.name} at {corner.name}"
     mean_leakage = standing_draw(cell, corner, outputs[0])
@@ -1301,11 +1660,15 @@ TEMPLATES = [
 
 
 def state_condition(cell, state):
-    """A flip-flop's state is (CLK, D, Q), a divider's (CLK, Q) and a gate's its inputs in order."""
+    """A flip-flop's state is (CLK, D, Q), a divider's (CLK, Q), a gate's its inputs in order and a
+    serialiser's (CK, D0, D1, latch). A serialiser's latch shows on Y while CK is high, and follows D1
+    while it is low."""
     if isinstance(cell, Gate):
         pins = cell.inputs
     elif isinstance(cell, Divider):
         pins = (cell.clock, cell.output)
+    elif isinstance(cell, Serialiser):
+        pins = (*cell.inputs, cell.output) if state[0] else cell.inputs
     else:
         pins = (cell.clock, cell.data, cell.output)
     return "&".join(("" if value else "!") + pin for pin, value in zip(pins, state))
@@ -1327,28 +1690,16 @@ def write_cell(out, result):
     if isinstance(cell, Gate):
         write_gate(out, result)
         return
+    if isinstance(cell, Serialiser):
+        write_serialiser(out, result)
+        return
     divider = isinstance(cell, Divider)
     out.open("ff", "IQ, IQN")
     out.attribute("clocked_on", cell.clock, quoted=True)
     out.attribute("next_state", "IQN" if divider else cell.data, quoted=True)
     out.close()
 
-    out.open("pin", cell.clock)
-    out.attribute("direction", "input")
-    out.attribute("clock", "true")
-    write_capacitance(out, result.capacitance[cell.clock])
-    out.attribute("max_transition", liberty.number(SLEWS[-1]))
-    out.open("timing")
-    out.attribute("related_pin", cell.clock, quoted=True)
-    out.attribute("timing_type", "min_pulse_width")
-    out.table("rise_constraint", "pulse_3", result.pulse["high"])
-    out.table("fall_constraint", "pulse_3", result.pulse["low"])
-    out.close()
-    out.open("internal_power")
-    out.table("rise_power", "energy_7", result.clock_power["rise"])
-    out.table("fall_power", "energy_7", result.clock_power["fall"])
-    out.close()
-    out.close()
+    write_clock(out, result)
 
     if divider:
         write_output(out, cell, cell.output, "IQ", result.tables[cell.output])
@@ -1377,6 +1728,28 @@ def write_cell(out, result):
     out.close()
 
     write_output(out, cell, cell.output, "IQ", result.tables)
+    out.close()
+
+
+def write_clock(out, result):
+    """The clock pin with its pulse widths, high and low where the result has them, and its own power."""
+    clock = result.cell.clock
+    out.open("pin", clock)
+    out.attribute("direction", "input")
+    out.attribute("clock", "true")
+    write_capacitance(out, result.capacitance[clock])
+    out.attribute("max_transition", liberty.number(SLEWS[-1]))
+    out.open("timing")
+    out.attribute("related_pin", clock, quoted=True)
+    out.attribute("timing_type", "min_pulse_width")
+    for key, phase in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        if phase in result.pulse:
+            out.table(key, "pulse_3", result.pulse[phase])
+    out.close()
+    out.open("internal_power")
+    out.table("rise_power", "energy_7", result.clock_power["rise"])
+    out.table("fall_power", "energy_7", result.clock_power["fall"])
+    out.close()
     out.close()
 
 
@@ -1435,6 +1808,70 @@ def write_gate(out, result):
             out.attribute("when", arc.when, quoted=True)
         out.table("rise_power", "energy_7x7", arc.tables["energy_rise"])
         out.table("fall_power", "energy_7x7", arc.tables["energy_fall"])
+        out.close()
+    out.close()
+    out.close()
+
+
+def write_serialiser(out, result):
+    cell = result.cell
+    out.open("latch", "IQ, IQN")
+    out.attribute("enable", f"!{cell.clock}", quoted=True)
+    out.attribute("data_in", cell.second, quoted=True)
+    out.close()
+
+    write_clock(out, result)
+
+    # D0 is checked against both clock edges: its setup before the edge that
+    # selects it and its hold after the edge that deselects it
+    constraints = {cell.first: (("setup_falling", "select_setup"), ("hold_rising", "select_hold")),
+                   cell.second: (("setup_rising", "setup"), ("hold_rising", "hold"))}
+    for pin in (cell.first, cell.second):
+        out.open("pin", pin)
+        out.attribute("direction", "input")
+        write_capacitance(out, result.capacitance[pin])
+        out.attribute("max_transition", liberty.number(SLEWS[-1]))
+        for kind, key in constraints[pin]:
+            out.open("timing")
+            out.attribute("related_pin", cell.clock, quoted=True)
+            out.attribute("timing_type", kind)
+            out.table("rise_constraint", "constraint_3x3", result.constraints[key]["rise"])
+            out.table("fall_constraint", "constraint_3x3", result.constraints[key]["fall"])
+            out.close()
+        for power in result.data_power[pin]:
+            out.open("internal_power")
+            out.attribute("when", power["when"], quoted=True)
+            out.table("rise_power", "energy_7", power["rise"])
+            out.table("fall_power", "energy_7", power["fall"])
+            out.close()
+        out.close()
+
+    out.open("pin", cell.output)
+    out.attribute("direction", "output")
+    out.attribute("function", f"({cell.clock}&IQ) | (!{cell.clock}&{cell.first})", quoted=True)
+    out.attribute("max_capacitance", liberty.number(LOADS[-1]))
+    arcs = [(cell.clock, "rising_edge", "non_unate", None, result.tables["rising_edge"]),
+            (cell.clock, "falling_edge", "non_unate", None, result.tables["falling_edge"]),
+            (cell.first, None, "positive_unate", f"!{cell.clock}", result.tables["selected"])]
+    for related, kind, timing_sense, when, tables in arcs:
+        out.open("timing")
+        out.attribute("related_pin", related, quoted=True)
+        if kind:
+            out.attribute("timing_type", kind)
+        out.attribute("timing_sense", timing_sense)
+        if when:
+            out.attribute("when", when, quoted=True)
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            out.table(key, "delay_7x7", tables[key])
+        out.close()
+    for related, when, tables in ((cell.clock, None, result.tables["clock_energy"]),
+                                  (cell.first, f"!{cell.clock}", result.tables["selected"])):
+        out.open("internal_power")
+        out.attribute("related_pin", related, quoted=True)
+        if when:
+            out.attribute("when", when, quoted=True)
+        out.table("rise_power", "energy_7x7", tables["energy_rise"])
+        out.table("fall_power", "energy_7x7", tables["energy_fall"])
         out.close()
     out.close()
     out.close()

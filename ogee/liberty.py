@@ -237,3 +237,13 @@ def function_tree(text, pins):
     if position != len(words):
         refuse(f"has {words[position]!r} where an operator is wanted")
     return tree
+
+
+def function_value(tree, levels):
+    """The value, 0 or 1, of a tree from function_tree at the given levels of its pins."""
+    if isinstance(tree, str):
+        return int(levels[tree]) & 1
+    if tree[0] == "!":
+        return 1 - function_value(tree[1], levels)
+    left, right = function_value(tree[1], levels), function_value(tree[2], levels)
+    return {"|": left | right, "&": left & right, "^": left ^ right}[tree[0]]

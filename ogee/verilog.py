@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import re
 from pathlib import Path
 
@@ -28,16 +29,20 @@ def ps(value):
     return f"{value:.3f}"
 
 
-def data_source(cell, pin):
+def data_source(cell, pin, clock=None, edge=None):
     """The port that gives an output's next value, for the data source of its edge path.
 
     A flip-flop's next state is its data pin. A divider's is its own stored
     value inverted, which is on the port whose function is that inverse, so
-    Q's source is QB and QB's is Q. Icarus refuses an edge path without a
+    Q's source is QB and QB's is Q. A cell with a latch takes the one pin or
+    latch that its function reads with the clock at its level after the edge,
+    and a latch stands for its data_in. Icarus refuses an edge path without a
     data source."""
+    if cell.find("latch"):
+        return latch_source(cell, pin, clock, edge)
     storage = cell.find("ff")
     if not storage:
-        raise LibertyError(f"cell {cell.name}: an edge arc without an ff group")
+        raise LibertyError(f"cell {cell.name}: an edge arc without an ff or latch group")
     variables = [name.strip() for name in storage[0].name.split(",")]
     next_state = storage[0].get("next_state")
     functions = {p.name: p.attributes.get("function") for p in cell.find("pin")}
@@ -51,6 +56,33 @@ def data_source(cell, pin):
             if len(sources) == 1:
                 return sources[0]
     raise LibertyError(f"cell {cell.name}: no port gives the next value of {pin}")
+
+
+def latch_source(cell, pin, clock, edge):
+    latch = cell.find("latch")[0]
+    variables = [name.strip() for name in latch.name.split(",")]
+    data_in = latch.get("data_in")
+    function = {p.name: p.attributes.get("function") for p in cell.find("pin")}.get(pin)
+    if function is None or data_in is None:
+        raise LibertyError(f"cell {cell.name}: pin {pin} has no function or the latch no data_in")
+    names = sorted(input_pins(cell) | set(variables))
+    tree = liberty.function_tree(function, set(names))
+    others = [name for name in names if name != clock]
+    read = set()
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = {**dict(zip(others, levels)), clock: 1 if edge == "rising_edge" else 0}
+        for name in others:
+            if liberty.function_value(tree, state) != liberty.function_value(tree, {**state, name: 1 - state[name]}):
+                read.add(name)
+    if len(read) != 1:
+        raise LibertyError(f"cell {cell.name}: after the {edge} of {clock}, {pin} reads {sorted(read) or 'nothing'}, "
+                           "not one pin or latch")
+    source = read.pop()
+    if source == variables[0]:
+        return data_in
+    if source in variables:
+        raise LibertyError(f"cell {cell.name}: {pin} reads the latch's complement {source}")
+    return source
 
 
 def input_pins(cell):
@@ -107,30 +139,54 @@ def specify(cell):
                 else:
                     lines.append(f"    if ({condition(cell, when)}) {path}")
             elif kind in ("rising_edge", "falling_edge"):
-                source = data_source(cell, pin.name)
+                source = data_source(cell, pin.name, related, kind)
                 edge = "posedge" if kind == "rising_edge" else "negedge"
                 rise = entry(timing.one("cell_rise"), DELAY_POINT)
                 fall = entry(timing.one("cell_fall"), DELAY_POINT)
                 lines.append(f"    ({edge} {related} => ({pin.name} : {source})) = ({ps(rise)}, {ps(fall)});")
-            elif kind in ("setup_rising", "hold_rising"):
+            elif kind in CONSTRAINTS:
                 continue
             elif kind == "min_pulse_width":
-                high = entry(timing.one("rise_constraint"), CONSTRAINT_POINT)
-                low = entry(timing.one("fall_constraint"), CONSTRAINT_POINT)
-                lines.append(f"    $width(posedge {pin.name}, {ps(high)});")
-                lines.append(f"    $width(negedge {pin.name}, {ps(low)});")
+                widths = [(edge, timing.find(key)) for edge, key in (("posedge", "rise_constraint"),
+                                                                     ("negedge", "fall_constraint"))]
+                if not any(found for _, found in widths):
+                    raise LibertyError(f"cell {cell.name}: a pulse width of pin {pin.name} has no table")
+                for edge, found in widths:
+                    if found:
+                        lines.append(f"    $width({edge} {pin.name}, {ps(entry(timing.one(found[0].kind), CONSTRAINT_POINT))});")
             else:
                 raise LibertyError(f"cell {cell.name}: timing type {kind} has no specify form here")
-        kinds = [(t.attributes.get("timing_type"), t) for t in pin.find("timing")]
-        setups = {t.get("related_pin"): t for kind, t in kinds if kind == "setup_rising"}
-        holds = {t.get("related_pin"): t for kind, t in kinds if kind == "hold_rising"}
-        if set(setups) != set(holds):
-            raise LibertyError(f"cell {cell.name}: pin {pin.name} has a setup without its hold or the reverse")
-        for related in sorted(setups):
-            for edge, key in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-                setup = entry(setups[related].one(key), CONSTRAINT_POINT)
-                hold = entry(holds[related].one(key), CONSTRAINT_POINT)
-                lines.append(f"    $setuphold(posedge {related}, {edge} {pin.name}, {ps(setup)}, {ps(hold)});")
+        lines += constraints(cell, pin)
+    return lines
+
+
+# timing type: setup or hold, and the clock's edge
+CONSTRAINTS = {"setup_rising": ("setup", "posedge"), "hold_rising": ("hold", "posedge"),
+               "setup_falling": ("setup", "negedge"), "hold_falling": ("hold", "negedge")}
+
+
+def constraints(cell, pin):
+    """A setup and hold at one clock edge as one $setuphold, and each one without its partner on its own."""
+    found = {}
+    for timing in pin.find("timing"):
+        kind = timing.attributes.get("timing_type")
+        if kind in CONSTRAINTS:
+            check, clock_edge = CONSTRAINTS[kind]
+            key = (timing.get("related_pin"), clock_edge)
+            if check in found.setdefault(key, {}):
+                raise LibertyError(f"cell {cell.name}: pin {pin.name} has two {kind} groups")
+            found[key][check] = timing
+    lines = []
+    for (related, clock_edge), checks in sorted(found.items()):
+        for edge, key in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            figures = {check: entry(timing.one(key), CONSTRAINT_POINT) for check, timing in checks.items()}
+            clock, data = f"{clock_edge} {related}", f"{edge} {pin.name}"
+            if len(figures) == 2:
+                lines.append(f"    $setuphold({clock}, {data}, {ps(figures['setup'])}, {ps(figures['hold'])});")
+            elif "setup" in figures:
+                lines.append(f"    $setup({data}, {clock}, {ps(figures['setup'])});")
+            else:
+                lines.append(f"    $hold({clock}, {data}, {ps(figures['hold'])});")
     return lines
 
 

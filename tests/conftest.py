@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -18,3 +19,17 @@ def layers():
 def built(tmp_path_factory):
     from ogee.build import build
     return build("dff_tgms_x1", tmp_path_factory.mktemp("root"))
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints the given text and nothing else."""
+    def install(text):
+        folder = tmp_path / "bin"
+        folder.mkdir()
+        (folder / "printed").write_text(text)
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat {folder / 'printed'}\n")
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return install

@@ -1,5 +1,4 @@
 import itertools
-import os
 from pathlib import Path
 
 import pytest
@@ -324,25 +323,15 @@ def test_read_divider_arcs_refuses_a_delay_or_slew_that_is_not_positive(tmp_path
             characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
 
 
-def fake_ngspice(tmp_path, monkeypatch, text):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "printed").write_text(text)
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat {folder / 'printed'}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-
-
 @pytest.mark.parametrize("edit, says", [
     (lambda lines: lines[:-1], "no value printed for"),
     (lambda lines: lines[:3] + [lines[3].split("=")[0] + "= 1.2e-0x"] + lines[4:], "not a number"),
     (lambda lines: [], "no value printed for"),
 ])
-def test_divider_run_with_missing_or_garbled_output_fails(tmp_path, monkeypatch, edit, says):
+def test_divider_run_with_missing_or_garbled_output_fails(tmp_path, edit, says, fake_ngspice):
     job, plan = divider_arcs(tmp_path / "run")
     lines = [f"{name} = {value:.6e}" for name, value in divider_arc_values(plan).items()]
-    fake_ngspice(tmp_path, monkeypatch, "\n".join(edit(lines)) + "\n")
+    fake_ngspice("\n".join(edit(lines)) + "\n")
     with pytest.raises(SpiceError, match=says):
         spice.run(job)
 
@@ -771,11 +760,11 @@ def test_read_gate_arcs_at_and_past_the_settled_limits(tmp_path, name, level, sa
     (lambda lines: lines[:3] + [lines[3].split("=")[0] + "= 1.2e-0x"] + lines[4:], "not a number"),
     (lambda lines: [], "no value printed for"),
 ])
-def test_gate_run_with_missing_or_garbled_output_fails(tmp_path, monkeypatch, edit, says):
+def test_gate_run_with_missing_or_garbled_output_fails(tmp_path, edit, says, fake_ngspice):
     (tmp_path / "run").mkdir()
     kind, (slew, plan), job = gate_jobs(tmp_path / "run", GATE, GATE_PORTS)[1]
     lines = [f"{name} = {value:.6e}" for name, value in gate_values(plan, lambda edge: 1e-10).items()]
-    fake_ngspice(tmp_path, monkeypatch, "\n".join(edit(lines)) + "\n")
+    fake_ngspice("\n".join(edit(lines)) + "\n")
     with pytest.raises(SpiceError, match=says):
         spice.run(job)
 
@@ -805,3 +794,133 @@ def test_an_input_takes_the_mean_energy_of_its_idle_side_states(tmp_path):
     assert power["when"] == "START"
     # the mean of 2 and 14 fJ, less the standing draw over the window
     assert power["rise"][0] == pytest.approx(0.008, rel=1e-2)
+
+
+SERIALISER = characterise.CELLS["mux2_ser"]
+SERIALISER_PORTS = ["D0", "D1", "CK", "Y", "VDD", "VSS"]
+
+
+def serialiser_jobs(tmp_path):
+    path = tmp_path / "mux2_ser.spice"
+    path.write_text(f".subckt mux2_ser {' '.join(SERIALISER_PORTS)}\nR1 Y s 1k\nR2 s VSS 1k\n.ends\n")
+    return characterise.plan_serialiser(SERIALISER, TYPICAL, path, tmp_path)
+
+
+def serialiser_outputs(jobs, delay, vdd=1.2):
+    states = characterise.serialiser_states()
+    copies = characterise.serialiser_copies(SERIALISER)
+    leakage = {**{f"l{k}": -1e-10 for k in range(len(states))},
+               **{f"v{k}": copy.outputs["Y"] * vdd for k, copy in enumerate(copies)}}
+    outputs = [leakage]
+    for kind, info, job in jobs[1:]:
+        if kind in ("arcs", "pins"):
+            outputs.append(gate_values(info[1], delay, moving=kind == "arcs", vdd=vdd))
+        else:
+            outputs.append({"ogee_reference": 1e-10, "ogee_high_passes": 1, "ogee_low_passes": 0,
+                            "ogee_boundary": 30e-12 if kind != "select_hold" else -50e-12})
+    operating = {**{f"p{k}": 1e-10 for k in range(len(states))},
+                 **{f"r{k}_y": copy.outputs["Y"] * vdd for k, copy in enumerate(copies)}}
+    return outputs, operating
+
+
+@pytest.mark.parametrize("start, want, edges", [
+    ((0, 0, 0, 0), (1, 0, 1, 0), [("CK", 1), ("D1", 1)]),
+    ((1, 1, 1, 1), (1, 1, 0, 0), [("CK", 0), ("D1", 0), ("CK", 1)]),
+    ((1, 1, 0, 1), (1, 1, 0, 0), [("CK", 0), ("CK", 1)]),
+    ((1, 0, 1, 0), (0, 1, 1, 1), [("CK", 0), ("D0", 1)]),
+    ((0, 1, 1, 1), (0, 1, 1, 1), []),
+])
+def test_serialiser_reaches_each_state_loading_the_latch_while_the_clock_is_low(start, want, edges):
+    state = characterise.serialiser_state(SERIALISER, *start)
+    assert characterise.serialiser_reach(SERIALISER, state, characterise.serialiser_state(SERIALISER, *want)) == edges
+
+
+def test_serialiser_refuses_a_latch_that_differs_from_d1_while_the_clock_is_low():
+    start = characterise.serialiser_state(SERIALISER, 0, 0, 0, 0)
+    with pytest.raises(SpiceError, match="whose latch differs from D1"):
+        characterise.serialiser_reach(SERIALISER, start, characterise.serialiser_state(SERIALISER, 0, 0, 0, 1))
+
+
+def test_serialiser_output_follows_d0_while_low_and_the_latch_while_high():
+    state = characterise.serialiser_state(SERIALISER, 0, 1, 0, 0)
+    assert characterise.serialiser_output(SERIALISER, state) == 1
+    state = characterise.serialiser_after(SERIALISER, state, "CK", 1)
+    assert characterise.serialiser_output(SERIALISER, state) == 0
+    state = characterise.serialiser_after(SERIALISER, state, "D1", 1)
+    assert characterise.serialiser_output(SERIALISER, state) == 0
+    state = characterise.serialiser_after(SERIALISER, state, "CK", 0)
+    assert state["latch"] == 1 and characterise.serialiser_output(SERIALISER, state) == 1
+
+
+def test_serialiser_jobs_measure_every_edge_once(tmp_path):
+    jobs = serialiser_jobs(tmp_path)
+    arcs = [info[1] for kind, info, job in jobs[1:] if kind == "arcs"]
+    pins = [info[1] for kind, info, job in jobs[1:] if kind == "pins"]
+    assert len(arcs) == len(pins) == len(characterise.SLEWS)
+    moving = [(edge.pin, edge.level, after) for edge, event, before, after in arcs[0]]
+    assert sorted(moving) == sorted([("CK", 1, 1), ("CK", 1, 0)] + [("CK", 0, 1), ("CK", 0, 0)] * 2
+                                    + [("D0", 1, 1), ("D0", 0, 0)] * 2)
+    assert all(before == after for edge, event, before, after in pins[0])
+    assert {edge.pin for edge, *_ in pins[0]} == {"CK", "D0", "D1"}
+    kinds = [kind for kind, *_ in jobs[1:] if kind not in ("arcs", "pins")]
+    assert {kind: kinds.count(kind) for kind in set(kinds)} == {
+        "setup": 18, "hold": 18, "select_setup": 18, "select_hold": 18, "pulse": 6}
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_serialiser_clock_fall_takes_the_slower_d1_state_in_either_order(tmp_path, slow):
+    jobs = serialiser_jobs(tmp_path)
+
+    def delay(edge):
+        return 150e-12 if edge.pin == "CK" and edge.level == 0 and dict(edge.side)["D1"] == slow else 100e-12
+
+    outputs, operating = serialiser_outputs(jobs, delay)
+    result = characterise.collect_serialiser(SERIALISER, TYPICAL, 20.0, jobs, outputs, operating)
+    for key in ("cell_rise", "cell_fall"):
+        assert result.tables["falling_edge"][key][0][0] == pytest.approx(0.15), \
+            "the slower side state is not the one written"
+        assert result.tables["rising_edge"][key][0][0] == pytest.approx(0.1)
+
+
+def test_serialiser_library_holds_the_latch_and_both_d0_constraints(tmp_path):
+    jobs = serialiser_jobs(tmp_path)
+    outputs, operating = serialiser_outputs(jobs, lambda edge: 100e-12)
+    result = characterise.collect_serialiser(SERIALISER, TYPICAL, 20.0, jobs, outputs, operating)
+    cell = liberty.parse(characterise.library("ogee_case_typ", TYPICAL, [result])).one("cell", "mux2_ser")
+    latch = cell.one("latch")
+    assert (latch.get("enable"), latch.get("data_in")) == ("!CK", "D1")
+    assert cell.one("pin", "Y").get("function") == "(CK&IQ) | (!CK&D0)"
+    kinds = {pin: [t.get("timing_type") for t in cell.one("pin", pin).find("timing")] for pin in ("D0", "D1")}
+    assert kinds == {"D0": ["setup_falling", "hold_rising"], "D1": ["setup_rising", "hold_rising"]}
+    hold = cell.one("pin", "D0").find("timing")[1].one("rise_constraint").numbers("values")
+    assert hold[0][0] == pytest.approx(-0.05)
+    arcs = [(t.get("related_pin"), t.attributes.get("timing_type"), t.attributes.get("when"))
+            for t in cell.one("pin", "Y").find("timing")]
+    assert arcs == [("CK", "rising_edge", None), ("CK", "falling_edge", None), ("D0", None, "!CK")]
+    whens = [power.get("when") for power in cell.find("leakage_power")]
+    assert len(whens) == 12 and "!CK&D0&!D1" in whens and "CK&D0&!D1&Y" in whens
+    assert [power.get("when") for power in cell.one("pin", "D1").find("internal_power")] == ["!CK", "CK"]
+    pulse = cell.one("pin", "CK").find("timing")[0]
+    assert pulse.find("fall_constraint") and not pulse.find("rise_constraint")
+
+
+@pytest.mark.parametrize("level, measure, limit", [(1, "max", "lt 0.12"), (0, "min", "gt 1.08")])
+def test_glitch_search_keeps_the_output_within_a_tenth_of_the_supply(tmp_path, level, measure, limit):
+    search = characterise.select_hold_search(1.2, 100e-12, 100e-12, level)
+    # D0 moves to the level away from the one the latch and the output hold
+    assert search.captured == 1 - level
+    assert search.data[0][1] == (1 - level) * 1.2 and search.data[-1][1] == level * 1.2
+    assert search.data[1][0].sign == 1
+    text = characterise.glitch_job(SERIALISER, TYPICAL, tmp_path / "m.spice", SERIALISER_PORTS, search, "case",
+                                   tmp_path).deck
+    assert f"meas tran peak {measure} v(q)" in text and f"let ok = peak {limit}" in text
+    assert "vfixed_d1 fixed_d1 0 " + ("0" if level else "1.2") in text
+
+
+def test_serialiser_run_with_garbled_output_fails(tmp_path, fake_ngspice):
+    (tmp_path / "run").mkdir()
+    kind, (slew, plan), job = serialiser_jobs(tmp_path / "run")[1]
+    lines = [f"{name} = {value:.6e}" for name, value in gate_values(plan, lambda edge: 1e-10).items()]
+    fake_ngspice("\n".join(lines[:-1] + ["t9_9 = x"]) + "\n")
+    with pytest.raises(SpiceError):
+        spice.run(job)

@@ -90,7 +90,7 @@ def test_cell_without_boundary(tmp_path, layers):
         write(canvas, tmp_path, layers)
 
 
-@pytest.mark.parametrize("cell", ["dff_tgms_x1", "dff_tspc_x1", "div2", "prbs_xor"])
+@pytest.mark.parametrize("cell", ["dff_tgms_x1", "dff_tspc_x1", "div2", "prbs_xor", "mux2_ser"])
 def test_strap_tracks_in_slice_document(cell):
     # the tracks that doc/slice.rst gives for a cell's own straps are those under its Metal2 OBS
     root = Path(__file__).resolve().parent.parent

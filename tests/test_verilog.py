@@ -102,7 +102,7 @@ def test_specify_of_a_divider_takes_each_output_from_the_other():
 @pytest.mark.parametrize("edit, says", [
     (lambda cell: cell.one("ff").attributes.update(next_state="IQX"), "no port gives the next value of Q"),
     (lambda cell: cell.one("pin", "QB").attributes.update(function="IQ"), "no port gives the next value of Q"),
-    (lambda cell: cell.groups.remove(cell.one("ff")), "an edge arc without an ff group"),
+    (lambda cell: cell.groups.remove(cell.one("ff")), "an edge arc without an ff or latch group"),
 ])
 def test_edge_path_without_a_port_for_the_next_value_is_refused(edit, says):
     cell = divider_library().one("cell", "div2")
@@ -239,3 +239,94 @@ def test_gate_model_compiles_with_its_block(tmp_path, flags, expected):
     assert run.returncode == 0 and not run.stderr, run.stdout + run.stderr
     run = subprocess.run(["vvp", "-n", tmp_path / "bench.vvp"], capture_output=True, text=True)
     assert run.stdout.split() == expected, run.stdout + run.stderr
+
+
+SERIALISER = ROOT / "tests" / "cases" / "serialiser.lib"
+
+
+def serialiser():
+    return liberty.read(SERIALISER).one("cell", "mux2_ser")
+
+
+def test_specify_of_a_latch_cell_takes_each_edge_source_from_its_function():
+    assert verilog.specify(serialiser()) == [
+        "    $width(negedge CK, 0.134);",
+        "    $setup(posedge D0, negedge CK, -0.007);",
+        "    $setup(negedge D0, negedge CK, 0.039);",
+        "    $hold(posedge CK, posedge D0, -0.070);",
+        "    $hold(posedge CK, negedge D0, -0.111);",
+        "    $setuphold(posedge CK, posedge D1, 0.099, 0.001);",
+        "    $setuphold(posedge CK, negedge D1, 0.046, 0.008);",
+        "    (posedge CK => (Y : D1)) = (0.124, 0.159);",
+        "    (negedge CK => (Y : D0)) = (0.153, 0.138);",
+        "    if (!CK) (D0 => Y) = (0.145, 0.156);",
+    ]
+
+
+def test_latch_edge_whose_function_reads_two_pins_is_refused():
+    cell = serialiser()
+    cell.one("pin", "Y").attributes["function"] = "(CK&IQ) | (!CK&D0&D1)"
+    with pytest.raises(LibertyError, match=r"after the falling_edge of CK, Y reads \['D0', 'D1'\]"):
+        verilog.specify(cell)
+
+
+def test_latch_edge_whose_function_reads_the_complement_is_refused():
+    cell = serialiser()
+    cell.one("pin", "Y").attributes["function"] = "(CK&IQN) | (!CK&D0)"
+    with pytest.raises(LibertyError, match="the latch's complement IQN"):
+        verilog.specify(cell)
+
+
+def test_two_holds_at_one_clock_edge_are_refused():
+    cell = serialiser()
+    pin = cell.one("pin", "D0")
+    pin.groups.append(pin.find("timing")[1])
+    with pytest.raises(LibertyError, match="two hold_rising groups"):
+        verilog.specify(cell)
+
+
+def test_a_pulse_width_without_a_table_is_refused():
+    cell = serialiser()
+    timing = cell.one("pin", "CK").find("timing")[0]
+    timing.groups.clear()
+    with pytest.raises(LibertyError, match="a pulse width of pin CK has no table"):
+        verilog.specify(cell)
+
+
+def test_serialiser_model_with_its_specify_block_runs_in_icarus(tmp_path):
+    model = tmp_path / "mux2_ser.v"
+    source = "tests/cases/serialiser.lib"
+    model.write_text(verilog.update(ROOT / "cells" / "mux2_ser.v", liberty.read(ROOT / source), source))
+    bench = tmp_path / "bench.v"
+    bench.write_text(SERIALISER_BENCH)
+    run = subprocess.run(["iverilog", "-gspecify", "-o", tmp_path / "bench.vvp", model, bench],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    run = subprocess.run(["vvp", "-n", tmp_path / "bench.vvp"], capture_output=True, text=True)
+    assert run.stdout.splitlines()[:5] == ["x", "1", "0", "1", "1"], run.stdout
+
+
+# Y is x until CK first goes low, then D0 while CK is low and the latched D1 while it is high
+SERIALISER_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg D0 = 1, D1 = 0, CK = 1;
+  wire Y;
+  mux2_ser dut (.D0(D0), .D1(D1), .CK(CK), .Y(Y));
+  initial begin
+    #1 $display("%b", Y);
+    CK = 0;
+    #1 $display("%b", Y);
+    CK = 1;
+    #1 D1 = 1;
+    #1 $display("%b", Y);
+    CK = 0;
+    #1 D0 = 1;
+    #1 CK = 1;
+    D1 = 0;
+    #1 $display("%b", Y);
+    D0 = 0;
+    #1 $display("%b", Y);
+    $finish;
+  end
+endmodule
+"""

@@ -2,7 +2,7 @@
 
 OGEE is a serialiser slice kit for the IHP SG13G2 process. It gives an optical-link chip team fast flip-flops, a 2:1 serialiser slice, a divider and the small analog cells around them, with views that drop into an OpenROAD flow beside the PDK's own standard cells. Every cell is drawn from Magic's device generators and KLayout Python, and is judged by the machine's sign-off command.
 
-The cells drawn so far are dff_tgms_x1, a transmission-gate master-slave D flip-flop on the rising edge of CLK, dff_tspc_x1, a true single-phase-clock D flip-flop, div2, a divide-by-two for the word clock, and prbs_xor, the feedback slice of the demonstrator's PRBS generator, whose output is A xor B or START. dff_tspc_x1 and div2 store on floating nodes, so their Liberty marks them `dont_use` and doc/characterisation.rst gives the lowest clock rate at which they keep their data. The slice template that every row cell follows is described in doc/slice.rst, and the design-review findings with the tests that cover them are in doc/design_review.rst.
+The cells drawn so far are dff_tgms_x1, a transmission-gate master-slave D flip-flop on the rising edge of CLK, dff_tspc_x1, a true single-phase-clock D flip-flop, div2, a divide-by-two for the word clock, prbs_xor, the feedback slice of the demonstrator's PRBS generator, whose output is A xor B or START, and mux2_ser, the 2:1 serialiser slice, whose output is D0 while CK is low and D1 from a retiming latch while CK is high. dff_tspc_x1 and div2 store on floating nodes, so their Liberty marks them `dont_use` and doc/characterisation.rst gives the lowest clock rate at which they keep their data. The slice template that every row cell follows is described in doc/slice.rst, and the design-review findings with the tests that cover them are in doc/design_review.rst.
 
 ## Tools
 
