@@ -1758,19 +1758,42 @@ def write_output(out, cell, pin, function, tables):
     out.attribute("direction", "output")
     out.attribute("function", function, quoted=True)
     out.attribute("max_capacitance", liberty.number(LOADS[-1]))
+    write_delay(out, cell.clock, tables, "non_unate", "rising_edge")
+    write_energy(out, cell.clock, tables)
+    out.close()
+
+
+def write_delay(out, related, tables, timing_sense, kind=None, when=None):
     out.open("timing")
-    out.attribute("related_pin", cell.clock, quoted=True)
-    out.attribute("timing_type", "rising_edge")
-    out.attribute("timing_sense", "non_unate")
+    out.attribute("related_pin", related, quoted=True)
+    if kind:
+        out.attribute("timing_type", kind)
+    out.attribute("timing_sense", timing_sense)
+    if when:
+        out.attribute("when", when, quoted=True)
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         out.table(key, "delay_7x7", tables[key])
     out.close()
+
+
+def write_energy(out, related, tables, when=None):
     out.open("internal_power")
-    out.attribute("related_pin", cell.clock, quoted=True)
+    out.attribute("related_pin", related, quoted=True)
+    if when:
+        out.attribute("when", when, quoted=True)
     out.table("rise_power", "energy_7x7", tables["energy_rise"])
     out.table("fall_power", "energy_7x7", tables["energy_fall"])
     out.close()
-    out.close()
+
+
+def write_input_power(out, powers):
+    """An input's own energy, one group for each `when` in which its edges leave the output."""
+    for power in powers:
+        out.open("internal_power")
+        out.attribute("when", power["when"], quoted=True)
+        out.table("rise_power", "energy_7", power["rise"])
+        out.table("fall_power", "energy_7", power["fall"])
+        out.close()
 
 
 def write_gate(out, result):
@@ -1780,12 +1803,7 @@ def write_gate(out, result):
         out.attribute("direction", "input")
         write_capacitance(out, result.capacitance[pin])
         out.attribute("max_transition", liberty.number(SLEWS[-1]))
-        for power in result.data_power.get(pin, []):
-            out.open("internal_power")
-            out.attribute("when", power["when"], quoted=True)
-            out.table("rise_power", "energy_7", power["rise"])
-            out.table("fall_power", "energy_7", power["fall"])
-            out.close()
+        write_input_power(out, result.data_power.get(pin, []))
         out.close()
 
     out.open("pin", cell.output)
@@ -1793,22 +1811,9 @@ def write_gate(out, result):
     out.attribute("function", cell.function, quoted=True)
     out.attribute("max_capacitance", liberty.number(LOADS[-1]))
     for arc in result.tables:
-        out.open("timing")
-        out.attribute("related_pin", arc.pin, quoted=True)
-        out.attribute("timing_sense", arc.sense)
-        if arc.when:
-            out.attribute("when", arc.when, quoted=True)
-        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            out.table(key, "delay_7x7", arc.tables[key])
-        out.close()
+        write_delay(out, arc.pin, arc.tables, arc.sense, when=arc.when)
     for arc in result.tables:
-        out.open("internal_power")
-        out.attribute("related_pin", arc.pin, quoted=True)
-        if arc.when:
-            out.attribute("when", arc.when, quoted=True)
-        out.table("rise_power", "energy_7x7", arc.tables["energy_rise"])
-        out.table("fall_power", "energy_7x7", arc.tables["energy_fall"])
-        out.close()
+        write_energy(out, arc.pin, arc.tables, arc.when)
     out.close()
     out.close()
 
@@ -1838,41 +1843,18 @@ def write_serialiser(out, result):
             out.table("rise_constraint", "constraint_3x3", result.constraints[key]["rise"])
             out.table("fall_constraint", "constraint_3x3", result.constraints[key]["fall"])
             out.close()
-        for power in result.data_power[pin]:
-            out.open("internal_power")
-            out.attribute("when", power["when"], quoted=True)
-            out.table("rise_power", "energy_7", power["rise"])
-            out.table("fall_power", "energy_7", power["fall"])
-            out.close()
+        write_input_power(out, result.data_power[pin])
         out.close()
 
     out.open("pin", cell.output)
     out.attribute("direction", "output")
     out.attribute("function", f"({cell.clock}&IQ) | (!{cell.clock}&{cell.first})", quoted=True)
     out.attribute("max_capacitance", liberty.number(LOADS[-1]))
-    arcs = [(cell.clock, "rising_edge", "non_unate", None, result.tables["rising_edge"]),
-            (cell.clock, "falling_edge", "non_unate", None, result.tables["falling_edge"]),
-            (cell.first, None, "positive_unate", f"!{cell.clock}", result.tables["selected"])]
-    for related, kind, timing_sense, when, tables in arcs:
-        out.open("timing")
-        out.attribute("related_pin", related, quoted=True)
-        if kind:
-            out.attribute("timing_type", kind)
-        out.attribute("timing_sense", timing_sense)
-        if when:
-            out.attribute("when", when, quoted=True)
-        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            out.table(key, "delay_7x7", tables[key])
-        out.close()
-    for related, when, tables in ((cell.clock, None, result.tables["clock_energy"]),
-                                  (cell.first, f"!{cell.clock}", result.tables["selected"])):
-        out.open("internal_power")
-        out.attribute("related_pin", related, quoted=True)
-        if when:
-            out.attribute("when", when, quoted=True)
-        out.table("rise_power", "energy_7x7", tables["energy_rise"])
-        out.table("fall_power", "energy_7x7", tables["energy_fall"])
-        out.close()
+    write_delay(out, cell.clock, result.tables["rising_edge"], "non_unate", "rising_edge")
+    write_delay(out, cell.clock, result.tables["falling_edge"], "non_unate", "falling_edge")
+    write_delay(out, cell.first, result.tables["selected"], "positive_unate", when=f"!{cell.clock}")
+    write_energy(out, cell.clock, result.tables["clock_energy"])
+    write_energy(out, cell.first, result.tables["selected"], f"!{cell.clock}")
     out.close()
     out.close()
 
