@@ -279,6 +279,8 @@ Speed
 
 The same command finds the highest half-rate clock at which Y still comes within 10 % of the supply of each rail in every half period. D0 is held high and D1 low, so Y is the inverse of CK and changes every half period, into the demonstrator's load. The clock has a 50 % duty cycle, and each edge is an 80 ps edge or a quarter of the period, whichever is shorter. After eight cycles to settle, three cycles are judged, and ten halvings of the period between 100 ps and 2 ns find the limit. The highest half-rate clock is 2.03 GHz at slow_1p08V_125C, where Y's falling side sets the limit, and 3.39 GHz at typ_1p20V_27C (``python -m ogee.serialiser speed --corner typ_1p20V_27C --rate-corner typ_1p20V_27C``). The stated rate of 4 Gb/s needs 2 GHz. The bench's runs are in ``build/serialiser/speed/CORNER/rate``.
 
+A second simulation gives the rate from single pulses. After a rest, one high or one low pulse of CK, with the same edges, must take Y within 10 % of the supply of the rail it moves to, and the wider of the narrowest high and low pulses is the half period. ``test_the_highest_half_rate_clock_agrees_with_single_pulses`` in ``tests/test_serialiser.py`` holds the two rates within 15 % of each other at slow_1p08V_125C. Its run printed 2.03 GHz periodic and 1.94 GHz from pulses of 257.8 ps high and 240.2 ps low.
+
 Study bench
 -----------
 

@@ -81,6 +81,13 @@ EDGE_SHARE = 0.25
 # Y must come within this share of the supply of each rail in every judged cycle
 REACH = 0.1
 STEPS_PER_PERIOD = 200
+# A single clock pulse, after which Y and the nodes inside start from their
+# rails, gives the rate a second time, and the two must agree this closely.
+# On the cell as drawn they differ by 5 % at slow_1p08V_125C and 6 % at
+# typ_1p20V_27C, and a period taken for a half period would differ by 100 %.
+PULSE_AGREEMENT = 0.15
+# time after a single pulse for Y to return
+PULSE_TAIL = 1e-9
 
 
 class BenchFailure(SpiceError):
@@ -629,6 +636,63 @@ def highest_rate(corner, files, load, folder):
         else:
             short = middle
     return best
+
+
+def pulse_job(corner, files, load, width, phase, folder):
+    """One clock pulse, high or low, of `width` at 50 %, with the edges that the rate bench uses at a
+    half period of that width, after a rest long enough for Y to settle. D0 is high and D1 low, so Y
+    moves against the pulse. Y's farthest level from its resting rail, from the pulse to its end."""
+    vdd = corner.vdd
+    full = edge_time(2 * width)
+    ports = spice.subcircuit_ports(files.mux, MUX)
+    rest = 2e-9
+    base = 0 if phase == "high" else 1
+    clock = [(0.0, 0.0)]
+    if base:
+        # the latch loads D1 before the clock rests high
+        clock += ramp_points(0, 1, rest / 4, full, vdd)
+    clock += ramp_points(base, 1 - base, rest, full, vdd) + ramp_points(1 - base, base, rest + width, full, vdd)
+    stop = rest + width + full / 2 + PULSE_TAIL
+    kind = "min" if phase == "high" else "max"
+    body = [f"vdd vdd 0 {vdd:g}", f"vhigh high 0 {vdd:g}", f"vck ck 0 {spice.pwl(clock)}",
+            instance(0, MUX, ports, {**MUX_NETS, "D0": "high", "D1": "0"}), f"cload y 0 {load:.6g}",
+            ".save v(ck) v(y)", f".meas tran far {kind} v(y) from={rest - full / 2:.9g} to={stop - 1e-12:.9g}"]
+    title = f"{MUX} Y against one {phase} CK pulse of {ps(width)}"
+    return Job(deck(title, corner, [files.mux], body, f".tran 1p {stop:.9g} 0 {DELAY_STEP}"), folder, ["far"])
+
+
+def narrowest_pulse(corner, files, load, phase, folder):
+    """The narrowest pulse of RATE_BRACKET's halves, after RATE_STEPS halvings, across which Y comes within
+    REACH x VDD of the rail it moves to."""
+    vdd = corner.vdd
+    short, long = (end / 2 for end in RATE_BRACKET)
+
+    def passes(width, name):
+        far = spice.run_all([pulse_job(corner, files, load, width, phase, Path(folder) / name)])[0]["far"]
+        return far <= REACH * vdd if phase == "high" else far >= (1 - REACH) * vdd
+
+    if not passes(long, "long"):
+        raise SpiceError(f"{folder}: Y does not reach its rail even across a pulse of {ps(long)}")
+    if passes(short, "short"):
+        raise SpiceError(f"{folder}: Y reaches its rail across a pulse of {ps(short)}, the bracket's short end")
+    for step in range(RATE_STEPS):
+        middle = (short + long) / 2
+        if passes(middle, f"step{step}"):
+            long = middle
+        else:
+            short = middle
+    return long
+
+
+def pulse_rate(corner, files, load, folder):
+    """The half-rate clock whose half period is the wider of the narrowest high and low pulses, in Hz."""
+    widths = [narrowest_pulse(corner, files, load, phase, Path(folder) / phase) for phase in ("high", "low")]
+    return 1 / (2 * max(widths)), widths
+
+
+def rates_agree(periodic, single):
+    """Whether the periodic bench's rate lies within PULSE_AGREEMENT of the one from single pulses."""
+    return abs(periodic / single - 1) <= PULSE_AGREEMENT
 
 
 def speed_bench(corner_names, files, runs, rate_corner=SLOW):

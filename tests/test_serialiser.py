@@ -381,3 +381,38 @@ def test_the_bench_agrees_with_the_flip_flop_driving_d0(tmp_path):
     print("\n".join(lines))
     print(f"pair: {time.monotonic() - began:.1f} s")
     assert not failures, failures
+
+
+@pytest.mark.parametrize("periodic, single, agree", [
+    (2.03e9, 2.03e9 / 1.15 + 1e6, True), (2.03e9, 2.03e9 / 1.15 - 1e7, False),
+    (2.03e9 / 1.15 + 1e6, 2.03e9, True), (2.03e9, 2 * 2.03e9, False), (2 * 2.03e9, 2.03e9, False),
+])
+def test_rates_agree_within_their_share_in_either_order(periodic, single, agree):
+    assert serialiser.rates_agree(periodic, single) == agree
+
+
+@pytest.mark.parametrize("phase, kind, levels", [("high", "min", [0.0, 1.08, 0.0]), ("low", "max", [0.0, 1.08, 0.0, 1.08])])
+def test_a_single_pulse_starts_with_the_latch_loaded(tmp_path, phase, kind, levels):
+    netlist = tmp_path / "mux2_ser.spice"
+    netlist.write_text(".subckt mux2_ser D0 D1 CK Y VDD VSS\nR1 Y VSS 1k\n.ends\n")
+    files = Files(mux=netlist)
+    corner = spice.corner(serialiser.LIMITS, "slow_1p08V_125C")
+    job = serialiser.pulse_job(corner, files, 15e-15, 200e-12, phase, tmp_path)
+    clock = next(line for line in job.deck.splitlines() if line.startswith("vck "))
+    values = [float(word) for word in clock[clock.index("(") + 1:-1].split()][1::2]
+    # a low pulse first raises the clock, so that the latch has loaded D1 while it was low
+    assert [value for k, value in enumerate(values) if k == 0 or value != values[k - 1]] == levels
+    assert f".meas tran far {kind} v(y)" in job.deck
+
+
+def test_the_highest_half_rate_clock_agrees_with_single_pulses(tmp_path):
+    files = Files()
+    require(files, "slow_1p08V_125C")
+    corner = spice.corner(serialiser.LIMITS, "slow_1p08V_125C")
+    load = serialiser.demonstrator_load(files, corner.name)
+    began = time.monotonic()
+    period, high, low, where = serialiser.highest_rate(corner, files, load, tmp_path / "rate")
+    single, widths = serialiser.pulse_rate(corner, files, load, tmp_path / "pulse")
+    print(f"slow_1p08V_125C: {1 / period / 1e9:.2f} GHz periodic, {single / 1e9:.2f} GHz from pulses of "
+          f"{widths[0] / 1e-12:.1f} and {widths[1] / 1e-12:.1f} ps, {time.monotonic() - began:.1f} s")
+    assert serialiser.rates_agree(1 / period, single)
