@@ -175,7 +175,7 @@ mux2_ser has a latch on D1 and a select on CK, and its Liberty describes both. A
 
 The delay, slew and energy transients follow those of the combinational cells. One transient for each input slew carries a copy for each load, and in it CK rises and falls and D0 rises and falls in every state that moves Y. The edges that set a state up are 10 ps ramps, and a level that the latch must hold is loaded while CK is low, before CK rises. The setup and hold of D1 are those of a flip-flop at the rising edge of CK, with D0 held at the level that makes Y move at that edge. The setup of D0 before the falling edge of CK uses the same 5 % rule, with the latch holding the other level.
 
-A high pulse of CK loses nothing, because the latch is shut while CK is high and Y takes D0 again at the falling edge. Only the low pulse, which must load D1 into the latch, has a minimum width.
+A high pulse of CK loses no stored data, because the latch is shut while CK is high, so only the low pulse, which must load D1 into the latch, has a minimum width in Liberty. A high phase shorter than the delay from CK to Y does cut D1's bit short on Y, which the speed figures below bound.
 
 The internal power of CK is the mean energy of its edges that leave Y as it is, with D0, D1 and the latch at one level, for each edge of CK. Y rises on both edges of CK, so the internal power of Y related to CK is the mean of the two edges, each less the clock pin's own energy for that edge. D0's edges while CK is high leave Y, and their mean energy is D0's internal power with ``when : "CK"``. D1's edges leave Y in both phases, and its internal power has one group for each, with ``when : "!CK"`` and ``when : "CK"``. The leakage has twelve states, the four of D0 and D1 with CK low, where the latch follows D1, and the eight of D0, D1 and the latch with CK high, where Y shows the latch, so that every ``when`` reads pins only.
 
@@ -184,11 +184,11 @@ Hold of D0
 
 D0 has no latch, and the element that drives it launches its next value on the rising edge of CK, which deselects D0. The hold of D0 is the least time from that edge to D0's edge, both at 50 %, for which Y stays within 10 % of the supply of its rail from the earliest trial edge of D0 to the end of the run. The latch holds the level that D0 leaves, so Y must not move at all. This is the one exception to the 5 % rule, because Y at that edge shows the latch and not D0, and a late D0 changes no delay. The limit is the one within which signoff's logic check counts an output as settled.
 
-Each entry is found by bisection on one copy loaded with 5 fF, as the other constraints are, for a rising and a falling D0. The run's reference is Y's excursion at the latest trial edge, which must itself pass. A negative hold means that D0 may change before the rising edge of CK, because d0b and the select gate's node s take time to follow D0 while the gate that cn drives closes.
+Each entry is found by bisection on one copy, for a rising and a falling D0. The copy is loaded with 1 fF, the least load of the delay tables, and not with the 5 fF of the other constraints, because a lighter load lets Y glitch further. At the table's point of 80 ps on D0 and CK, the characterisation at 1 fF put the hold 2.6 to 7.2 ps later than one at 5 fF (doc/design_review.rst, finding M2). The run's reference is Y's excursion at the latest trial edge, which must itself pass. A negative hold means that D0 may change before the rising edge of CK, because d0b and the select gate's node s take time to follow D0 while the gate that cn drives closes.
 
 The glitch searches run at a largest time step of 2 ps. At 20 ps the peak of a glitch some 50 ps wide falls between time points, and the hold came out up to 1.9 ps early against a run at 1 ps, enough to let Y 16 mV past the limit at the written hold.
 
-signoff simulates a setup or hold only where the function of Y gives different results for the two orders of the data and clock edges, and for D0 it does not, so signoff's arcs check notes both constraints of D0 as not simulated. ``python -m ogee.serialiser hold`` checks the hold of D0 instead. At each CI corner it runs the extracted cell with D0 moving at the hold of the committed Liberty, at 80 ps slews on D0 and CK, and again 30 % short of it, that is earlier by 30 % of the hold's size, for a rising and a falling D0. It fails unless Y stays within the limit at the hold and passes it short of it. ``tests/test_serialiser.py`` runs it in CI, and its run on the cell as drawn printed these excursions of Y from its rail.
+signoff simulates a setup or hold only where the function of Y gives different results for the two orders of the data and clock edges, and for D0 it does not, so signoff's arcs check notes both constraints of D0 as not simulated. ``python -m ogee.serialiser hold`` checks the hold of D0 instead. At each CI corner it runs the extracted cell into 1 fF with D0 moving at the hold of the committed Liberty, at 80 ps slews on D0 and CK, then 2 ps before it, and again 30 % short of it, that is earlier by 30 % of the hold's size, for a rising and a falling D0. It fails unless Y stays within the limit at the hold and passes it both 2 ps before and 30 % short. The run 2 ps before the hold fails a hold that was written later than it need be. ``tests/test_serialiser.py`` runs the bench in CI, and its run on the cell as drawn printed these excursions of Y from its rail.
 
 .. list-table::
    :header-rows: 1
@@ -197,41 +197,46 @@ signoff simulates a setup or hold only where the function of Y gives different r
      - D0
      - Hold
      - Excursion at the hold
+     - 2 ps before
      - 30 % short
      - Excursion there
      - Limit
    * - typ_1p20V_27C
      - rise
-     - -61.2 ps
-     - 118.0 mV
-     - -79.6 ps
-     - 607.6 mV
+     - -58.6 ps
+     - 112.4 mV
+     - 156.8 mV
+     - -76.2 ps
+     - 711.4 mV
      - 120 mV
    * - typ_1p20V_27C
      - fall
-     - -113.3 ps
-     - 115.9 mV
-     - -147.3 ps
-     - 726.2 mV
+     - -108.1 ps
+     - 116.3 mV
+     - 131.2 mV
+     - -140.5 ps
+     - 723.1 mV
      - 120 mV
    * - slow_1p08V_125C
      - rise
-     - -90.5 ps
-     - 104.2 mV
-     - -117.6 ps
-     - 494.4 mV
+     - -85.9 ps
+     - 103.1 mV
+     - 127.9 mV
+     - -111.7 ps
+     - 587.0 mV
      - 108 mV
    * - slow_1p08V_125C
      - fall
-     - -158.9 ps
-     - 105.5 mV
-     - -206.5 ps
-     - 655.5 mV
+     - -151.7 ps
+     - 105.1 mV
+     - 118.3 mV
+     - -197.2 ps
+     - 710.1 mV
      - 108 mV
 
 The excursion at the hold lies just inside the limit by construction, because the written figure is the passing end of a bisection to 1 ps.
 
-``python -m ogee.serialiser pair`` compares the bench with a second simulation at one point, at typ_1p20V_27C for a rising D0. The extracted dff_tgms_x1 drives D0 of the extracted mux2_ser, and mux2_ser's CK comes later than the flip-flop's clock by a delay that puts D0 15 % short of the hold that Liberty gives at Q's own slew. In the run on the cell as drawn the flip-flop's clock-to-output was 210.1 ps, mux2_ser's CK came 262.4 ps after the flip-flop's, D0 crossed 50 % 52.3 ps before CK with a 40.0 ps slew, and Y moved 156.5 mV from its rail. The bench, with a straight ramp of that slew, gives the same excursion with D0 4.6 ps later, because Q's edge is slower than a ramp near its top. The comparison passes where the pair's excursion lies between the bench's with D0 10 ps earlier and 10 ps later, 549.7 mV and 71.6 mV. The same runs with twice or half the shift, against the falling edge of CK or with a falling D0 lie outside that range, 1154.7 mV or more, 15.4 mV or less, 1200 mV and 25.1 mV or less, so an error of that kind in the bench would fail the comparison.
+``python -m ogee.serialiser pair`` compares the bench with a second simulation at one point, at typ_1p20V_27C for a rising D0. The extracted dff_tgms_x1 drives D0 of the extracted mux2_ser, and mux2_ser's CK comes later than the flip-flop's clock by a delay that puts D0 15 % short of the hold that Liberty gives at Q's own slew. In the run on the cell as drawn the flip-flop's clock-to-output was 210.1 ps, mux2_ser's CK came 259.3 ps after the flip-flop's, D0 crossed 50 % 49.2 ps before CK with a 40.1 ps slew, and Y moved 147.6 mV from its rail into 1 fF. The bench, with a straight ramp of that slew, gives the same excursion with D0 4.6 ps later, because Q's edge is slower than a ramp near its top. The comparison passes where the pair's excursion lies between the bench's with D0 10 ps earlier and 10 ps later, 650.1 mV and 59.1 mV. The same runs with twice or half the shift, against the falling edge of CK or with a falling D0 lie outside that range, 1196.8 mV or more, 15.4 mV or less, 1200 mV and 28.1 mV or less, so an error of that kind in the bench would fail the comparison.
 
 Speed
 ~~~~~
@@ -277,7 +282,7 @@ Speed
      - 242.9 ps
      - 83.9 to 90.7 ps
 
-The same command finds the highest half-rate clock at which Y still comes within 10 % of the supply of each rail in every half period. D0 is held high and D1 low, so Y is the inverse of CK and changes every half period, into the demonstrator's load. The clock has a 50 % duty cycle, and each edge is an 80 ps edge or a quarter of the period, whichever is shorter. After eight cycles to settle, three cycles are judged, and ten halvings of the period between 100 ps and 2 ns find the limit. The highest half-rate clock is 2.03 GHz at slow_1p08V_125C, where Y's falling side sets the limit, and 3.39 GHz at typ_1p20V_27C (``python -m ogee.serialiser speed --corner typ_1p20V_27C --rate-corner typ_1p20V_27C``). The stated rate of 4 Gb/s needs 2 GHz. The bench's runs are in ``build/serialiser/speed/CORNER/rate``.
+The same command finds the highest half-rate clock at which Y still comes within 10 % of the supply of each rail in every half period. D0 is held high and D1 low, so Y is the inverse of CK and changes every half period, into the demonstrator's load. The clock has a 50 % duty cycle, and each edge is an 80 ps edge or a quarter of the period, whichever is shorter. After eight cycles to settle, three cycles are judged, and ten halvings of the period between 100 ps and 2 ns find the limit. The highest half-rate clock is 2.03 GHz at slow_1p08V_125C, where Y's falling side sets the limit, and 3.39 GHz at typ_1p20V_27C (``python -m ogee.serialiser speed --corner typ_1p20V_27C --rate-corner typ_1p20V_27C``). The bench's runs are in ``build/serialiser/speed/CORNER/rate``. These are the limits of the path from CK to Y with D0 and D1 still. The stated rate of 4 Gb/s needs 2 GHz, and at slow_1p08V_125C it also needs D0 launched within half a period less D0's setup, which dff_tgms_x1 does not do there (doc/design_review.rst, finding M1).
 
 A second simulation gives the rate from single pulses. After a rest, one high or one low pulse of CK, with the same edges, must take Y within 10 % of the supply of the rail it moves to, and the wider of the narrowest high and low pulses is the half period. ``test_the_highest_half_rate_clock_agrees_with_single_pulses`` in ``tests/test_serialiser.py`` holds the two rates within 15 % of each other at slow_1p08V_125C. Its run printed 2.03 GHz periodic and 1.94 GHz from pulses of 257.8 ps high and 240.2 ps low.
 

@@ -70,11 +70,12 @@ Steps are numbered as in the plan's section "Order of work".
      - Each mux2_ser input is selected only in the phase after its flip-flop has settled, so every select constraint is one-sided.
        The stated rate is 4 Gb/s at every corner, which gives 250 ps per phase.
        5 Gb/s at every corner and 8 Gb/s at typical are stretch rows.
-     - Built for the cell.
+     - Partly built.
        mux2_ser shows D0 while CK is low and D1, through a latch that closes at the rising edge of CK, while CK is high, so D0 is selected in the phase after the rising edge that launches it and D1 after the edge that closes the latch.
        Its Liberty writes D0's setup before the falling edge of CK and its hold after the rising edge, half a period apart, and D1's setup and hold at the rising edge (``tests/test_characterise.py``, ``tests/test_verilog.py``), and signoff's logic and arcs checks pass on the cell at both CI corners.
        doc/slice.rst gives the phases that the demonstrator must use.
-       ``python -m ogee.serialiser speed`` gives the highest half-rate clock at which Y reaches both rails at slow_1p08V_125C, which doc/characterisation.rst records.
+       ``python -m ogee.serialiser speed`` gives the highest half-rate clock at which Y reaches both rails at slow_1p08V_125C with its inputs still, which doc/characterisation.rst records.
+       With dff_tgms_x1 launching D0, D0 misses its setup at 4 Gb/s at slow_1p08V_125C, as finding M1 below shows, so the launch of D0 is still to be chosen.
        The demonstrator rows at every corner come with the demonstrator in steps 6 and 8.
    * - R6
      - The routed block loses cells.
@@ -453,3 +454,63 @@ One reviewer who had no part in the work was given the requirements of the issue
        The likely cause, which was not tested, is that with START high the pull-down's nodes float, so each state's figure depends on the levels that earlier edges left on them, which differ between the characteriser's sequence and the check's.
        The mean stays, and doc/characterisation.rst states the spread.
      - signoff's energy items of prbs_xor, which compare the mean with the spread of the states.
+
+Findings on mux2_ser and the serialiser characterisation
+--------------------------------------------------------
+
+One reviewer who had no part in the work was given the requirements of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold", the plan's rows R5, S3 and second-review case 4, and the change, and worked in a clone of its own. M4 and M6 rest on reading, and the other findings on commands the reviewer ran. The reviewer also ran OpenSTA on the committed Liberty and found D0's setup checked at the falling edge of CK, its hold at the rising edge and D1's setup and hold at the rising edge, with Y launched from both edges of CK. signoff's logic, arcs, liberty and faults checks passed on mux2_ser in the reviewer's clone, the benches gave the figures of doc/characterisation.rst again, and Icarus put the serial stream of two flip-flop models and mux2_ser in the right order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With dff_tgms_x1 launching D0 and D1 on mux2_ser's own CK at slow_1p08V_125C, D0 crossed 50 % 43 to 78 ps after the falling edge of CK that selects it.
+       At a 492 ps period Y reached only 0.684 V on a bit of D0 = 1, and the bit failed up to a period of 570 ps and passed at 600 ps.
+       OpenSTA on the slow Liberty gave D0's setup a slack of -0.07 ns at a 0.5 ns period.
+       The speed figure of 2.03 GHz holds D0 and D1 still, and the documents read as if the stated rate were met.
+     - medium
+     - The cell keeps its phases, which R5 asks for.
+       doc/slice.rst states D0's budget of half a period for the launching element's clock-to-output and D0's setup, and doc/characterisation.rst that 2.03 GHz is the limit from CK to Y with still data.
+       The launch of D0 is the demonstrator's to choose from its timing run, as the plan has it, and row R5 stays partly built until then.
+     - The demonstrator's timing and loopback rows at both CI corners, with the demonstrator.
+   * - M2
+     - The glitch searches of D0's hold loaded Y with 5 fF, and a lighter load glitches further.
+       At the written hold Y moved 161 to 172 mV into 1 fF at both corners, past the limits of 120 and 108 mV, so the hold was 3 to 6 ps early for the tables' least load.
+     - medium
+     - The glitch searches and the benches load Y with 1 fF, the tables' least load.
+       At the point of 80 ps on D0 and CK this put the hold 2.6 to 7.2 ps later than at 5 fF.
+     - Fixed.
+       ``test_d0_holds_at_its_written_hold_and_glitches_30_percent_short`` runs the bench at 1 fF at both CI corners.
+   * - M3
+     - The bench could not see a hold written later than it need be.
+       With every entry of D0's hold scaled by 0.78, Y moved 16 to 36 mV at the hold and still passed the limit 30 % short, so the bench passed.
+     - low
+     - The bench also runs D0 2 ps before the hold, where Y must pass the limit.
+       The written hold is the passing end of a bisection to 1 ps, and Y's excursion grows by some 20 mV a picosecond there.
+     - Fixed.
+       The same test, and ``test_judge_fails_where_just_before_the_hold_stays_within_the_limit``.
+   * - M4
+     - The specify block of mux2_ser held negative limits in a lone ``$setup`` and ``$hold``, which Verilog allows only in ``$setuphold`` and ``$recrem``.
+       Icarus ignores every timing check, but another simulator may refuse the model or set the limits to zero.
+     - low
+     - A lone check whose figure is negative is left out of the specify block, with a comment line that names it, and stays in Liberty.
+     - Fixed.
+       ``test_specify_of_a_latch_cell_takes_each_edge_source_from_its_function`` in ``tests/test_verilog.py``.
+   * - M5
+     - At the 20 ps step of the constraint searches, the setup of D1 came out up to 1.9 ps short of a run at 2 ps, 109.4 against 111.3 ps at typ_1p20V_27C, and the hold of a falling D1 1.3 ps short.
+     - low
+     - None in this change.
+       The pending row ``miss:characterise:time_step`` now names mux2_ser too.
+     - The pending row.
+   * - M6
+     - doc/characterisation.rst said that a high pulse of CK loses nothing.
+       That holds for the stored data, but a high phase shorter than the delay from CK to Y cuts D1's bit short on Y, and Liberty gives no high pulse width.
+     - low
+     - The document now says so, and points to the speed figures.
+     - This document and doc/characterisation.rst.

@@ -599,7 +599,7 @@ def constraint_job(cell, corner, netlist, ports, search, title, folder, step=TMA
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq",))
 
 
-def constraint_circuit(cell, corner, ports, search, data=None, fixed=None):
+def constraint_circuit(cell, corner, ports, search, data=None, fixed=None, load=CONSTRAINT_LOAD):
     vdd = corner.vdd
     nets = {data or cell.data: "d", cell.clock: "clk", cell.output: "q", "VDD": "vdd", "VSS": "0"}
     body = [f"vclk clk 0 {spice.pwl(search.clock, search.high)}", f"vd d 0 {spice.pwl(search.data, search.high)}",
@@ -607,7 +607,7 @@ def constraint_circuit(cell, corner, ports, search, data=None, fixed=None):
     for pin, level in (fixed or {}).items():
         nets[pin] = f"fixed_{pin.lower()}"
         body.append(f"v{nets[pin]} {nets[pin]} 0 {level * vdd:g}")
-    return body + [instance(0, cell.name, ports, nets), f"cload q 0 {CONSTRAINT_LOAD:g}p", ".save v(q)"]
+    return body + [instance(0, cell.name, ports, nets), f"cload q 0 {load:g}p", ".save v(q)"]
 
 
 # divider: every copy starts in state 0, and no data pin
@@ -1125,6 +1125,10 @@ LATCH = "latch"
 # D0's hold against the deselecting clock edge is judged by the output's
 # excursion from its rail, as a share of the supply (doc/characterisation.rst)
 GLITCH = 0.1
+# The glitch searches load the output with the tables' least load, because a
+# lighter load lets it glitch further. At 5 fF the hold came out 3 to 6 ps
+# early for a load of 1 fF.
+GLITCH_LOAD = LOADS[0]
 
 
 def serialiser_state(cell, clock, first, second, latch):
@@ -1301,8 +1305,7 @@ def glitch_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
     """A bisection on one copy whose output must stay within GLITCH of its rail from the earliest data
     edge to the end. The reference is the excursion at the latest data edge."""
     vdd = corner.vdd
-    body = constraint_circuit(cell, corner, ports, search, cell.first,
-                              {cell.second: search.captured})
+    body = constraint_circuit(cell, corner, ports, search, cell.first, {cell.second: search.captured}, GLITCH_LOAD)
     if search.captured:
         peak = f"meas tran peak min v(q) from={search.after:.9g} to={search.stop - 1e-12:.9g}"
         measure = ["let peak = 0", peak, f"let ok = peak gt {(1 - GLITCH) * vdd:.6g}"]

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee import liberty, spice
-from ogee.characterise import CONSTRAINT_LOAD, GLITCH, GLITCH_TMAX, SETTLE, instance, ramp
+from ogee.characterise import GLITCH, GLITCH_LOAD, GLITCH_TMAX, SETTLE, instance, ramp
 from ogee.liberty import LibertyError
 from ogee.spice import Job, SpiceError
 
@@ -29,8 +29,12 @@ MV = 1e-3
 # the hold table's point, 80 ps on D0 and on CK, at index (1, 1)
 SLEW = 0.08
 POINT = (1, 1)
-# D0 also moves this share of the hold's size earlier than the hold, where Y must glitch past the limit
+# D0 also moves this share of the hold's size earlier than the hold, and
+# this long before it, where Y must glitch past the limit each time. The
+# written hold is the passing end of a bisection to 1 ps, and Y's excursion
+# there grows by some 20 mV a picosecond.
 SHORT = 0.3
+NEAR = 2e-12
 # the pair places the flip-flop's Q about this share short of the hold
 PAIR_SHORT = 0.15
 EDGES = {"rise": 1, "fall": 0}
@@ -44,17 +48,15 @@ SHIFT_SLACK = 0.5e-12
 
 # The bench agrees with the pair where the pair's excursion lies between the
 # bench's at the pair's shift this much earlier and later. The flip-flop's Q
-# is no straight ramp, and mux2_ser's D0 inverter moves late in its swing.
-# On the extracted cells at typical, a rising Q reached 90 % 40 ps after its
-# 50 % point, where a straight ramp of the same 20 % to 80 % time takes
-# 27 ps, and the inverter's output crossed 50 % 35 ps after Q did. The
-# bench's ramp therefore glitches more, and it gave the pair's excursion
-# 4.5 ps later than the pair's shift for a rising D0 and 3.1 ps for a
-# falling one, 7.2 ps and 5.9 ps at slow_1p08V_125C. The errors that the
-# comparison must catch lie further off: at typical, half the shift moves D0
-# by 20 ps, twice the shift by 40 ps, the other data edge by the 50 ps
-# between the rise and fall holds, and CK's falling edge by half a clock
-# period. `pair` runs each of them and fails where one would still agree.
+# is no straight ramp: it nears its top more slowly than a ramp of the same
+# 20 % to 80 % time, and mux2_ser's D0 inverter moves late in Q's swing. The
+# bench's ramp therefore glitches more, and it gives the pair's excursion a
+# few picoseconds later than the pair's shift (doc/characterisation.rst).
+# The errors that the comparison must catch lie further off: half the shift
+# moves D0 by some 20 ps, twice the shift by 40 ps, the other data edge by
+# the 50 ps between the rise and fall holds, and CK's falling edge by half a
+# clock period. `pair` runs each of them and fails where one would still
+# agree.
 AGREEMENT = 10e-12
 PAIR_STEP = "2p"
 
@@ -245,7 +247,7 @@ def glitch_job(corner, netlist, ports, glitch, folder, step=HOLD_STEP):
     kind = "min" if glitch.held else "max"
     body = [f"vdd vdd 0 {vdd:g}", f"vck ck 0 {spice.pwl(clock)}", f"vd0 d0 0 {spice.pwl(data)}",
             f"vd1 d1 0 {glitch.held * vdd:g}", instance(0, MUX, ports, MUX_NETS),
-            f"cload y 0 {CONSTRAINT_LOAD:g}p", ".save v(ck) v(d0) v(y)",
+            f"cload y 0 {GLITCH_LOAD:g}p", ".save v(ck) v(d0) v(y)",
             f".meas tran peak {kind} v(y) from={FIRST:.9g} to={stop - 1e-12:.9g}",
             f".meas tran clock when v(ck)={vdd / 2:.6g} {crossing} td={FIRST:.9g}",
             f".meas tran data when v(d0)={vdd / 2:.6g} cross=1 td={FIRST:.9g}"]
@@ -272,13 +274,17 @@ class Point:
     excursion: float
 
 
-def judge(vdd, at_hold, short, corner=""):
-    """Passes where Y stays within GLITCH x VDD of its rail with D0 moving at the hold and leaves it
-    30 % short of the hold, for a rising and a falling D0. Returns the largest excursion at the hold
-    and the least one short of it."""
+def judge(vdd, at_hold, short, corner="", *, near):
+    """Passes where Y stays within GLITCH x VDD of its rail with D0 moving at the hold, and leaves it with
+    D0 moving NEAR earlier and 30 % short of the hold, for a rising and a falling D0. Returns the largest
+    excursion at the hold and the least one short of it.
+
+    The run NEAR before the hold fails a hold that was written later than it
+    need be, which the run 30 % short cannot see."""
     limit = GLITCH * vdd
     where = f"{corner}: " if corner else ""
-    for name, points in (("at the hold", at_hold), ("short of the hold", short)):
+    runs = (("at the hold", at_hold), ("short of the hold", short), ("just before the hold", near))
+    for name, points in runs:
         edges = sorted(point.edge for point in points)
         if edges != sorted(EDGES):
             raise BenchFailure(f"{where}the runs {name} have D0 edges {edges}, not one rise and one fall")
@@ -290,6 +296,9 @@ def judge(vdd, at_hold, short, corner=""):
     failures += [f"{where}D0 {point.edge} at {ps(point.shift)}, {SHORT:.0%} short of its hold, takes Y only "
                  f"{mv(point.excursion)} from its rail, within the limit of {mv(limit)}"
                  for point in short if not point.excursion > limit]
+    failures += [f"{where}D0 {point.edge} at {ps(point.shift)}, {ps(NEAR)} before its hold, takes Y only "
+                 f"{mv(point.excursion)} from its rail, within the limit of {mv(limit)}, so the hold is later "
+                 "than it need be" for point in near if not point.excursion > limit]
     if failures:
         raise BenchFailure("; ".join(failures))
     return max(at_hold, key=lambda point: point.excursion), min(short, key=lambda point: point.excursion)
@@ -302,14 +311,14 @@ class HoldPlan:
 
 
 def plan_hold(corner, files, folder, step=HOLD_STEP):
-    """The four runs of one corner: each D0 edge at its written hold and 30 % short of it."""
+    """The six runs of one corner: each D0 edge at its written hold, NEAR before it and 30 % short of it."""
     holds = written_hold(files.library(corner.name))
     ports = spice.subcircuit_ports(files.mux, MUX)
     full = ramp(SLEW)
     runs = []
     for edge, level in EDGES.items():
         hold = holds[edge]
-        for kind, shift in (("hold", hold), ("short", hold - SHORT * abs(hold))):
+        for kind, shift in (("hold", hold), ("near", hold - NEAR), ("short", hold - SHORT * abs(hold))):
             glitch = Glitch(level, shift, full, full)
             job = glitch_job(corner, files.mux, ports, glitch, Path(folder) / f"{edge}_{kind}", step)
             runs.append((edge, kind, glitch, job))
@@ -317,27 +326,28 @@ def plan_hold(corner, files, folder, step=HOLD_STEP):
 
 
 def read_hold(plan, outputs):
-    """The points at the hold and short of it, as judge() takes them."""
-    found = {"hold": [], "short": []}
+    """The points at the hold, 30 % short of it and just before it, as judge() takes them."""
+    found = {"hold": [], "short": [], "near": []}
     for (edge, kind, glitch, job), values in zip(plan.runs, outputs):
         found[kind].append(Point(edge, glitch.shift, excursion(values, glitch, plan.corner.vdd, str(job.folder))))
-    return found["hold"], found["short"]
+    return found["hold"], found["short"], found["near"]
 
 
 def hold_benches(corner_names, files, runs, step=HOLD_STEP):
     """Every corner's runs at once. Returns the printed lines and the failures."""
     plans = [plan_hold(spice.corner(LIMITS, name), files, Path(runs) / "hold" / name, step) for name in corner_names]
     outputs = iter(spice.run_all([job for plan in plans for *_, job in plan.runs]))
-    lines = [f"{'corner':<16} {'D0':<5} {'hold':>9} {'at hold':>9} {'short':>9} {'at short':>9} {'limit':>8}"]
+    lines = [f"{'corner':<16} {'D0':<5} {'hold':>9} {'at hold':>9} {'before':>9} {'short':>9} {'at short':>9} "
+             f"{'limit':>8}"]
     failures = []
     for plan in plans:
-        at_hold, short = read_hold(plan, [next(outputs) for _ in plan.runs])
+        at_hold, short, near = read_hold(plan, [next(outputs) for _ in plan.runs])
         limit = GLITCH * plan.corner.vdd
-        for one, other in zip(at_hold, short):
+        for one, other, close in zip(at_hold, short, near):
             lines.append(f"{plan.corner.name:<16} {one.edge:<5} {ps(one.shift):>9} {mv(one.excursion):>9} "
-                         f"{ps(other.shift):>9} {mv(other.excursion):>9} {mv(limit):>8}")
+                         f"{mv(close.excursion):>9} {ps(other.shift):>9} {mv(other.excursion):>9} {mv(limit):>8}")
         try:
-            judge(plan.corner.vdd, at_hold, short, plan.corner.name)
+            judge(plan.corner.vdd, at_hold, short, plan.corner.name, near=near)
         except BenchFailure as error:
             failures.append(str(error))
     return lines, failures
@@ -387,7 +397,7 @@ def pair_job(corner, files, pair, folder, step=PAIR_STEP):
     body = [f"vdd vdd 0 {vdd:g}", f"vclk clk 0 {spice.pwl(pair_clock(vdd, 0.0, full))}",
             f"vck ck 0 {spice.pwl(pair_clock(vdd, pair.delay, full))}", f"vd d 0 {spice.pwl(data)}",
             f"vd1 d1 0 {pair.held * vdd:g}", instance("flop", FLOP, flop_ports, FLOP_NETS),
-            instance("mux", MUX, mux_ports, MUX_NETS), f"cload y 0 {CONSTRAINT_LOAD:g}p",
+            instance("mux", MUX, mux_ports, MUX_NETS), f"cload y 0 {GLITCH_LOAD:g}p",
             ".save v(clk) v(ck) v(d) v(d0) v(y)",
             f".meas tran clock when v(ck)={vdd / 2:.6g} rise=1 td={start:.9g}",
             f".meas tran flop_clock when v(clk)={vdd / 2:.6g} rise=1 td={start:.9g}",

@@ -183,10 +183,13 @@ def constraints(cell, pin):
             clock, data = f"{clock_edge} {related}", f"{edge} {pin.name}"
             if len(figures) == 2:
                 lines.append(f"    $setuphold({clock}, {data}, {ps(figures['setup'])}, {ps(figures['hold'])});")
-            elif "setup" in figures:
-                lines.append(f"    $setup({data}, {clock}, {ps(figures['setup'])});")
-            else:
-                lines.append(f"    $hold({clock}, {data}, {ps(figures['hold'])});")
+                continue
+            # Verilog allows a negative limit only in $setuphold, so a lone
+            # check whose figure is negative stays in Liberty alone
+            [(check, figure)] = figures.items()
+            written = f"${check}({data}, {clock}, {ps(figure)});" if check == "setup" else \
+                f"${check}({clock}, {data}, {ps(figure)});"
+            lines.append(f"    {written}" if figure >= 0 else f"    // {written[:-1]} is negative, in Liberty only")
     return lines
 
 

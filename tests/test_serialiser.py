@@ -27,13 +27,14 @@ def points(rise, fall, rise_shift=-70e-12, fall_shift=-110e-12):
 def test_judge_passes_inside_the_limit_at_the_hold_and_past_it_short_of_it():
     at_hold = points(LIMIT - MILLIVOLT, LIMIT)
     short = points(LIMIT + MILLIVOLT, 0.9)
-    worst, least = serialiser.judge(VDD, at_hold, short, "typ_1p20V_27C")
+    worst, least = serialiser.judge(VDD, at_hold, short, "typ_1p20V_27C", near=points(0.5, 0.5))
     assert worst.edge == "fall" and least.edge == "rise"
 
 
 def test_judge_fails_just_past_the_limit_at_the_hold():
     with pytest.raises(BenchFailure) as failure:
-        serialiser.judge(VDD, points(0.05, LIMIT + MILLIVOLT), points(0.5, 0.5), "slow_1p08V_125C")
+        serialiser.judge(VDD, points(0.05, LIMIT + MILLIVOLT), points(0.5, 0.5), "slow_1p08V_125C",
+                         near=points(0.5, 0.5))
     message = str(failure.value)
     assert "slow_1p08V_125C" in message and "D0 fall" in message
     assert "-110.0 ps" in message and "121.0 mV" in message
@@ -44,14 +45,26 @@ def test_judge_fails_just_past_the_limit_at_the_hold():
 def test_judge_fails_where_30_percent_short_does_not_glitch_past_the_limit(short):
     with pytest.raises(BenchFailure, match=r"typ_1p20V_27C: D0 rise at -91\.0 ps, 30% short of its hold"):
         serialiser.judge(VDD, points(0.05, 0.05), [Point("rise", -91e-12, short), Point("fall", -143e-12, 0.8)],
-                         "typ_1p20V_27C")
+                         "typ_1p20V_27C", near=points(0.5, 0.5))
+
+
+@pytest.mark.parametrize("near", [LIMIT, LIMIT - MILLIVOLT])
+def test_judge_fails_where_just_before_the_hold_stays_within_the_limit(near):
+    with pytest.raises(BenchFailure, match=r"D0 fall at -112\.0 ps, 2\.0 ps before its hold, takes Y only"):
+        serialiser.judge(VDD, points(0.05, 0.05), points(0.5, 0.5), near=[Point("rise", -72e-12, LIMIT + MILLIVOLT),
+                                                                        Point("fall", -112e-12, near)])
+
+
+def test_judge_refuses_a_missing_run_just_before_the_hold():
+    with pytest.raises(BenchFailure, match="just before the hold have D0 edges"):
+        serialiser.judge(VDD, points(0.05, 0.05), points(0.5, 0.5), near=[Point("rise", -72e-12, 0.5)])
 
 
 def test_judge_scales_the_limit_with_the_supply():
     vdd = 1.08
-    serialiser.judge(vdd, points(GLITCH * vdd, 0.0), points(0.5, 0.5))
+    serialiser.judge(vdd, points(GLITCH * vdd, 0.0), points(0.5, 0.5), near=points(0.5, 0.5))
     with pytest.raises(BenchFailure, match="108.0 mV"):
-        serialiser.judge(vdd, points(GLITCH * vdd + MILLIVOLT, 0.0), points(0.5, 0.5))
+        serialiser.judge(vdd, points(GLITCH * vdd + MILLIVOLT, 0.0), points(0.5, 0.5), near=points(0.5, 0.5))
 
 
 @pytest.mark.parametrize("flip", [False, True])
@@ -59,7 +72,7 @@ def test_judge_picks_the_same_worst_whatever_the_order(flip):
     at_hold, short = points(0.03, 0.09), points(0.4, 0.7)
     if flip:
         at_hold, short = at_hold[::-1], short[::-1]
-    worst, least = serialiser.judge(VDD, at_hold, short)
+    worst, least = serialiser.judge(VDD, at_hold, short, near=points(0.5, 0.5))
     assert (worst.edge, worst.excursion) == ("fall", 0.09)
     assert (least.edge, least.excursion) == ("rise", 0.4)
 
@@ -70,7 +83,7 @@ def test_judge_names_the_failing_edge_whatever_the_order(flip):
     if flip:
         at_hold = at_hold[::-1]
     with pytest.raises(BenchFailure, match=r"D0 rise at -70\.0 ps, its hold, takes Y 200\.0 mV"):
-        serialiser.judge(VDD, at_hold, points(0.5, 0.5))
+        serialiser.judge(VDD, at_hold, points(0.5, 0.5), near=points(0.5, 0.5))
 
 
 @pytest.mark.parametrize("at_hold, short, says", [
@@ -81,7 +94,7 @@ def test_judge_names_the_failing_edge_whatever_the_order(flip):
 ])
 def test_judge_refuses_a_missing_or_unreadable_point(at_hold, short, says):
     with pytest.raises(BenchFailure, match=says):
-        serialiser.judge(VDD, at_hold, short)
+        serialiser.judge(VDD, at_hold, short, near=points(0.5, 0.5))
 
 
 # the written hold
@@ -233,7 +246,7 @@ def test_the_hold_bench_refuses_a_missing_netlist(tmp_path):
         serialiser.plan_hold(TYPICAL, files, tmp_path / "runs")
 
 
-def test_the_hold_bench_plans_each_edge_at_its_hold_and_30_percent_short(tmp_path):
+def test_the_hold_bench_plans_each_edge_at_its_hold_just_before_and_30_percent_short(tmp_path):
     path = tmp_path / "typ_1p20V_27C.lib"
     path.write_text(library_text())
     files = Files(mux=netlist(tmp_path), liberty=str(tmp_path / "{corner}.lib"))
@@ -242,8 +255,9 @@ def test_the_hold_bench_plans_each_edge_at_its_hold_and_30_percent_short(tmp_pat
     assert shifts[("rise", "hold")] == pytest.approx(-70e-12)
     assert shifts[("rise", "short")] == pytest.approx(-91e-12)
     assert shifts[("fall", "short")] == pytest.approx(-143e-12)
+    assert shifts[("rise", "near")] == pytest.approx(-72e-12)
     assert {glitch.level for *_, glitch, _ in plan.runs} == {0, 1}
-    assert len({job.folder for *_, job in plan.runs}) == 4
+    assert len({job.folder for *_, job in plan.runs}) == 6
 
 
 # the pair and the rate

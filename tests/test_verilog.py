@@ -251,10 +251,10 @@ def serialiser():
 def test_specify_of_a_latch_cell_takes_each_edge_source_from_its_function():
     assert verilog.specify(serialiser()) == [
         "    $width(negedge CK, 0.134);",
-        "    $setup(posedge D0, negedge CK, -0.007);",
+        "    // $setup(posedge D0, negedge CK, -0.007) is negative, in Liberty only",
         "    $setup(negedge D0, negedge CK, 0.039);",
-        "    $hold(posedge CK, posedge D0, -0.070);",
-        "    $hold(posedge CK, negedge D0, -0.111);",
+        "    // $hold(posedge CK, posedge D0, -0.070) is negative, in Liberty only",
+        "    // $hold(posedge CK, negedge D0, -0.111) is negative, in Liberty only",
         "    $setuphold(posedge CK, posedge D1, 0.099, 0.001);",
         "    $setuphold(posedge CK, negedge D1, 0.046, 0.008);",
         "    (posedge CK => (Y : D1)) = (0.124, 0.159);",
