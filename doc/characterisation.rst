@@ -173,7 +173,7 @@ mux2_ser has a latch on D1 and a select on CK, and its Liberty describes both. A
      - ``min_pulse_width``, low only
      - the 5 % rule on the delay from CK to Y after a low pulse that loads D1 into the latch
 
-The delay, slew and energy transients follow those of the combinational cells. One transient for each input slew carries a copy for each load, and in it CK rises and falls and D0 rises and falls in every state that moves Y. The edges that set a state up are 10 ps ramps, and a level that the latch must hold is loaded while CK is low, before CK rises. The setup and hold of D1 are those of a flip-flop at the rising edge of CK, with D0 held at the level that makes Y move at that edge. The setup of D0 before the falling edge of CK uses the same 5 % rule, with the latch holding the other level.
+The delay, slew and energy transients follow those of the combinational cells. One transient for each input slew carries a copy for each load, and in it CK rises and falls and D0 rises and falls in every state that moves Y. The edges that set a state up are 10 ps ramps, and a level that the latch must hold is loaded while CK is low, before CK rises. The setup and hold of D1 are those of a flip-flop at the rising edge of CK, with D0 held at the level that makes Y move at that edge. The setup of D0 before the falling edge of CK uses the same 5 % rule, with the latch holding the other level. signoff does not simulate it, so ``test_setup_of_d0_against_a_sweep`` in ``tests/test_serialiser.py`` sweeps a rising D0 in 4 ps steps across the written figure at typ_1p20V_27C, at 80 ps on D0 and CK and a 2 ps time step, and reads where the delay from CK to Y crosses 1.05 times its value with early data. Its run found -28.6 ps, as Liberty gives, and the test allows 5 ps.
 
 A high pulse of CK loses no stored data, because the latch is shut while CK is high, so only the low pulse, which must load D1 into the latch, has a minimum width in Liberty. A high phase shorter than the delay from CK to Y does cut D1's bit short on Y, which the speed figures below bound.
 
@@ -448,4 +448,4 @@ Workers and run time
 
 Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
 
-The characterisation of dff_tgms_x1, dff_tspc_x1, div2 and prbs_xor at both CI corners took 790 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``), where the three cells before prbs_xor had taken 424 s. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. Before the two dynamic cells and the 5 ps delay tables, dff_tgms_x1 alone took 136, 248 and 203 s in three clean-clone runs on one commit, so the machine's spread is large. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present cells.
+The characterisation of the five cells at both CI corners took 1354 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``) on commit 05c7225, against the budget of 25 minutes. The four cells before mux2_ser took 653 s in such a run on commit 97a43ba and 790 s in one on commit f70123e, and the three before prbs_xor 424 s. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. mux2_ser takes 93 runs at each corner and its operating point. In a run of ``make lib`` on six workers, where the time of each run was read from its folder, its seven transients of edges that move Y took 42 % of its run time and its 36 glitch searches at a 2 ps step 36 %. Before the two dynamic cells and the 5 ps delay tables, dff_tgms_x1 alone took 136, 248 and 203 s in three clean-clone runs on one commit, so the machine's spread is large. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present cells.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ogee import serialiser, spice
+from ogee import liberty, serialiser, spice
 from ogee.characterise import GLITCH, ramp
 from ogee.liberty import LibertyError
 from ogee.serialiser import BenchFailure, Files, Glitch, Point
@@ -430,3 +430,55 @@ def test_the_highest_half_rate_clock_agrees_with_single_pulses(tmp_path):
     print(f"slow_1p08V_125C: {1 / period / 1e9:.2f} GHz periodic, {single / 1e9:.2f} GHz from pulses of "
           f"{widths[0] / 1e-12:.1f} and {widths[1] / 1e-12:.1f} ps, {time.monotonic() - began:.1f} s")
     assert serialiser.rates_agree(1 / period, single)
+
+
+def setup_sweep(corner, netlist, shifts, folder):
+    """The delay from CK's falling edge to Y's rise with D0 rising `shift` before that edge, all at
+    80 ps, with D1 low and the latch shut on it by a fast rising edge first."""
+    vdd = corner.vdd
+    full = ramp(0.08)
+    fast = ramp(0.01)
+    ports = spice.subcircuit_ports(netlist, "mux2_ser")
+    edge = 2e-9
+    clock = spice.pwl([(0.0, 0.0), (0.3e-9, 0.0), (0.3e-9 + fast, vdd), (edge - full / 2, vdd),
+                       (edge + full / 2, 0.0)])
+    body = [f"vdd vdd 0 {vdd:g}", f"vck ck 0 {clock}", "vd1 d1 0 0",
+            serialiser.instance(0, "mux2_ser", ports, serialiser.MUX_NETS), "cload y 0 5f"]
+    lines = [".control", "set noaskquit"]
+    for k, shift in enumerate(shifts):
+        start = edge - shift - full / 2
+        lines += [f"alter @vd0[pwl] = [ 0 0 {start:.9g} 0 {start + full:.9g} {vdd:g} ]",
+                  "tran 1p 3.5e-9 0 2p",
+                  f"meas tran ty when v(y)={vdd / 2:g} rise=1 td={edge - full / 2:.9g}",
+                  f'let delay = ty - {edge:.9g}', f'echo "delay{k} = $&delay"', "destroy all"]
+    lines.append(".endc")
+    body.insert(2, f"vd0 d0 0 pwl(0 0 {edge - shifts[0] - full / 2:.9g} 0 {edge - shifts[0] + full / 2:.9g} {vdd:g})")
+    text = serialiser.deck("mux2_ser setup of D0 by a sweep", corner, [netlist], body, "\n".join(lines))
+    values = spice.run(spice.Job(text, folder, [f"delay{k}" for k in range(len(shifts))]))
+    return [values[f"delay{k}"] for k in range(len(shifts))]
+
+
+def test_setup_of_d0_against_a_sweep(tmp_path):
+    # signoff does not simulate D0's setup before the falling edge of CK, so a
+    # sweep of D0's edge across the written figure, read by straight-line
+    # interpolation where the delay from CK to Y crosses 1.05 times its value
+    # with early data, must give the same figure within 5 ps. The searches
+    # run at a 20 ps step and the sweep at 2 ps, and a factor of 2 or the
+    # other data edge would move the figure by 14 ps or more.
+    files = Files()
+    require(files, "typ_1p20V_27C")
+    corner = spice.corner(serialiser.LIMITS, "typ_1p20V_27C")
+    setup = next(timing for timing in liberty.read(files.library(corner.name)).one("cell", "mux2_ser")
+                 .one("pin", "D0").find("timing") if timing.get("timing_type") == "setup_falling")
+    written = setup.one("rise_constraint").numbers("values")[1][1] * 1e-9
+    shifts = [0.5e-9] + [written + k * 4e-12 for k in range(-4, 5)]
+    early, *delays = setup_sweep(corner, files.mux, shifts, tmp_path)
+    limit = 1.05 * early
+    points = sorted(zip(shifts[1:], delays))
+    crossings = [(a, b) for a, b in zip(points, points[1:]) if (a[1] - limit) * (b[1] - limit) <= 0]
+    assert crossings, f"the delay does not cross {limit:.4g} s across {points}"
+    (shift1, delay1), (shift2, delay2) = crossings[-1]
+    estimate = shift1 + (limit - delay1) * (shift2 - shift1) / (delay2 - delay1)
+    print(f"setup of a rising D0: written {written / 1e-12:.1f} ps, sweep {estimate / 1e-12:.1f} ps, early data "
+          f"{early / 1e-12:.1f} ps, " + ", ".join(f"{s / 1e-12:.1f}: {d / 1e-12:.1f}" for s, d in points))
+    assert abs(estimate - written) < 5e-12

@@ -26,7 +26,7 @@ make
 make check
 ```
 
-`make` draws every cell into build/ and writes its LEF into lef/, extracts each cell with `signoff extract`, characterises it into build/lib/ and writes the specify blocks of the Verilog models from the committed Liberty in lib/. `make check` does the same, runs the tests, runs `signoff run` on each configuration in order, and prints signoff/pending. After a change that moves the Liberty, `make publish` copies build/lib/ into lib/ and rewrites the specify blocks. `python -m ogee.resize CELL NAME=WIDTH ... --dir FOLDER` draws a cell at other sizes, extracts it and runs it on the study bench, which is how the sizes in doc/slice.rst were chosen. Characterising the four cells at both CI corners took 13 minutes on two cores, and the whole of `make check` 21.
+`make` draws every cell into build/ and writes its LEF into lef/, extracts each cell with `signoff extract`, characterises it into build/lib/ and writes the specify blocks of the Verilog models from the committed Liberty in lib/. `make check` does the same, runs the tests, runs `signoff run` on each configuration in order, and prints signoff/pending. After a change that moves the Liberty, `make publish` copies build/lib/ into lib/ and rewrites the specify blocks. `python -m ogee.resize CELL NAME=WIDTH ... --dir FOLDER` draws a cell at other sizes, extracts it and runs it on the study bench, which is how the sizes in doc/slice.rst were chosen. Characterising the five cells at both CI corners took 23 minutes on two cores, and the whole of `make check` 30.
 
 ## Layout of the repository
 
