@@ -173,6 +173,8 @@ mux2_ser has a latch on D1 and a select on CK, and its Liberty describes both. A
      - ``min_pulse_width``, low only
      - the 5 % rule on the delay from CK to Y after a low pulse that loads D1 into the latch
 
+Y has no arc from D1, because the latch is transparent only while Y shows D0. The latch reaches Y through the arc from the rising edge of CK, which closes it.
+
 The delay, slew and energy transients follow those of the combinational cells. One transient for each input slew carries a copy for each load, and in it CK rises and falls and D0 rises and falls in every state that moves Y. The edges that set a state up are 10 ps ramps, and a level that the latch must hold is loaded while CK is low, before CK rises. The setup and hold of D1 are those of a flip-flop at the rising edge of CK, with D0 held at the level that makes Y move at that edge. The setup of D0 before the falling edge of CK uses the same 5 % rule, with the latch holding the other level. signoff does not simulate it, so ``test_setup_of_d0_against_a_sweep`` in ``tests/test_serialiser.py`` sweeps a rising D0 in 4 ps steps across the written figure at typ_1p20V_27C, at 80 ps on D0 and CK and a 2 ps time step, and reads where the delay from CK to Y crosses 1.05 times its value with early data. Its run found -28.6 ps, as Liberty gives, and the test allows 5 ps.
 
 A high pulse of CK loses no stored data, because the latch is shut while CK is high, so only the low pulse, which must load D1 into the latch, has a minimum width in Liberty. A high phase shorter than the delay from CK to Y does cut D1's bit short on Y, which the speed figures below bound.
