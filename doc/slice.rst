@@ -574,7 +574,7 @@ Each input is therefore selected in the phase after the one in which it may chan
 Phases in the demonstrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The element that drives D0 launches its data on the rising edge of CK, the edge that deselects D0. The new value then settles while Y shows the latch, and it must be there by D0's setup before the falling edge of CK, which selects it. It must also not change before D0's hold after that rising edge, the constraint of doc/characterisation.rst that the launching element meets by its own clock-to-output. The element that drives D1 may launch on either edge, as long as its data meets D1's setup before the next rising edge of CK, which closes the latch, and its hold after it. Every select constraint is thus one-sided. D0 has half a period from the rising edge that launches it to the falling edge that selects it, so the launching element's clock-to-output and D0's setup must fit in half a period. D1 has a whole period from its launching edge to the closing edge. At slow_1p08V_125C and 4 Gb/s, dff_tgms_x1 does not launch D0 in time, as finding M1 of doc/design_review.rst shows, and the demonstrator chooses the element that drives D0 from its timing run.
+The element that drives D0 launches its data on the rising edge of CK, the edge that deselects D0. The new value then settles while Y shows the latch, and it must be there by D0's setup before the falling edge of CK, which selects it. It must also not change before D0's hold after that rising edge, the constraint of doc/characterisation.rst that the launching element meets by its own clock-to-output. The element that drives D1 may launch on either edge, as long as its data meets D1's setup before the next rising edge of CK, which closes the latch, and its hold after it. Every select constraint is thus one-sided. D0 has half a period from the rising edge that launches it to the falling edge that selects it, so the launching element's clock-to-output and D0's setup must fit in half a period. D1, launched on a rising edge, has a whole period until the next rising edge closes the latch, and half a period where it is launched on a falling edge. At slow_1p08V_125C and 4 Gb/s, dff_tgms_x1 does not launch D0 in time, as finding M1 of doc/design_review.rst shows, and the demonstrator chooses the element that drives D0 from its timing run.
 
 Clock
 ~~~~~
