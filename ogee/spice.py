@@ -261,11 +261,14 @@ def bisection(sources, low, high, tolerance, tran, measure, reference):
     lines += trial(f"{high:.9g}") + reference
     lines += ['echo "ogee_reference = $&reference"', "set reference = $&reference"]
     lines += measure + ['echo "ogee_high_passes = $&ok"', "destroy all"]
-    lines += trial(f"{low:.9g}") + measure + ['echo "ogee_low_passes = $&ok"', "destroy all"]
-    lines += [f"set lo = {low:.9g}", f"set hi = {high:.9g}", f"repeat {count}",
+    lines += trial(f"{low:.9g}") + measure + ['echo "ogee_low_passes = $&ok"', "set low_passes = $&ok",
+                                                  "destroy all"]
+    # A bracket whose failing end passes holds no boundary, and boundary()
+    # takes the search's floor or refuses it, so the halving is skipped.
+    lines += [f"set lo = {low:.9g}", f"set hi = {high:.9g}", "if $low_passes eq 0", f"repeat {count}",
               "let mid = ($lo + $hi) / 2", "set mid = $&mid"]
     lines += trial("$mid") + measure
-    lines += ["if ok", "set hi = $mid", "else", "set lo = $mid", "end", "destroy all", "end",
+    lines += ["if ok", "set hi = $mid", "else", "set lo = $mid", "end", "destroy all", "end", "end",
               'echo "ogee_boundary = $hi"', ".endc"]
     return "\n".join(lines) + "\n"
 

@@ -182,3 +182,26 @@ def test_run_all_raises_the_first_failure(tmp_path):
 
 def test_workers_follow_the_affinity():
     assert spice.workers() >= 1
+
+
+def bisection_deck(low, high):
+    """A 10 ps step on a 1 ns RC line, `trial` earlier than 3 ns, whose far end must pass 0.6 V by 4 ns."""
+    points = {"vin": [(0, 0), (Moving(3e-9, -1), 0), (Moving(3.01e-9, -1), 1.0)]}
+    measure = ["meas tran far find v(b) at=4n", "let ok = far gt 0.6", 'echo "ogee_trial_run"']
+    control = spice.bisection(points, low, high, 1e-12, "tran 1p 5n 0 10p", measure,
+                              ["let reference = 1"])
+    return "* bisection case\nvin a 0 pwl(0 0 3n 0 3.01n 1)\nr1 a b 1k\nc1 b 0 1p\n" + control + ".end\n"
+
+
+def test_bisection_finds_the_least_passing_trial(tmp_path):
+    # the far end reaches 0.6 V ln(1 / 0.4) time constants after the step's middle
+    found = spice.run(Job(bisection_deck(-1e-9, 1e-9), tmp_path / "run", spice.BISECTION_NAMES))
+    assert spice.boundary(found, "run") == pytest.approx(3e-9 + 5e-12 + 0.9163e-9 - 4e-9, abs=3e-12)
+
+
+def test_bisection_skips_the_halving_where_the_failing_end_passes(tmp_path):
+    found = spice.run(Job(bisection_deck(-0.05e-9, 1e-9), tmp_path / "run", spice.BISECTION_NAMES))
+    assert found["ogee_low_passes"] == 1
+    assert spice.boundary(found, "run", floor=-0.05e-9) == -0.05e-9
+    # the two ends only, and no halving
+    assert (tmp_path / "run" / "run.out").read_text().count("ogee_trial_run") == 2
