@@ -1,4 +1,5 @@
 import itertools
+import re
 from pathlib import Path
 
 import pytest
@@ -9,12 +10,22 @@ from ogee.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = spice.Corner("typ_1p20V_27C", "tt", 1.2, 27.0)
+SLOW = spice.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
 PORTS = ["D", "CLK", "Q", "VDD", "VSS"]
 CELL = FlipFlop("dff_tgms_x1")
+NS = characterise.NS
 
 
 def test_ramp_is_the_full_swing_of_a_20_to_80_slew():
     assert characterise.ramp(0.06) == pytest.approx(1e-10)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("*.lib")), ids=lambda p: p.name)
+def test_load_index_rises_and_is_that_of_the_committed_library(path):
+    assert all(later > earlier for earlier, later in zip(LOADS, LOADS[1:]))
+    library = liberty.read(path)
+    for group, name in (("lu_table_template", "delay_7x7"), ("power_lut_template", "energy_7x7")):
+        assert library.one(group, name).numbers("index_2") == [list(LOADS)]
 
 
 def test_timeline_places_edges_in_their_windows():
@@ -90,6 +101,18 @@ def test_read_arcs_refuses_a_negative_delay(tmp_path):
         characterise.read_arcs(arc_values(plan, delay=-1e-12), plan, TYPICAL, 0.0, "test")
 
 
+def test_pin_deck_integrates_the_current_of_the_pin_that_moves(tmp_path):
+    job, plan = characterise.pin_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
+    lines = job.deck.splitlines()
+    instance = next(line.split() for line in lines if line.startswith("x0 "))
+    pins = dict(zip(instance[1:-1], PORTS))
+    nets = {words[0]: words[1] for words in (line.split() for line in lines) if words[2:3] == ["0"]}
+    for tag, (event, _) in plan.items():
+        source = re.search(rf"(?m)^\.meas tran c_{tag} integ i\((\w+)\)", job.deck).group(1)
+        assert pins[nets[source]] == event.signal, f"{tag} integrates the current of {source}"
+    assert {event.signal for event, _ in plan.values()} == {"CLK", "D"}
+
+
 def test_read_leakage():
     values = {f"l{k}": -(k + 1) * 1e-10 for k in range(8)}
     values.update({f"v{k}": state[2] * 1.2 for k, state in enumerate(characterise.states())})
@@ -133,6 +156,47 @@ def test_searches_keep_their_edges_in_order_across_the_bracket(data, clock):
         assert search.stop > search.after
 
 
+def test_opening_leaves_the_data_free_where_its_falling_edge_ends():
+    clock, free = characterise.opening(1.2)
+    (start, high), (end, low) = clock[-2:]
+    assert (high, low) == (1.2, 0)
+    assert (end - start) / NS == pytest.approx(characterise.ramp(characterise.SLEWS[0]) / NS)
+    assert free / NS == pytest.approx(end / NS)
+
+
+@pytest.mark.parametrize("data, clock", list(itertools.product(CONSTRAINT_SLEWS, repeat=2)))
+@pytest.mark.parametrize("level", [0, 1])
+def test_hold_search_moves_the_data_first_once_the_opening_has_ended(data, clock, level):
+    _, free = characterise.opening(1.2)
+    search = characterise.hold_search(1.2, characterise.ramp(data), characterise.ramp(clock), level)
+    times = [t.at(search.low) if isinstance(t, spice.Moving) else t for t, _ in search.data]
+    first = next(k for k in range(1, len(search.data)) if search.data[k][1] != search.data[k - 1][1])
+    assert times[first - 1] >= free + characterise.MARGIN - 1e-15
+
+
+def half_crossings(points, trial, vdd):
+    """Each time at which a PWL at a trial value crosses half the supply, with the length of that ramp."""
+    times = [t.at(trial) if isinstance(t, spice.Moving) else t for t, _ in points]
+    levels = [v for _, v in points]
+    found = []
+    for k in range(1, len(points)):
+        if (levels[k - 1] - vdd / 2) * (levels[k] - vdd / 2) < 0:
+            share = (vdd / 2 - levels[k - 1]) / (levels[k] - levels[k - 1])
+            found.append((times[k - 1] + share * (times[k] - times[k - 1]), times[k] - times[k - 1]))
+    return found
+
+
+@pytest.mark.parametrize("slew, level, phase", list(itertools.product(CONSTRAINT_SLEWS, (0, 1), ("high", "low"))))
+def test_pulse_search_moves_a_whole_clock_edge_by_the_width(slew, level, phase):
+    full = characterise.ramp(slew)
+    search = characterise.pulse_search(1.2, full, level, phase)
+    assert search.clock[-1][1] == (1.2 if phase == "low" else 0)
+    for trial in (search.low, (search.low + search.high) / 2, search.high):
+        *_, (start, leading), (end, trailing) = half_crossings(search.clock, trial, 1.2)
+        assert (end - start) / NS == pytest.approx(trial / NS)
+        assert (leading / NS, trailing / NS) == pytest.approx((full / NS, full / NS))
+
+
 def test_setup_bracket_puts_the_data_after_the_clock_at_its_low_end():
     search = characterise.setup_search(1.2, characterise.ramp(0.08), characterise.ramp(0.08), 1)
     clock_edge = float(search.origin)
@@ -159,6 +223,33 @@ def test_configuration_refused(tmp_path, text, says):
     path.write_text(text)
     with pytest.raises(SpiceError, match=says):
         characterise.configuration(path)
+
+
+def test_the_driver_gives_each_cell_its_own_outputs(tmp_path, monkeypatch):
+    # three jobs for the first cell and two for the second, and each run's output named after its job
+    sizes = {"first_x1": 3, "second_x1": 2}
+    monkeypatch.setattr(characterise, "CELLS", {name: FlipFlop(name) for name in sizes})
+    monkeypatch.setattr(characterise, "configuration", lambda path: (list(sizes), [TYPICAL]))
+    monkeypatch.setattr(characterise, "plan_cell", lambda cell, corner, netlist, folder, step: [
+        ("kind", None, f"{cell.name} job {k}") for k in range(sizes[cell.name])])
+    monkeypatch.setattr(spice, "run_all", lambda jobs, **options: [f"output of {job}" for job in jobs])
+    started, collected = {}, {}
+
+    def operating_plan(cell, corner, netlist, folder, first):
+        started[cell.name] = first
+        return f"{cell.name} operating point"
+
+    def collect(cell, corner, area, jobs, outputs, operating):
+        collected[cell.name] = (list(outputs), operating)
+
+    monkeypatch.setattr(characterise, "operating_plan", operating_plan)
+    monkeypatch.setattr(characterise, "collect", collect)
+    monkeypatch.setattr(characterise, "area", lambda lef, cell: 1.0)
+    monkeypatch.setattr(characterise, "library", lambda name, corner, results: "")
+    characterise.characterise("case.toml", tmp_path, tmp_path / "lib", "case")
+    assert started == {name: f"output of {name} job 0" for name in sizes}
+    assert collected == {name: ([f"output of {name} job {k}" for k in range(size)], f"output of {name} operating point")
+                         for name, size in sizes.items()}
 
 
 def test_configuration_of_the_central_stage():
@@ -284,6 +375,24 @@ def test_divider_arc_job_prints_what_its_reader_takes(tmp_path):
     assert "uic" not in job.deck
 
 
+def crossings(deck):
+    """The level and sense of each `when` measure of a deck, by name."""
+    return {name: (float(level), edge)
+            for name, level, edge in re.findall(r"(?m)^\.?meas tran (\w+) when v\(\w+\)=(\S+) (rise|fall)=1", deck)}
+
+
+def test_divider_slews_run_between_the_kits_thresholds(tmp_path):
+    # the kit's Liberty, like ours, takes slews from 20 % to 80 % of the supply
+    job, plan = characterise.divider_arc_job(DIVIDER, SLOW, tmp_path / "div2.spice", DIVIDER_PORTS, 0.08, tmp_path)
+    found = crossings(job.deck)
+    for k in range(len(LOADS)):
+        for name in (f"{output}{tag[0]}{k}" for output in ("q", "qb") for tag in ("rise", "fall")):
+            (first, edge), (last, same) = found[f"a{name}"], found[f"b{name}"]
+            assert edge == same
+            shares = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+            assert (first, last) == pytest.approx(tuple(share * SLOW.vdd for share in shares)), name
+
+
 def test_read_divider_arcs(tmp_path):
     _, plan = divider_arcs(tmp_path)
     found = characterise.read_divider_arcs(divider_arc_values(plan), plan, DIVIDER, TYPICAL, 0.0, "test")
@@ -396,6 +505,18 @@ def test_toggle_job_starts_both_copies_in_state_0_and_moves_both_clocks(tmp_path
     assert ".ic v(x0.qn)=1.2\n" in job.deck and ".ic v(x1.qn)=1.2\n" in job.deck
     assert "alter @vclk0[pwl]" in job.deck and "alter @vclk1[pwl]" in job.deck
     assert job.may_fail == ("tq0", "tq1")
+
+
+@pytest.mark.parametrize("phase", ["high", "low"])
+def test_toggle_deck_judges_the_outputs_at_half_the_supply(tmp_path, phase):
+    search = characterise.toggle_search(SLOW.vdd, characterise.ramp(0.08), phase)
+    job = characterise.toggle_job(DIVIDER, SLOW, tmp_path / "div2.spice", DIVIDER_PORTS, search, "toggle", tmp_path)
+    levels = {name: level for name, (level, _) in crossings(job.deck).items()}
+    levels.update((name, float(level))
+                  for name, level in re.findall(r"\((q?b?[01](?:start|end)) (?:gt|lt) (\S+?)\)", job.deck))
+    assert sorted(levels) == sorted(["tq0", "tq1"] + [f"{output}{start}{moment}" for output in ("q", "qb")
+                                                      for start in (0, 1) for moment in ("start", "end")])
+    assert list(levels.values()) == pytest.approx([SLOW.vdd / 2] * len(levels))
 
 
 DEVICE = "X1 qn CLK VSS VSS sg13_lv_nmos w=1u l=0.13u\n"

@@ -40,6 +40,15 @@ def test_garbled_library_is_refused(edit, says):
             liberty.parse(text)
 
 
+@pytest.mark.parametrize("text", [
+    "library (cut) {\n  time_unit",
+    "library (cut) {\n  cell (inv) {\n    area",
+])
+def test_text_that_ends_after_a_name_is_refused(text):
+    with pytest.raises(LibertyError, match="followed by neither"):
+        liberty.parse(text)
+
+
 def test_missing_library(tmp_path):
     with pytest.raises(LibertyError, match="does not exist"):
         liberty.read(tmp_path / "none.lib")

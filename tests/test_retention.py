@@ -69,6 +69,20 @@ def test_the_shortest_node_is_picked(order):
     assert outcome("high_d1_flip", 2 * US, nodes).shortest_node.name == "x"
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_lowest_rate_without_the_flip_is_that_of_its_shortest_case(order):
+    found = [outcome("high_d1_flip", 1 * US), outcome("low_d0_flip", 3 * US), outcome("low_d1", 2 * US),
+             outcome("high_d1", 4 * US), outcome("high_d0", None)]
+    if order:
+        found.reverse()
+    _, lines, words = retention.summary("dff_tspc_x1", found)
+    lines = dict(lines)
+    assert lines["dff_tspc_x1_min_clock_mhz"] == pytest.approx(0.5)
+    assert lines["dff_tspc_x1_retention_no_flip_us"] == pytest.approx(2.0)
+    assert lines["dff_tspc_x1_min_clock_no_flip_mhz"] == pytest.approx(0.25)
+    assert words[-1] == "dff_tspc_x1 shortest retention without the flip: case low_d1"
+
+
 def test_no_figure_where_every_case_holds():
     with pytest.raises(RetentionError, match="no case lost Q"):
         retention.figure([outcome("high_d1", None), outcome("low_d0", None)])
@@ -107,6 +121,27 @@ def test_integral_of_a_falling_node():
     assert found.seconds == pytest.approx(0.4 * US)
 
 
+@pytest.mark.parametrize("volts, trip, seconds", [
+    ([0.0, 0.6], 0.6, 0.6 * US),
+    ([0.0, 0.6], 0.3, 0.3 * US),
+    ([0.0, 0.3, 0.6], 0.45, 0.45 * US),
+    ([0.6, 0.3, 0.0], 0.15, 0.45 * US),
+])
+def test_integral_on_sweeps_of_two_and_three_points(volts, trip, seconds):
+    currents = [NA if volts[-1] > volts[0] else -NA] * len(volts)
+    found = retention.integral(volts, currents, [FF] * len(volts), trip)
+    assert found.seconds / US == pytest.approx(seconds / US)
+
+
+@pytest.mark.parametrize("volts, charge, trip", [
+    ([0.0, 0.4], 0.2 * FF, 0.2),
+    ([0.0, 0.2, 0.4], 0.3 * FF, 0.3),
+])
+def test_charge_trip_on_sweeps_of_two_and_three_points(volts, charge, trip):
+    count = len(volts)
+    assert retention.charge_trip(volts, [NA] * count, [FF] * count, [NA] * count, charge) == pytest.approx(trip)
+
+
 def test_integral_refuses_a_capacitance_below_zero():
     with pytest.raises(RetentionError, match="capacitance"):
         retention.integral(VOLTS, [NA] * 13, [FF] * 3 + [-FF] * 10, 0.6)
@@ -126,7 +161,26 @@ def test_charge_trip_and_margin():
     assert retention.charge_trip(VOLTS, [NA] * 13, [FF] * 13, [NA] * 13, 0.2 * FF) == pytest.approx(0.2)
     turning = [NA if volts < 0.15 else -NA for volts in VOLTS]
     assert retention.charge_trip(VOLTS, turning, [FF] * 13, [NA] * 13, 0.2 * FF) is None
-    assert retention.margin(list(reversed(VOLTS)), [FF] * 13, 0.6) == pytest.approx(0.6 * FF)
+    assert retention.margin(list(reversed(VOLTS)), [FF] * 13, 0.6) / FF == pytest.approx(0.6)
+
+
+def test_charge_trip_where_the_node_speeds_up_between_sweep_points():
+    # 1, 2 and 4 V/us at 0, 0.1 and 0.2 V: 0.075 fC is drawn over the first step and 0.0375 fC over the
+    # second, so 0.1 fC is reached two thirds of the way through the second
+    volts = [0.0, 0.1, 0.2, 0.3]
+    currents = [NA, 2 * NA, 4 * NA, 4 * NA]
+    found = retention.charge_trip(volts, currents, [FF] * 4, [NA] * 4, 0.1 * FF)
+    assert found == pytest.approx(0.1 + 0.1 * 2 / 3)
+    # the same speeds from a capacitance that shrinks
+    found = retention.charge_trip(volts, [NA] * 4, [FF, FF / 2, FF / 4, FF / 4], [NA] * 4, 0.1 * FF)
+    assert found == pytest.approx(0.1 + 0.1 * 2 / 3)
+
+
+@pytest.mark.parametrize("volts, trip", [([0.0, 0.1, 0.2], 0.15), ([0.3, 0.2, 0.1], 0.15)])
+def test_margin_interpolates_the_capacitance_within_the_last_step(volts, trip):
+    # 1, 2 and 3 fF: 0.15 fC over the whole step, then from 2 fF to 2.5 fF over half the next
+    found = retention.margin(volts, [FF, 2 * FF, 3 * FF], trip)
+    assert found / FF == pytest.approx(0.1 * 1.5 + 0.05 * 2.25)
 
 
 # reading ngspice's output
