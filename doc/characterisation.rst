@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-OGEE writes its Liberty from its own ngspice runs on the netlist that ``signoff extract`` gives for each cell (``build/extracted/CELL.spice``, extracted with ``parasitics = "rc"``). That is the netlist which ``signoff run`` simulates again in its arcs check, so the two agree to within the check's tolerance. ``make`` runs ``python -m ogee.characterise signoff/central.toml --library ogee_central`` after the extraction and writes ``build/lib/ogee_central_CORNER.lib``. The committed ``lib/`` holds the same files, and signoff's rebuilt check holds the two together. ``make publish`` copies a new characterisation into ``lib/`` and rewrites the specify blocks of the Verilog models from it.
+OGEE writes its Liberty from its own ngspice runs on the netlist that ``signoff extract`` gives for each cell (``build/extracted/CELL.spice``, extracted with ``parasitics = "rc"``). That is the netlist which ``signoff run`` simulates again in its arcs check, so the two agree to within the check's tolerance. ``make`` runs ``python -m ogee.characterise signoff/central.toml --library ogee_central`` after the extraction and writes ``build/lib/ogee_central_CORNER.lib``. The committed ``lib/`` holds the same files, and signoff's rebuilt check holds the two together. ``make publish`` copies a new characterisation into ``lib/`` and rewrites the specify blocks of the Verilog models from it. ``ogee/characterise.py`` holds what every kind of cell shares, the timeline of input edges, the decks, the constraint searches, the operating points and the Liberty writer's common groups. Each kind of cell has a module of its own, ``ogee/flip_flop.py``, ``ogee/divider.py``, ``ogee/gate.py`` for combinational cells and ``ogee/latch_select.py`` for mux2_ser, which plans its runs, collects their figures and writes its Liberty groups, and ``ogee/registry.py`` gives the kind of every cell.
 
 Corners and conditions
 ----------------------

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee import liberty, spice
-from ogee.characterise import GLITCH, GLITCH_LOAD, GLITCH_TMAX, SETTLE, instance, ramp
+from ogee.characterise import SETTLE, instance, ramp
+from ogee.latch_select import GLITCH, GLITCH_LOAD, GLITCH_TMAX
 from ogee.liberty import LibertyError
 from ogee.spice import Job, SpiceError
 

@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogee import characterise, kit, metrics, spice
+from ogee import gate, kit, metrics, registry, spice
 from ogee.characterise import PUSHOUT, SETTLED, TOLERANCE
 from ogee.metrics import MetricsError
 from ogee.spice import Job, Moving, SpiceError
@@ -718,12 +718,12 @@ def comparison(cell):
     A gate whose output is A xor B while its other inputs are low is compared
     with sg13g2_xor2_1, and every cell that is not a gate with sg13g2_dfrbp_1
     on the flip-flop bench."""
-    found = characterise.CELLS.get(cell)
-    if not isinstance(found, characterise.Gate):
+    found = registry.CELLS.get(cell)
+    if not isinstance(found, gate.Gate):
         return KIT_CELL
     if set(GATE_PINS) <= set(found.inputs):
         low = {pin: 0 for pin in found.inputs if pin not in GATE_PINS}
-        if all(characterise.evaluate(found.function, {**low, "A": a, "B": b}) == a ^ b
+        if all(gate.evaluate(found.function, {**low, "A": a, "B": b}) == a ^ b
                for a in (0, 1) for b in (0, 1)):
             return GATE_KIT_CELL
     raise StudyError(f"{cell} is a gate of function {found.function}, which no kit cell is compared with")

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from ogee import characterise, liberty, spice
-from ogee.characterise import CONSTRAINT_SLEWS, LOADS, Divider, FlipFlop, Timeline
+from ogee import characterise, divider, flip_flop, gate, latch_select, liberty, registry, spice
+from ogee.characterise import CONSTRAINT_SLEWS, LOADS, Timeline
+from ogee.divider import Divider
+from ogee.flip_flop import FlipFlop
 from ogee.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,8 +79,8 @@ def arc_values(plan, delay=200e-12, slew=50e-12, energy=10e-15, vdd=1.2):
 
 
 def test_read_arcs(tmp_path):
-    job, plan = characterise.arc_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
-    table = characterise.read_arcs(arc_values(plan), plan, TYPICAL, 0.0, "test")
+    job, plan = flip_flop.arc_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
+    table = flip_flop.read_arcs(arc_values(plan), plan, TYPICAL, 0.0, "test")
     assert table["cell_rise"] == pytest.approx([0.2] * len(LOADS))
     assert table["fall_transition"] == pytest.approx([0.05] * len(LOADS))
     # the load's C V^2 is taken off a rising output only
@@ -88,21 +90,21 @@ def test_read_arcs(tmp_path):
 
 
 def test_read_arcs_refuses_an_output_that_did_not_settle(tmp_path):
-    _, plan = characterise.arc_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
+    _, plan = flip_flop.arc_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
     values = arc_values(plan)
     values["vr3"] = 0.9
     with pytest.raises(SpiceError, match="load 0.01 pF, output rise"):
-        characterise.read_arcs(values, plan, TYPICAL, 0.0, "test")
+        flip_flop.read_arcs(values, plan, TYPICAL, 0.0, "test")
 
 
 def test_read_arcs_refuses_a_negative_delay(tmp_path):
-    _, plan = characterise.arc_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
+    _, plan = flip_flop.arc_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
     with pytest.raises(SpiceError, match="not positive"):
-        characterise.read_arcs(arc_values(plan, delay=-1e-12), plan, TYPICAL, 0.0, "test")
+        flip_flop.read_arcs(arc_values(plan, delay=-1e-12), plan, TYPICAL, 0.0, "test")
 
 
 def test_pin_deck_integrates_the_current_of_the_pin_that_moves(tmp_path):
-    job, plan = characterise.pin_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
+    job, plan = flip_flop.pin_job(CELL, TYPICAL, tmp_path / "cell.spice", PORTS, 0.08, tmp_path)
     lines = job.deck.splitlines()
     instance = next(line.split() for line in lines if line.startswith("x0 "))
     pins = dict(zip(instance[1:-1], PORTS))
@@ -115,12 +117,12 @@ def test_pin_deck_integrates_the_current_of_the_pin_that_moves(tmp_path):
 
 def test_read_leakage():
     values = {f"l{k}": -(k + 1) * 1e-10 for k in range(8)}
-    values.update({f"v{k}": state[2] * 1.2 for k, state in enumerate(characterise.states())})
-    found = characterise.read_leakage(values, TYPICAL, "test")
+    values.update({f"v{k}": state[2] * 1.2 for k, state in enumerate(flip_flop.states())})
+    found = flip_flop.read_leakage(values, TYPICAL, "test")
     assert found[(0, 0, 0)] == pytest.approx(1.2e-10)
     values["l3"] = 1e-10
     with pytest.raises(SpiceError, match="draws"):
-        characterise.read_leakage(values, TYPICAL, "test")
+        flip_flop.read_leakage(values, TYPICAL, "test")
 
 
 @pytest.mark.parametrize("small, large", [(1.0, 2.0), (2.0, 1.0)])
@@ -128,7 +130,7 @@ def test_capacitance_takes_the_larger_state_in_either_order(small, large):
     charge = {"clock_rise_q0": small, "clock_rise_q1": large, "clock_fall_q0": large, "clock_fall_q1": small,
               "data_rise_clock0": small, "data_rise_clock1": large, "data_fall_clock0": large,
               "data_fall_clock1": small}
-    found = characterise.capacitances(CELL, charge)
+    found = flip_flop.capacitances(CELL, charge)
     assert found == {"CLK": {"rise": 2.0, "fall": 2.0}, "D": {"rise": 2.0, "fall": 2.0}}
 
 
@@ -136,7 +138,7 @@ def test_capacitance_takes_the_larger_state_in_either_order(small, large):
 def test_pulse_width_takes_the_larger_value_in_either_order(zero, one):
     bounds = {(phase, level, slew): (zero if level == 0 else one) + slew
               for phase in ("high", "low") for level in (0, 1) for slew in CONSTRAINT_SLEWS}
-    found = characterise.pulse_widths(bounds)
+    found = flip_flop.pulse_widths(bounds)
     assert found["high"] == pytest.approx([0.2 + s for s in CONSTRAINT_SLEWS])
     assert found["low"] == pytest.approx([0.2 + s for s in CONSTRAINT_SLEWS])
 
@@ -228,7 +230,7 @@ def test_configuration_refused(tmp_path, text, says):
 def test_the_driver_gives_each_cell_its_own_outputs(tmp_path, monkeypatch):
     # three jobs for the first cell and two for the second, and each run's output named after its job
     sizes = {"first_x1": 3, "second_x1": 2}
-    monkeypatch.setattr(characterise, "CELLS", {name: FlipFlop(name) for name in sizes})
+    monkeypatch.setattr(registry, "CELLS", {name: FlipFlop(name) for name in sizes})
     monkeypatch.setattr(characterise, "configuration", lambda path: (list(sizes), [TYPICAL]))
     monkeypatch.setattr(characterise, "plan_cell", lambda cell, corner, netlist, folder, step: [
         ("kind", None, f"{cell.name} job {k}") for k in range(sizes[cell.name])])
@@ -283,7 +285,7 @@ def result(dont_use=False):
     found.setup = {"rise": square, "fall": square}
     found.hold = {"rise": square, "fall": square}
     found.pulse = {"high": [0.1] * 3, "low": [0.1] * 3}
-    found.leakage = {state: 100.0 + k for k, state in enumerate(characterise.states())}
+    found.leakage = {state: 100.0 + k for k, state in enumerate(flip_flop.states())}
     return found
 
 
@@ -363,7 +365,7 @@ def divider_arc_values(plan, delay=200e-12, slew=50e-12, energy=20e-15, clock_fa
 
 
 def divider_arcs(tmp_path, slew=0.08):
-    return characterise.divider_arc_job(DIVIDER, TYPICAL, tmp_path / "div2.spice", DIVIDER_PORTS, slew, tmp_path)
+    return divider.divider_arc_job(DIVIDER, TYPICAL, tmp_path / "div2.spice", DIVIDER_PORTS, slew, tmp_path)
 
 
 def test_divider_arc_job_prints_what_its_reader_takes(tmp_path):
@@ -383,7 +385,7 @@ def crossings(deck):
 
 def test_divider_slews_run_between_the_kits_thresholds(tmp_path):
     # the kit's Liberty, like ours, takes slews from 20 % to 80 % of the supply
-    job, plan = characterise.divider_arc_job(DIVIDER, SLOW, tmp_path / "div2.spice", DIVIDER_PORTS, 0.08, tmp_path)
+    job, plan = divider.divider_arc_job(DIVIDER, SLOW, tmp_path / "div2.spice", DIVIDER_PORTS, 0.08, tmp_path)
     found = crossings(job.deck)
     for k in range(len(LOADS)):
         for name in (f"{output}{tag[0]}{k}" for output in ("q", "qb") for tag in ("rise", "fall")):
@@ -395,7 +397,7 @@ def test_divider_slews_run_between_the_kits_thresholds(tmp_path):
 
 def test_read_divider_arcs(tmp_path):
     _, plan = divider_arcs(tmp_path)
-    found = characterise.read_divider_arcs(divider_arc_values(plan), plan, DIVIDER, TYPICAL, 0.0, "test")
+    found = divider.read_divider_arcs(divider_arc_values(plan), plan, DIVIDER, TYPICAL, 0.0, "test")
     for pin in ("Q", "QB"):
         assert found["tables"][pin]["cell_rise"] == pytest.approx([0.2] * len(LOADS))
         assert found["tables"][pin]["fall_transition"] == pytest.approx([0.05] * len(LOADS))
@@ -414,9 +416,9 @@ def test_read_divider_arcs_at_and_past_the_settled_limit(tmp_path, past):
     values["vclock_fall_q1_qb6"] = 1.2 * characterise.SETTLED + (1e-6 if past else -1e-9)
     if past:
         with pytest.raises(SpiceError, match="load 0.1 pF, QB after clock_fall_q1"):
-            characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+            divider.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
     else:
-        characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+        divider.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
 
 
 @pytest.mark.parametrize("figures, passes", [
@@ -426,10 +428,10 @@ def test_read_divider_arcs_refuses_a_delay_or_slew_that_is_not_positive(tmp_path
     _, plan = divider_arcs(tmp_path)
     values = divider_arc_values(plan, **figures)
     if passes:
-        characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+        divider.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
     else:
         with pytest.raises(SpiceError, match="load 0.001 pF, Q rise: .* not positive"):
-            characterise.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
+            divider.read_divider_arcs(values, plan, DIVIDER, TYPICAL, 0.0, "test")
 
 
 @pytest.mark.parametrize("edit, says", [
@@ -447,18 +449,18 @@ def test_divider_run_with_missing_or_garbled_output_fails(tmp_path, edit, says, 
 
 def test_read_divider_leakage():
     values = {f"l{k}": -(k + 1) * 1e-10 for k in range(4)}
-    for k, (clock, state) in enumerate(characterise.divider_states()):
+    for k, (clock, state) in enumerate(divider.divider_states()):
         values[f"v{k}"], values[f"w{k}"] = 1.2 * state, 1.2 * (1 - state)
-    found = characterise.read_divider_leakage(values, TYPICAL, "test")
+    found = divider.read_divider_leakage(values, TYPICAL, "test")
     assert found[(1, 1)] == pytest.approx(4.8e-10)
     values["w2"] = 1.2 * 0.95 - 1e-6
     with pytest.raises(SpiceError, match=r"state \(1, 0\), QB"):
-        characterise.read_divider_leakage(values, TYPICAL, "test")
+        divider.read_divider_leakage(values, TYPICAL, "test")
     values["w2"] = 1.2
     values["l1"] = 0.0
     with pytest.raises(SpiceError, match=r"state \(0, 1\) draws"):
-        characterise.read_divider_leakage(values, TYPICAL, "test")
-    assert characterise.read_divider_leakage(values, TYPICAL, "test", dynamic=True)[(0, 1)] == 0.0
+        divider.read_divider_leakage(values, TYPICAL, "test")
+    assert divider.read_divider_leakage(values, TYPICAL, "test", dynamic=True)[(0, 1)] == 0.0
 
 
 @pytest.mark.parametrize("dynamic", [False, True])
@@ -477,7 +479,7 @@ def test_supply_powers_at_and_past_the_mean(dynamic, returned, passes):
 @pytest.mark.parametrize("small, large", [(1.0, 2.0), (2.0, 1.0)])
 def test_divider_capacitance_takes_the_larger_state_in_either_order(small, large):
     charge = {"clock_rise_q0": small, "clock_rise_q1": large, "clock_fall_q0": large, "clock_fall_q1": small}
-    assert characterise.divider_capacitance(DIVIDER, charge) == {"CLK": {"rise": 2.0, "fall": 2.0}}
+    assert divider.divider_capacitance(DIVIDER, charge) == {"CLK": {"rise": 2.0, "fall": 2.0}}
 
 
 def rises_before(points, time):
@@ -488,7 +490,7 @@ def rises_before(points, time):
 
 @pytest.mark.parametrize("slew, phase", list(itertools.product(CONSTRAINT_SLEWS, ("high", "low"))))
 def test_toggle_searches_lead_each_copy_to_its_state(slew, phase):
-    search = characterise.toggle_search(1.2, characterise.ramp(slew), phase)
+    search = divider.toggle_search(1.2, characterise.ramp(slew), phase)
     assert search.low < search.high
     assert search.stop > search.after
     for start, points in search.clocks.items():
@@ -500,8 +502,8 @@ def test_toggle_searches_lead_each_copy_to_its_state(slew, phase):
 
 
 def test_toggle_job_starts_both_copies_in_state_0_and_moves_both_clocks(tmp_path):
-    search = characterise.toggle_search(1.2, characterise.ramp(0.08), "low")
-    job = characterise.toggle_job(DIVIDER, TYPICAL, tmp_path / "div2.spice", DIVIDER_PORTS, search, "toggle", tmp_path)
+    search = divider.toggle_search(1.2, characterise.ramp(0.08), "low")
+    job = divider.toggle_job(DIVIDER, TYPICAL, tmp_path / "div2.spice", DIVIDER_PORTS, search, "toggle", tmp_path)
     assert ".ic v(x0.qn)=1.2\n" in job.deck and ".ic v(x1.qn)=1.2\n" in job.deck
     assert "alter @vclk0[pwl]" in job.deck and "alter @vclk1[pwl]" in job.deck
     assert job.may_fail == ("tq0", "tq1")
@@ -509,8 +511,8 @@ def test_toggle_job_starts_both_copies_in_state_0_and_moves_both_clocks(tmp_path
 
 @pytest.mark.parametrize("phase", ["high", "low"])
 def test_toggle_deck_judges_the_outputs_at_half_the_supply(tmp_path, phase):
-    search = characterise.toggle_search(SLOW.vdd, characterise.ramp(0.08), phase)
-    job = characterise.toggle_job(DIVIDER, SLOW, tmp_path / "div2.spice", DIVIDER_PORTS, search, "toggle", tmp_path)
+    search = divider.toggle_search(SLOW.vdd, characterise.ramp(0.08), phase)
+    job = divider.toggle_job(DIVIDER, SLOW, tmp_path / "div2.spice", DIVIDER_PORTS, search, "toggle", tmp_path)
     levels = {name: level for name, (level, _) in crossings(job.deck).items()}
     levels.update((name, float(level))
                   for name, level in re.findall(r"\((q?b?[01](?:start|end)) (?:gt|lt) (\S+?)\)", job.deck))
@@ -534,10 +536,10 @@ def test_state_net_must_be_inside_the_divider(tmp_path, inside, outside, passes)
     path.write_text(f".subckt other A\n{outside}.ends\n.subckt div2 CLK Q QB VDD VSS\n"
                     f"X0 qm CLK VSS VSS sg13_lv_nmos w=1u l=0.13u\n{inside}.ends\n")
     if passes:
-        characterise.state_check(DIVIDER, path)
+        divider.state_check(DIVIDER, path)
     else:
         with pytest.raises(SpiceError, match="has no net qn"):
-            characterise.state_check(DIVIDER, path)
+            divider.state_check(DIVIDER, path)
 
 
 def divider_outputs(jobs, energy=20e-15):
@@ -546,7 +548,7 @@ def divider_outputs(jobs, energy=20e-15):
     for kind, info, _ in jobs:
         if kind == "leakage":
             values = {f"l{k}": -1e-10 for k in range(4)}
-            for k, (clock, state) in enumerate(characterise.divider_states()):
+            for k, (clock, state) in enumerate(divider.divider_states()):
                 values[f"v{k}"], values[f"w{k}"] = 1.2 * state, 1.2 * (1 - state)
         elif kind == "arcs":
             values = divider_arc_values(info[1], energy=energy)
@@ -584,7 +586,7 @@ def divider_result(dont_use=True):
     found.clock_power = {"rise": [0.0] * len(line), "fall": line}
     found.capacitance = {"CLK": {"rise": 0.002, "fall": 0.003}}
     found.pulse = {"high": [0.1] * 3, "low": [0.1] * 3}
-    found.leakage = {state: 100.0 + k for k, state in enumerate(characterise.divider_states())}
+    found.leakage = {state: 100.0 + k for k, state in enumerate(divider.divider_states())}
     return found
 
 
@@ -610,26 +612,26 @@ def test_divider_leakage_deck_starts_every_copy_in_state_0(tmp_path):
     # the schematic, so that the test needs no extraction
     netlist = schematic(tmp_path, "div2")
     ports = spice.subcircuit_ports(netlist, "div2")
-    job = characterise.divider_leakage_job(DIVIDER, TYPICAL, netlist, ports, tmp_path / "leakage")
+    job = divider.divider_leakage_job(DIVIDER, TYPICAL, netlist, ports, tmp_path / "leakage")
     # qn before the first clock edge; without the .ic lines it starts halfway
     extra = [f".meas tran qn{k} find v(x{k}.qn) at=0.5n" for k in range(4)]
     job.deck = job.deck.replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
     job.names += [f"qn{k}" for k in range(4)]
     values = spice.run(job)
     assert [values[f"qn{k}"] for k in range(4)] == pytest.approx([1.2] * 4, abs=0.05 * 1.2)
-    found = characterise.read_divider_leakage(values, TYPICAL, "div2 schematic")
-    assert sorted(found) == characterise.divider_states()
+    found = divider.read_divider_leakage(values, TYPICAL, "div2 schematic")
+    assert sorted(found) == divider.divider_states()
 
 
 @pytest.mark.parametrize("swapped", [False, True])
 def test_toggle_job_on_the_schematic(tmp_path, swapped):
     netlist = schematic(tmp_path, "div2")
     ports = spice.subcircuit_ports(netlist, "div2")
-    search = characterise.toggle_search(1.2, characterise.ramp(0.01), "high")
+    search = divider.toggle_search(1.2, characterise.ramp(0.01), "high")
     if swapped:
         # each copy then enters the pulse in the other's state
         search.clocks = {0: search.clocks[1], 1: search.clocks[0]}
-    job = characterise.toggle_job(DIVIDER, TYPICAL, netlist, ports, search, "toggle", tmp_path / "run")
+    job = divider.toggle_job(DIVIDER, TYPICAL, netlist, ports, search, "toggle", tmp_path / "run")
     if swapped:
         with pytest.raises(SpiceError, match="tq0 is not available"):
             spice.boundary(spice.run(job), "toggle", search.floor)
@@ -670,7 +672,7 @@ def test_internal_nets_refuse_what_they_cannot_read(tmp_path, body, says):
 def test_operating_job_sets_every_net_and_holds_the_inputs(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(NETS.replace("A Y VDD VSS", "D CLK Q VDD VSS").replace(" A ", " D ").replace("X1 Y", "X1 Q"))
-    copies = characterise.leakage_copies(CELL)[:2]
+    copies = flip_flop.leakage_copies(CELL)[:2]
     values = {"o0_q": 0.01, "o1_q": 1.19, "n0_0": 1.2, "n0_1": 1.1, "n1_0": 0.0, "n1_1": 0.02}
     job = characterise.operating_job("cell", TYPICAL, path, PORTS, copies, values, tmp_path)
     assert ".nodeset v(x1.n1__a)=0.02" in job.deck and ".nodeset v(q0)=0.01" in job.deck
@@ -708,14 +710,14 @@ def test_a_garbled_step_is_refused(step):
 
 # combinational cells
 
-GATE = characterise.CELLS["prbs_xor"]
+GATE = registry.CELLS["prbs_xor"]
 GATE_PORTS = ["A", "B", "START", "Y", "VDD", "VSS"]
-XOR3 = characterise.Gate("xor3_case", ("A", "B", "C"), "Y", "A^B^C")
+XOR3 = gate.Gate("xor3_case", ("A", "B", "C"), "Y", "A^B^C")
 XOR3_PORTS = ["A", "B", "C", "Y", "VDD", "VSS"]
 
 
 def test_prbs_xor_arcs_and_their_side_states():
-    arcs, idle = characterise.sensitised(GATE)
+    arcs, idle = gate.sensitised(GATE)
     assert arcs[("A", "positive_unate")] == [(("B", 0), ("START", 0))]
     assert arcs[("A", "negative_unate")] == [(("B", 1), ("START", 0))]
     assert arcs[("START", "positive_unate")] == [(("A", 0), ("B", 0)), (("A", 1), ("B", 1))]
@@ -734,18 +736,18 @@ def test_prbs_xor_arcs_and_their_side_states():
     ("!(A&B)", {"A": 1, "B": 1}, 0),
 ])
 def test_evaluate_follows_liberty_precedence(function, levels, value):
-    assert characterise.evaluate(function, levels) == value
+    assert gate.evaluate(function, levels) == value
 
 
 @pytest.mark.parametrize("function", ["A & Z", "A B", "A +", "A | (B", "import os", "A)", ""])
 def test_evaluate_refuses_a_function_it_cannot_read(function):
     with pytest.raises(SpiceError, match="function"):
-        characterise.evaluate(function, {"A": 1, "B": 0})
+        gate.evaluate(function, {"A": 1, "B": 0})
 
 
 def test_an_input_that_never_moves_the_output_is_refused():
     with pytest.raises(SpiceError, match="input C never moves Y"):
-        characterise.sensitised(characterise.Gate("case", ("A", "B", "C"), "Y", "A&B"))
+        gate.sensitised(gate.Gate("case", ("A", "B", "C"), "Y", "A&B"))
 
 
 @pytest.mark.parametrize("sides, when", [
@@ -800,7 +802,7 @@ def gate_outputs(jobs, delay, vdd=1.2):
 
 
 def gate_jobs(tmp_path, cell, ports):
-    return characterise.plan_gate(cell, TYPICAL, gate_netlist(tmp_path, cell, ports), tmp_path)
+    return gate.plan_gate(cell, TYPICAL, gate_netlist(tmp_path, cell, ports), tmp_path)
 
 
 def test_gate_jobs_print_what_their_readers_take(tmp_path):
@@ -816,9 +818,9 @@ def test_a_non_unate_arc_takes_its_slower_side_state_in_either_order(tmp_path, s
         return 150e-12 if edge.pin == "A" and edge.side == slow else 100e-12
 
     outputs = gate_outputs(jobs, delay)
-    for k, state in enumerate(characterise.gate_states(XOR3)):
-        outputs[0][f"r{k}_y"] = characterise.evaluate(XOR3.function, dict(zip(XOR3.inputs, state))) * 1.2
-    result = characterise.collect_gate(XOR3, TYPICAL, 5.0, jobs, outputs)
+    for k, state in enumerate(gate.gate_states(XOR3)):
+        outputs[0][f"r{k}_y"] = gate.evaluate(XOR3.function, dict(zip(XOR3.inputs, state))) * 1.2
+    result = gate.collect_gate(XOR3, TYPICAL, 5.0, jobs, outputs)
     arcs = {(arc.pin, arc.sense): arc for arc in result.tables}
     positive = arcs[("A", "positive_unate")]
     assert positive.when == "!B&!C | B&C"
@@ -832,9 +834,9 @@ def test_a_non_unate_arc_takes_its_slower_side_state_in_either_order(tmp_path, s
 def test_prbs_xor_result_and_its_library(tmp_path):
     jobs = gate_jobs(tmp_path, GATE, GATE_PORTS)
     outputs = gate_outputs(jobs, lambda edge: 100e-12)
-    for k, state in enumerate(characterise.gate_states(GATE)):
-        outputs[0][f"r{k}_y"] = characterise.evaluate(GATE.function, dict(zip(GATE.inputs, state))) * 1.2
-    result = characterise.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
+    for k, state in enumerate(gate.gate_states(GATE)):
+        outputs[0][f"r{k}_y"] = gate.evaluate(GATE.function, dict(zip(GATE.inputs, state))) * 1.2
+    result = gate.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
     assert [(arc.pin, arc.sense, arc.when) for arc in result.tables] == [
         ("A", "positive_unate", "!B&!START"), ("A", "negative_unate", "B&!START"),
         ("B", "positive_unate", "!A&!START"), ("B", "negative_unate", "A&!START"),
@@ -857,7 +859,7 @@ def test_a_gate_operating_point_must_hold_its_output(tmp_path):
     jobs = gate_jobs(tmp_path, GATE, GATE_PORTS)
     outputs = gate_outputs(jobs, lambda edge: 100e-12)
     with pytest.raises(SpiceError, match="operating point of state 1 holds Y at 0.000 V"):
-        characterise.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
+        gate.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
 
 
 @pytest.mark.parametrize("name, level, says", [
@@ -903,33 +905,33 @@ def test_gate_setup_edges_that_move_the_output_wait_for_it(tmp_path):
 def test_an_input_takes_the_mean_energy_of_its_idle_side_states(tmp_path):
     jobs = gate_jobs(tmp_path, GATE, GATE_PORTS)
     outputs = gate_outputs(jobs, lambda edge: 100e-12)
-    for k, state in enumerate(characterise.gate_states(GATE)):
-        outputs[0][f"r{k}_y"] = characterise.evaluate(GATE.function, dict(zip(GATE.inputs, state))) * 1.2
+    for k, state in enumerate(gate.gate_states(GATE)):
+        outputs[0][f"r{k}_y"] = gate.evaluate(GATE.function, dict(zip(GATE.inputs, state))) * 1.2
     for (kind, (slew, plan), job), values in zip(jobs[1:], outputs[1:]):
         if kind == "pins":
             for i, (edge, *_) in enumerate(plan):
                 high = dict(edge.side).get("B") == 1
                 values[f"e{i}_0"] = -(14e-15 if high else 2e-15) / 1.2
-    result = characterise.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
+    result = gate.collect_gate(GATE, TYPICAL, 14.0, jobs, outputs)
     [power] = result.data_power["A"]
     assert power["when"] == "START"
     # the mean of 2 and 14 fJ, less the standing draw over the window
     assert power["rise"][0] == pytest.approx(0.008, rel=1e-2)
 
 
-SERIALISER = characterise.CELLS["mux2_ser"]
+SERIALISER = registry.CELLS["mux2_ser"]
 SERIALISER_PORTS = ["D0", "D1", "CK", "Y", "VDD", "VSS"]
 
 
 def serialiser_jobs(tmp_path):
     path = tmp_path / "mux2_ser.spice"
     path.write_text(f".subckt mux2_ser {' '.join(SERIALISER_PORTS)}\nR1 Y s 1k\nR2 s VSS 1k\n.ends\n")
-    return characterise.plan_serialiser(SERIALISER, TYPICAL, path, tmp_path)
+    return latch_select.plan_serialiser(SERIALISER, TYPICAL, path, tmp_path)
 
 
 def serialiser_outputs(jobs, delay, vdd=1.2):
-    states = characterise.serialiser_states()
-    copies = characterise.serialiser_copies(SERIALISER)
+    states = latch_select.serialiser_states()
+    copies = latch_select.serialiser_copies(SERIALISER)
     leakage = {**{f"l{k}": -1e-10 for k in range(len(states))},
                **{f"v{k}": copy.outputs["Y"] * vdd for k, copy in enumerate(copies)}}
     outputs = [leakage]
@@ -952,25 +954,25 @@ def serialiser_outputs(jobs, delay, vdd=1.2):
     ((0, 1, 1, 1), (0, 1, 1, 1), []),
 ])
 def test_serialiser_reaches_each_state_loading_the_latch_while_the_clock_is_low(start, want, edges):
-    state = characterise.serialiser_state(SERIALISER, *start)
-    assert characterise.serialiser_reach(SERIALISER, state, characterise.serialiser_state(SERIALISER, *want)) == edges
+    state = latch_select.serialiser_state(SERIALISER, *start)
+    assert latch_select.serialiser_reach(SERIALISER, state, latch_select.serialiser_state(SERIALISER, *want)) == edges
 
 
 def test_serialiser_refuses_a_latch_that_differs_from_d1_while_the_clock_is_low():
-    start = characterise.serialiser_state(SERIALISER, 0, 0, 0, 0)
+    start = latch_select.serialiser_state(SERIALISER, 0, 0, 0, 0)
     with pytest.raises(SpiceError, match="whose latch differs from D1"):
-        characterise.serialiser_reach(SERIALISER, start, characterise.serialiser_state(SERIALISER, 0, 0, 0, 1))
+        latch_select.serialiser_reach(SERIALISER, start, latch_select.serialiser_state(SERIALISER, 0, 0, 0, 1))
 
 
 def test_serialiser_output_follows_d0_while_low_and_the_latch_while_high():
-    state = characterise.serialiser_state(SERIALISER, 0, 1, 0, 0)
-    assert characterise.serialiser_output(SERIALISER, state) == 1
-    state = characterise.serialiser_after(SERIALISER, state, "CK", 1)
-    assert characterise.serialiser_output(SERIALISER, state) == 0
-    state = characterise.serialiser_after(SERIALISER, state, "D1", 1)
-    assert characterise.serialiser_output(SERIALISER, state) == 0
-    state = characterise.serialiser_after(SERIALISER, state, "CK", 0)
-    assert state["latch"] == 1 and characterise.serialiser_output(SERIALISER, state) == 1
+    state = latch_select.serialiser_state(SERIALISER, 0, 1, 0, 0)
+    assert latch_select.serialiser_output(SERIALISER, state) == 1
+    state = latch_select.serialiser_after(SERIALISER, state, "CK", 1)
+    assert latch_select.serialiser_output(SERIALISER, state) == 0
+    state = latch_select.serialiser_after(SERIALISER, state, "D1", 1)
+    assert latch_select.serialiser_output(SERIALISER, state) == 0
+    state = latch_select.serialiser_after(SERIALISER, state, "CK", 0)
+    assert state["latch"] == 1 and latch_select.serialiser_output(SERIALISER, state) == 1
 
 
 def test_serialiser_jobs_measure_every_edge_once(tmp_path):
@@ -996,7 +998,7 @@ def test_serialiser_clock_fall_takes_the_slower_d1_state_in_either_order(tmp_pat
         return 150e-12 if edge.pin == "CK" and edge.level == 0 and dict(edge.side)["D1"] == slow else 100e-12
 
     outputs, operating = serialiser_outputs(jobs, delay)
-    result = characterise.collect_serialiser(SERIALISER, TYPICAL, 20.0, jobs, outputs, operating)
+    result = latch_select.collect_serialiser(SERIALISER, TYPICAL, 20.0, jobs, outputs, operating)
     for key in ("cell_rise", "cell_fall"):
         assert result.tables["falling_edge"][key][0][0] == pytest.approx(0.15), \
             "the slower side state is not the one written"
@@ -1006,7 +1008,7 @@ def test_serialiser_clock_fall_takes_the_slower_d1_state_in_either_order(tmp_pat
 def test_serialiser_library_holds_the_latch_and_both_d0_constraints(tmp_path):
     jobs = serialiser_jobs(tmp_path)
     outputs, operating = serialiser_outputs(jobs, lambda edge: 100e-12)
-    result = characterise.collect_serialiser(SERIALISER, TYPICAL, 20.0, jobs, outputs, operating)
+    result = latch_select.collect_serialiser(SERIALISER, TYPICAL, 20.0, jobs, outputs, operating)
     cell = liberty.parse(characterise.library("ogee_case_typ", TYPICAL, [result])).one("cell", "mux2_ser")
     latch = cell.one("latch")
     assert (latch.get("enable"), latch.get("data_in")) == ("!CK", "D1")
@@ -1027,12 +1029,12 @@ def test_serialiser_library_holds_the_latch_and_both_d0_constraints(tmp_path):
 
 @pytest.mark.parametrize("level, measure, limit", [(1, "max", "lt 0.12"), (0, "min", "gt 1.08")])
 def test_glitch_search_keeps_the_output_within_a_tenth_of_the_supply(tmp_path, level, measure, limit):
-    search = characterise.select_hold_search(1.2, 100e-12, 100e-12, level)
+    search = latch_select.select_hold_search(1.2, 100e-12, 100e-12, level)
     # D0 moves to the level away from the one the latch and the output hold
     assert search.captured == 1 - level
     assert search.data[0][1] == (1 - level) * 1.2 and search.data[-1][1] == level * 1.2
     assert search.data[1][0].sign == 1
-    text = characterise.glitch_job(SERIALISER, TYPICAL, tmp_path / "m.spice", SERIALISER_PORTS, search, "case",
+    text = latch_select.glitch_job(SERIALISER, TYPICAL, tmp_path / "m.spice", SERIALISER_PORTS, search, "case",
                                    tmp_path).deck
     assert f"meas tran peak {measure} v(q)" in text and f"let ok = peak {limit}" in text
     assert "vfixed_d1 fixed_d1 0 " + ("0" if level else "1.2") in text

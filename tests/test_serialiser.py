@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from ogee import liberty, serialiser, spice
-from ogee.characterise import GLITCH, ramp
+from ogee.characterise import ramp
+from ogee.latch_select import GLITCH
 from ogee.liberty import LibertyError
 from ogee.serialiser import BenchFailure, Files, Glitch, Point
 from ogee.spice import SpiceError

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ogee import characterise, spice, storage
+from ogee import registry, spice, storage
 from ogee.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,6 +58,6 @@ def test_library_without_cells_fails(tmp_path):
         storage.check(path)
 
 
-@pytest.mark.parametrize("name", sorted(characterise.CELLS))
+@pytest.mark.parametrize("name", sorted(registry.CELLS))
 def test_characterised_cells_carry_dont_use_as_the_table_asks(name):
-    assert characterise.CELLS[name].dont_use == (storage.kind(name) == "dynamic")
+    assert registry.CELLS[name].dont_use == (storage.kind(name) == "dynamic")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ogee import characterise, kit, metrics, spice, study
+from ogee import gate, kit, metrics, registry, spice, study
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "central.limits.toml"
@@ -259,7 +259,7 @@ def test_gate_without_a_lef_fails(tmp_path):
 def test_each_kind_has_its_kit_cell(monkeypatch):
     assert study.comparison("prbs_xor") == "sg13g2_xor2_1"
     assert study.comparison("dff_tspc_x1") == "sg13g2_dfrbp_1"
-    monkeypatch.setitem(characterise.CELLS, "nand_case", characterise.Gate("nand_case", ("A", "B"), "Y", "!(A&B)"))
+    monkeypatch.setitem(registry.CELLS, "nand_case", gate.Gate("nand_case", ("A", "B"), "Y", "!(A&B)"))
     with pytest.raises(study.StudyError, match="no kit cell is compared with"):
         study.comparison("nand_case")
 
