@@ -3,8 +3,6 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := dff_tgms_x1 dff_tspc_x1 div2 prbs_xor mux2_ser
-# kit cells that the benches measure beside the project's
-KIT_CELLS := sg13g2_dfrbp_1 sg13g2_xor2_1
 CONFIGURATIONS := central
 LIBRARY := ogee_central
 TYPICAL := typ_1p20V_27C
@@ -19,9 +17,13 @@ $(VENV)/ready: requirements.txt
 cells: $(VENV)/ready
 	time $(PY) -m ogee.build --publish $(CELLS)
 
-# the netlists that the characteriser and the benches simulate, as signoff extracts them
+# The netlists that the characteriser and the benches simulate, as signoff
+# extracts them. The kit cells that the benches compare with come from
+# signoff/kit_cells.toml, with no names given, so that the file is their one
+# list and every one of them takes its wire resistance.
 extract: cells
-	signoff extract signoff/central.toml $(CELLS) $(KIT_CELLS)
+	signoff extract signoff/central.toml $(CELLS)
+	signoff extract signoff/kit_cells.toml
 
 # Liberty is built into build/lib and compared with the committed lib/ by
 # signoff's rebuilt check; `make publish` copies it over after a change.

@@ -8,7 +8,7 @@ So far the study compares dff_tgms_x1 and dff_tspc_x1 with the PDK's sg13g2_dfrb
 Comparison with the PDK's flip-flop
 -----------------------------------
 
-Both cells are the netlists of ``signoff extract`` and sit on the same bench at the same corner. The RESET_B input of sg13g2_dfrbp_1 is tied to its supply and its Q_N output is left open. ``signoff run signoff/central.toml`` runs the comparison as its bench ``versus_kit`` at both CI corners and holds the ratios to the specification's stretch rows. The table gives that run's figures, printed by ``python -m ogee.study versus-kit``.
+Both cells are the netlists of ``signoff extract`` with wire resistance, the project's cells from signoff/central.toml and the PDK's from signoff/kit_cells.toml, and sit on the same bench at the same corner. The RESET_B input of sg13g2_dfrbp_1 is tied to its supply and its Q_N output is left open. ``signoff run signoff/central.toml`` runs the comparison as its bench ``versus_kit`` at both CI corners and holds the ratios to the specification's stretch rows. The table gives that run's figures, printed by ``python -m ogee.study versus-kit``.
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +21,24 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - sg13g2_dfrbp_1, slow_1p08V_125C
    * - clock-to-output, rising Q (ps)
      - 188.0
-     - 171.9
+     - 173.4
      - 305.0
-     - 272.3
+     - 274.0
    * - clock-to-output, falling Q (ps)
      - 174.4
-     - 169.3
+     - 171.0
      - 279.0
-     - 273.2
+     - 274.9
    * - setup, rising D (ps)
      - 26.7
      - 186.4
      - 53.2
-     - 306.2
+     - 309.4
    * - setup, falling D (ps)
      - 52.9
-     - 161.2
+     - 161.8
      - 97.0
-     - 267.6
+     - 268.7
    * - hold, rising D (ps)
      - 59.6
      - 14.7
@@ -48,12 +48,12 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - 56.9
      - -18.2
      - 100.9
-     - -17.9
+     - -18.8
    * - total delay (ps)
      - 240.8
-     - 358.3
+     - 359.8
      - 402.0
-     - 579.4
+     - 584.3
    * - energy per transition (fJ)
      - 49.5
      - 66.9
@@ -68,7 +68,7 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - 38.1
      - 48.5
      - 31.0
-     - 39.2
+     - 39.1
 
 .. list-table::
    :header-rows: 1
@@ -78,15 +78,15 @@ Both cells are the netlists of ``signoff extract`` and sit on the same bench at 
      - slow_1p08V_125C
      - Stretch row
    * - total delay
-     - 0.672
-     - 0.694
+     - 0.669
+     - 0.688
      - at most 0.6
    * - energy per transition
-     - 0.739
-     - 0.748
+     - 0.740
+     - 0.749
      - at most 0.7
 
-dff_tgms_x1 is faster than the PDK's flip-flop overall because its setup is short. Its clock-to-output is 9 % longer at typical and 12 % longer at slow. The PDK's flip-flop takes 186 ps of setup at typical by the 5 % rule. Both stretch rows are missed at both corners. Before the cell was redrawn in 24 sites with larger clock inverters, the same comparison with the bench's earlier time step of 20 ps gave total delay ratios of 0.765 and 0.793 and energy ratios of 0.756 and 0.767. doc/slice.rst gives the sizing of the internal clock.
+dff_tgms_x1 is faster than the PDK's flip-flop overall because its setup is short. Its clock-to-output is 8 % longer at typical and 11 % longer at slow. The PDK's flip-flop takes 186 ps of setup at typical by the 5 % rule. Both stretch rows are missed at both corners. Before the cell was redrawn in 24 sites with larger clock inverters, the same comparison with the bench's earlier time step of 20 ps gave total delay ratios of 0.765 and 0.793 and energy ratios of 0.756 and 0.767. doc/slice.rst gives the sizing of the internal clock.
 
 dff_tspc_x1
 ~~~~~~~~~~~
@@ -131,10 +131,10 @@ The same run gives dff_tspc_x1 beside the PDK's flip-flop, whose figures are tho
      - 23.9
      - 19.3
    * - total delay over sg13g2_dfrbp_1
-     - 0.595
-     - 0.589
+     - 0.593
+     - 0.584
    * - energy per transition over sg13g2_dfrbp_1
-     - 0.479
+     - 0.480
      - 0.481
 
 The stretch row tspc_delay_vs_kit asks for a total delay ratio of at most 0.5, and it is missed at both corners. dff_tspc_x1 takes 11 % less total delay than dff_tgms_x1 at typical and 35 % less energy per transition, because it has no internal clock inverters and its clock reaches only four transistors. Its clock-to-output is set by the falling Q, which runs through three stages after the clock edge. It is a dynamic cell, and doc/characterisation.rst gives the lowest clock rate at which it keeps its data.
@@ -154,9 +154,9 @@ The same bench ``versus_kit`` runs prbs_xor, with START tied low, beside sg13g2_
      - sg13g2_xor2_1, slow_1p08V_125C
    * - delay into four inverters (ps)
      - 129.1
-     - 103.4
+     - 103.9
      - 211.1
-     - 167.7
+     - 168.2
    * - energy per output transition (fJ)
      - 16.6
      - 13.1
@@ -168,4 +168,4 @@ The same bench ``versus_kit`` runs prbs_xor, with START tied low, beside sg13g2_
      - 32.66
      - 14.52
 
-prbs_xor takes 1.25 times the delay of sg13g2_xor2_1 at typical and 1.26 times at slow, 1.27 and 1.28 times its energy, and 2.25 times its area. The slowest edge of both cells is a falling A with B low, where Y falls after the NOR stage raises n. The footer stands in series with every falling edge of Y, and the holder adds diffusion on Y. The NOR's devices are wider than the PDK's, 0.74 and 1.30 um against 0.55 and 1.00 um, which puts more capacitance on A and B and slows the bench's drivers, and the START inverter, the footer and the holder take the cell to 18 sites against 8. In the demonstrator each slice lies on a path from one LFSR flip-flop to the next, which has one word-clock period, 1 ns at 4 Gb/s.
+prbs_xor takes 1.24 times the delay of sg13g2_xor2_1 at typical and 1.25 times at slow, 1.27 and 1.28 times its energy, and 2.25 times its area. The slowest edge of both cells is a falling A with B low, where Y falls after the NOR stage raises n. The footer stands in series with every falling edge of Y, and the holder adds diffusion on Y. The NOR's devices are wider than the PDK's, 0.74 and 1.30 um against 0.55 and 1.00 um, which puts more capacitance on A and B and slows the bench's drivers, and the START inverter, the footer and the holder take the cell to 18 sites against 8. In the demonstrator each slice lies on a path from one LFSR flip-flop to the next, which has one word-clock period, 1 ns at 4 Gb/s.
