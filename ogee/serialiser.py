@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee import liberty, spice
-from ogee.characterise import SETTLE, instance, ramp
+from ogee.characterise import SETTLE, deck, instance, ramp
 from ogee.latch_select import GLITCH, GLITCH_LOAD, GLITCH_TMAX
 from ogee.liberty import LibertyError
 from ogee.spice import Job, SpiceError
@@ -195,11 +195,6 @@ def demonstrator_load(files, corner_name):
 
 # decks
 
-def deck(title, corner, netlists, body, analysis):
-    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    return "\n".join([f"* {title}", spice.header(corner).rstrip(), *includes, *body, analysis, ".end"]) + "\n"
-
-
 def ramp_points(start_level, end_level, middle, full, vdd):
     return [(middle - full / 2, start_level * vdd), (middle + full / 2, end_level * vdd)]
 
@@ -253,7 +248,7 @@ def glitch_job(corner, netlist, ports, glitch, folder, step=HOLD_STEP):
             f".meas tran clock when v(ck)={vdd / 2:.6g} {crossing} td={FIRST:.9g}",
             f".meas tran data when v(d0)={vdd / 2:.6g} cross=1 td={FIRST:.9g}"]
     title = f"{MUX} D0 to {glitch.level} {ps(glitch.shift)} after CK's {glitch.clock_edge}"
-    return Job(deck(title, corner, [netlist], body, f".tran 1p {stop:.9g} 0 {step}"), folder,
+    return Job(deck(title, corner, netlist, body, f".tran 1p {stop:.9g} 0 {step}"), folder,
                ["peak", "clock", "data"])
 
 
@@ -406,7 +401,9 @@ def pair_job(corner, files, pair, folder, step=PAIR_STEP):
     for share in (0.2, 0.5, 0.8):
         body.append(f".meas tran q{round(share * 100)} when v(d0)={share * vdd:.6g} {edge}=1 td={start:.9g}")
     title = f"{FLOP} launching {pair.level} into D0 of {MUX}, whose CK comes {ps(pair.delay)} later"
-    return Job(deck(title, corner, [files.flop, files.mux], body, f".tran 1p {stop:.9g} 0 {step}"), folder,
+    # the flip-flop's netlist goes in beside mux2_ser's
+    body.insert(0, f".include {Path(files.flop).resolve()}")
+    return Job(deck(title, corner, files.mux, body, f".tran 1p {stop:.9g} 0 {step}"), folder,
                ["clock", "flop_clock", "peak", "q20", "q50", "q80"])
 
 
@@ -566,7 +563,7 @@ def delay_job(corner, files, loads, folder):
                 plan.append((load, clock_edge, output, tag, middle))
     stop = 0.5e-9 + 2 * period
     title = f"{MUX} CK to Y at 80 ps clock edges"
-    return Job(deck(title, corner, [files.mux], body, f".tran 1p {stop:.9g} 0 {DELAY_STEP}"), folder, names), plan
+    return Job(deck(title, corner, files.mux, body, f".tran 1p {stop:.9g} 0 {DELAY_STEP}"), folder, names), plan
 
 
 def read_delays(values, plan, where):
@@ -609,7 +606,7 @@ def rate_job(corner, files, load, period, folder):
         names += [f"high{cycle}", f"low{cycle}"]
     title = f"{MUX} Y as CK's complement at a {ps(period)} period"
     step = f"{period / STEPS_PER_PERIOD / PS:.3g}p"
-    return Job(deck(title, corner, [files.mux], body, f".tran 1p {stop:.9g} 0 {step}"), folder, names)
+    return Job(deck(title, corner, files.mux, body, f".tran 1p {stop:.9g} 0 {step}"), folder, names)
 
 
 def reaches(values, vdd):
@@ -669,7 +666,7 @@ def pulse_job(corner, files, load, width, phase, folder):
             instance(0, MUX, ports, {**MUX_NETS, "D0": "high", "D1": "0"}), f"cload y 0 {load:.6g}",
             ".save v(ck) v(y)", f".meas tran far {kind} v(y) from={rest - full / 2:.9g} to={stop - 1e-12:.9g}"]
     title = f"{MUX} Y against one {phase} CK pulse of {ps(width)}"
-    return Job(deck(title, corner, [files.mux], body, f".tran 1p {stop:.9g} 0 {DELAY_STEP}"), folder, ["far"])
+    return Job(deck(title, corner, files.mux, body, f".tran 1p {stop:.9g} 0 {DELAY_STEP}"), folder, ["far"])
 
 
 def narrowest_pulse(corner, files, load, phase, folder):

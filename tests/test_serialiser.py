@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ogee import liberty, serialiser, spice
+from ogee import characterise, liberty, serialiser, spice
 from ogee.characterise import ramp
 from ogee.latch_select import GLITCH
 from ogee.liberty import LibertyError
@@ -454,7 +454,7 @@ def setup_sweep(corner, netlist, shifts, folder):
                   f'let delay = ty - {edge:.9g}', f'echo "delay{k} = $&delay"', "destroy all"]
     lines.append(".endc")
     body.insert(2, f"vd0 d0 0 pwl(0 0 {edge - shifts[0] - full / 2:.9g} 0 {edge - shifts[0] + full / 2:.9g} {vdd:g})")
-    text = serialiser.deck("mux2_ser setup of D0 by a sweep", corner, [netlist], body, "\n".join(lines))
+    text = characterise.deck("mux2_ser setup of D0 by a sweep", corner, netlist, body, "\n".join(lines))
     values = spice.run(spice.Job(text, folder, [f"delay{k}" for k in range(len(shifts))]))
     return [values[f"delay{k}"] for k in range(len(shifts))]
 
