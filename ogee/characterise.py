@@ -113,7 +113,10 @@ def instance(name, cell, ports, nets):
 
 
 def deck(title, corner, netlist, body, analysis):
-    return "\n".join([f"* {title}", spice.header(corner).rstrip(), f".include {Path(netlist).resolve()}",
+    # A netlist that is not there yet gets every model file; ngspice then stops at its .include.
+    netlist = Path(netlist).resolve()
+    devices = spice.devices(netlist) if netlist.is_file() else None
+    return "\n".join([f"* {title}", spice.header(corner, devices=devices).rstrip(), f".include {netlist}",
                       *body, analysis, ".end"]) + "\n"
 
 
@@ -371,7 +374,8 @@ def constraint_job(cell, corner, netlist, ports, search, title, folder, step=TMA
     moving = {name: points for name, points in (("vclk", search.clock), ("vd", search.data))
               if any(isinstance(t, spice.Moving) for t, _ in points)}
     control = spice.bisection(moving, search.low, search.high, TOLERANCE,
-                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference)
+                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference,
+                              low_first=search.floor is not None)
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq",))
 
 

@@ -254,7 +254,8 @@ def toggle_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
     reference = when + [f"let reference = tq0 - {search.origin}", f"let reference_fall = tq1 - {search.origin}",
                         "set reference_fall = $&reference_fall"]
     control = spice.bisection(sources, search.low, search.high, TOLERANCE,
-                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference)
+                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference,
+                              low_first=search.floor is not None)
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES, may_fail=("tq0", "tq1"))
 
 

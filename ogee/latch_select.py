@@ -249,7 +249,8 @@ def glitch_job(cell, corner, netlist, ports, search, title, folder, step=TMAX):
         measure = ["let peak = 1", peak, f"let ok = peak lt {GLITCH * vdd:.6g}"]
         reference = [peak, "let reference = peak"]
     control = spice.bisection({"vd": search.data}, search.low, search.high, TOLERANCE,
-                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference)
+                              f"tran 1p {search.stop:.9g} 0 {step}", measure, reference,
+                              low_first=search.floor is not None)
     return Job(deck(title, corner, netlist, body, control), folder, spice.BISECTION_NAMES)
 
 

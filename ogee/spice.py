@@ -69,8 +69,16 @@ def models(kit_name=kit.KIT):
     return kit.kit_dir(kit_name) / "libs.tech" / "ngspice" / "models"
 
 
-def header(corner, kit_name=kit.KIT):
-    """Model sections, temperature and supply of a corner, as `signoff` writes them."""
+# the model file that each family of MOS devices needs
+MOS_FILES = {"sg13_lv_nmos": "cornerMOSlv.lib", "sg13_lv_pmos": "cornerMOSlv.lib",
+             "sg13_hv_nmos": "cornerMOShv.lib", "sg13_hv_pmos": "cornerMOShv.lib"}
+
+
+def header(corner, kit_name=kit.KIT, devices=None):
+    """Model sections, temperature and supply of a corner, as `signoff` writes them.
+
+    Where every name in devices is a MOS device, only the model files of
+    those devices are read, which takes a tenth of a second off each run."""
     folder = models(kit_name)
     p = corner.process
     sections = [
@@ -78,9 +86,25 @@ def header(corner, kit_name=kit.KIT):
         ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
         ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{p if p in ('tt', 'ss', 'ff') else 'tt'}"),
     ]
+    if devices and all(name in MOS_FILES for name in devices):
+        needed = {MOS_FILES[name] for name in devices}
+        sections = [(name, section) for name, section in sections if name in needed]
     lines = [f".lib {folder / name} {section}" for name, section in sections]
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
+
+
+def devices(netlist):
+    """The lower-case model names of the devices that a SPICE netlist instantiates as subcircuits."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SpiceError(f"netlist {path} does not exist; `signoff extract` writes it")
+    found = set()
+    for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) >= 2 and words[0][0] in "xXmM":
+            found.add(words[-1].lower())
+    return found
 
 
 def spiceinit(kit_name=kit.KIT):
@@ -227,7 +251,7 @@ def steps(low, high, tolerance):
     return max(1, math.ceil(math.log2((high - low) / tolerance)))
 
 
-def bisection(sources, low, high, tolerance, tran, measure, reference):
+def bisection(sources, low, high, tolerance, tran, measure, reference, low_first=False):
     """A .control block that finds the least trial value that passes.
 
     sources: name and PWL points of each source with Moving times, which the
@@ -235,8 +259,13 @@ def bisection(sources, low, high, tolerance, tran, measure, reference):
     control lines that set the vector `reference` from the run at the high
     end. measure: control lines that set the vector `ok` to 1 or 0, and may use
     the variables $reference and $trial. The block prints the reference,
-    whether each end of the bracket passes, and the boundary on its passing
-    side."""
+    whether the high end passes, whether every trial passed, and the boundary
+    on its passing side.
+
+    The low end runs only where no halving failed, since a failing trial shows
+    that the bracket holds a boundary. A search with a floor, whose low end
+    often passes, sets low_first: the low end runs before the halving, which
+    it skips where that end passes."""
     count = steps(low, high, tolerance)
     for points in sources.values():
         for end in (low, high):
@@ -255,36 +284,36 @@ def bisection(sources, low, high, tolerance, tran, measure, reference):
             lines.append(f"alter @{name}[pwl] = [ {' '.join(words)} ]")
         return lines + [tran]
 
+    low_end = trial(f"{low:.9g}") + measure + ["if ok", "else", "set all_pass = 0", "end", "destroy all"]
+    halving = [f"repeat {count}", "let mid = ($lo + $hi) / 2", "set mid = $&mid", *trial("$mid"), *measure,
+               "if ok", "set hi = $mid", "else", "set lo = $mid", "set all_pass = 0", "end", "destroy all", "end"]
     # Bounds live in control variables, because vectors made by let belong to
     # the plot of the last run and go with it.
     lines = [".control", "set noaskquit"]
     lines += trial(f"{high:.9g}") + reference
     lines += ['echo "ogee_reference = $&reference"', "set reference = $&reference"]
     lines += measure + ['echo "ogee_high_passes = $&ok"', "destroy all"]
-    lines += trial(f"{low:.9g}") + measure + ['echo "ogee_low_passes = $&ok"', "set low_passes = $&ok",
-                                                  "destroy all"]
-    # A bracket whose failing end passes holds no boundary, and boundary()
-    # takes the search's floor or refuses it, so the halving is skipped.
-    lines += [f"set lo = {low:.9g}", f"set hi = {high:.9g}", "if $low_passes eq 0", f"repeat {count}",
-              "let mid = ($lo + $hi) / 2", "set mid = $&mid"]
-    lines += trial("$mid") + measure
-    lines += ["if ok", "set hi = $mid", "else", "set lo = $mid", "end", "destroy all", "end", "end",
-              'echo "ogee_boundary = $hi"', ".endc"]
+    lines += [f"set lo = {low:.9g}", f"set hi = {high:.9g}", "set all_pass = 1"]
+    if low_first:
+        lines += low_end + ["if $all_pass eq 0", *halving, "end"]
+    else:
+        lines += halving + ["if $all_pass eq 1", *low_end, "end"]
+    lines += ['echo "ogee_all_pass = $all_pass"', 'echo "ogee_boundary = $hi"', ".endc"]
     return "\n".join(lines) + "\n"
 
 
-BISECTION_NAMES = ["ogee_reference", "ogee_high_passes", "ogee_low_passes", "ogee_boundary"]
+BISECTION_NAMES = ["ogee_reference", "ogee_high_passes", "ogee_all_pass", "ogee_boundary"]
 
 
 def boundary(values, where, floor=None):
     """The boundary of a bisection run, refused where its bracket did not hold it.
 
     Where the search has a floor below which the trial is not meaningful, a
-    passing low end gives the floor."""
+    run in which every trial passed, its low end too, gives the floor."""
     if values["ogee_high_passes"] != 1:
         raise SpiceError(f"{where}: the bracket's passing end fails")
-    if values["ogee_low_passes"] != 0:
+    if values["ogee_all_pass"] != 0:
         if floor is not None:
             return floor
-        raise SpiceError(f"{where}: the bracket's failing end passes")
+        raise SpiceError(f"{where}: every trial passed, the bracket's failing end too")
     return values["ogee_boundary"]

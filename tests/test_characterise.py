@@ -553,7 +553,7 @@ def divider_outputs(jobs, energy=20e-15):
         elif kind == "arcs":
             values = divider_arc_values(info[1], energy=energy)
         else:
-            values = {"ogee_reference": 2e-10, "ogee_high_passes": 1, "ogee_low_passes": 0, "ogee_boundary": 1.5e-10}
+            values = {"ogee_reference": 2e-10, "ogee_high_passes": 1, "ogee_all_pass": 0, "ogee_boundary": 1.5e-10}
         outputs.append(values)
     return outputs
 
@@ -939,7 +939,7 @@ def serialiser_outputs(jobs, delay, vdd=1.2):
         if kind in ("arcs", "pins"):
             outputs.append(gate_values(info[1], delay, moving=kind == "arcs", vdd=vdd))
         else:
-            outputs.append({"ogee_reference": 1e-10, "ogee_high_passes": 1, "ogee_low_passes": 0,
+            outputs.append({"ogee_reference": 1e-10, "ogee_high_passes": 1, "ogee_all_pass": 0,
                             "ogee_boundary": 30e-12 if kind != "select_hold" else -50e-12})
     operating = {**{f"p{k}": 1e-10 for k in range(len(states))},
                  **{f"r{k}_y": copy.outputs["Y"] * vdd for k, copy in enumerate(copies)}}

@@ -144,7 +144,7 @@ def test_a_negative_delay_fails_in_the_metrics():
         study.study_metrics(figures)
 
 
-SETUP = "ogee_reference = 2.27824E-10\nogee_high_passes = 1\nogee_low_passes = 0\nogee_boundary = 2.72461E-11\n"
+SETUP = "ogee_reference = 2.27824E-10\nogee_high_passes = 1\nogee_all_pass = 0\nogee_boundary = 2.72461E-11\n"
 
 
 def test_the_setup_reader_takes_the_last_passing_trial():
@@ -156,7 +156,7 @@ def test_the_setup_reader_takes_the_last_passing_trial():
 @pytest.mark.parametrize("fault", [
     ("study_setup = 1.2567E-11\n", ""),
     ("ogee_high_passes = 1", "ogee_high_passes = 0"),
-    ("ogee_low_passes = 0", "ogee_low_passes = 1"),
+    ("ogee_all_pass = 0", "ogee_all_pass = 1"),
     ("ogee_reference = 2.27824E-10", "ogee_reference = 1"),
     ("ogee_boundary = 2.72461E-11", "ogee_boundary = $hi"),
 ])

@@ -47,6 +47,29 @@ def test_header_names_the_corner():
     assert ".param vdd=1.08" in text
 
 
+def test_header_reads_only_the_mos_files_that_the_devices_need():
+    corner = spice.Corner("typ", "tt", 1.2, 27)
+    text = spice.header(corner, devices={"sg13_lv_nmos", "sg13_lv_pmos"})
+    assert [line.split()[1].rsplit("/", 1)[1] for line in text.splitlines() if line.startswith(".lib")] == [
+        "cornerMOSlv.lib"]
+    assert "cornerMOShv.lib" in spice.header(corner, devices={"sg13_lv_nmos", "sg13_hv_pmos"})
+
+
+@pytest.mark.parametrize("devices", [None, set(), {"sg13_lv_nmos", "rsil"}])
+def test_header_reads_every_file_for_other_devices(devices):
+    text = spice.header(spice.Corner("typ", "tt", 1.2, 27), devices=devices)
+    assert sum(line.startswith(".lib ") for line in text.splitlines()) == 6
+
+
+def test_devices_of_a_netlist(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n"
+                       "X1 Y A VDD VDD\n+ sg13_lv_pmos w=0.84u\n+ l=0.13u\nR0 A a_1 12.5\nC0 Y 0 1f\n.ends\n")
+    assert spice.devices(netlist) == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    with pytest.raises(SpiceError, match="does not exist"):
+        spice.devices(tmp_path / "missing.spice")
+
+
 def test_header_refuses_another_kit():
     with pytest.raises(Exception, match="nokit"):
         spice.header(spice.Corner("typ", "tt", 1.2, 27), kit_name="nokit")
@@ -103,18 +126,18 @@ def test_steps_refused(low, high, tolerance):
         spice.steps(low, high, tolerance)
 
 
-def values(high, low, found=3e-11):
-    return {"ogee_reference": 2e-10, "ogee_high_passes": high, "ogee_low_passes": low, "ogee_boundary": found}
+def values(high, every, found=3e-11):
+    return {"ogee_reference": 2e-10, "ogee_high_passes": high, "ogee_all_pass": every, "ogee_boundary": found}
 
 
 def test_boundary():
     assert spice.boundary(values(1, 0), "run") == 3e-11
 
 
-@pytest.mark.parametrize("high, low, says", [(0, 0, "passing end fails"), (1, 1, "failing end passes")])
-def test_boundary_refuses_a_bracket_that_does_not_hold(high, low, says):
+@pytest.mark.parametrize("high, every, says", [(0, 0, "passing end fails"), (1, 1, "failing end too")])
+def test_boundary_refuses_a_bracket_that_does_not_hold(high, every, says):
     with pytest.raises(SpiceError, match=says):
-        spice.boundary(values(high, low), "run")
+        spice.boundary(values(high, every), "run")
 
 
 def test_boundary_at_its_floor():
@@ -184,12 +207,12 @@ def test_workers_follow_the_affinity():
     assert spice.workers() >= 1
 
 
-def bisection_deck(low, high):
+def bisection_deck(low, high, low_first=False):
     """A 10 ps step on a 1 ns RC line, `trial` earlier than 3 ns, whose far end must pass 0.6 V by 4 ns."""
     points = {"vin": [(0, 0), (Moving(3e-9, -1), 0), (Moving(3.01e-9, -1), 1.0)]}
-    measure = ["meas tran far find v(b) at=4n", "let ok = far gt 0.6", 'echo "ogee_trial_run"']
+    measure = ["meas tran far find v(b) at=4n", "let ok = far gt 0.6", 'echo "ogee_trial_run = $trial"']
     control = spice.bisection(points, low, high, 1e-12, "tran 1p 5n 0 10p", measure,
-                              ["let reference = 1"])
+                              ["let reference = 1"], low_first)
     return "* bisection case\nvin a 0 pwl(0 0 3n 0 3.01n 1)\nr1 a b 1k\nc1 b 0 1p\n" + control + ".end\n"
 
 
@@ -199,9 +222,36 @@ def test_bisection_finds_the_least_passing_trial(tmp_path):
     assert spice.boundary(found, "run") == pytest.approx(3e-9 + 5e-12 + 0.9163e-9 - 4e-9, abs=3e-12)
 
 
+def trials(folder):
+    return [float(line.split("=")[1]) for line in (folder / "run.out").read_text().splitlines()
+            if line.startswith("ogee_trial_run")]
+
+
 def test_bisection_skips_the_halving_where_the_failing_end_passes(tmp_path):
-    found = spice.run(Job(bisection_deck(-0.05e-9, 1e-9), tmp_path / "run", spice.BISECTION_NAMES))
-    assert found["ogee_low_passes"] == 1
+    found = spice.run(Job(bisection_deck(-0.05e-9, 1e-9, low_first=True), tmp_path / "run", spice.BISECTION_NAMES))
+    assert found["ogee_all_pass"] == 1
     assert spice.boundary(found, "run", floor=-0.05e-9) == -0.05e-9
     # the two ends only, and no halving
-    assert (tmp_path / "run" / "run.out").read_text().count("ogee_trial_run") == 2
+    assert trials(tmp_path / "run") == [1e-9, -0.05e-9]
+
+
+def test_bisection_leaves_out_the_low_end_once_a_halving_fails(tmp_path):
+    found = spice.run(Job(bisection_deck(-1e-9, 1e-9), tmp_path / "run", spice.BISECTION_NAMES))
+    assert found["ogee_all_pass"] == 0
+    ran = trials(tmp_path / "run")
+    assert -1e-9 not in ran
+    assert len(ran) == 1 + spice.steps(-1e-9, 1e-9, 1e-12)
+
+
+@pytest.mark.parametrize("compare, every", [("ge", 1), ("gt", 0)])
+def test_bisection_runs_the_low_end_where_every_halving_passes(tmp_path, compare, every):
+    # Every trial above the low end passes, and the low end passes only with ge.
+    points = {"vin": [(0, 0), (Moving(3e-9, -1), 0), (Moving(3.01e-9, -1), 1.0)]}
+    measure = [f"let ok = $trial {compare} -1e-10", 'echo "ogee_trial_run = $trial"']
+    control = spice.bisection(points, -1e-10, 1e-10, 1e-12, "tran 1p 5n 0 10p", measure, ["let reference = 1"])
+    deck = "* every halving passes\nvin a 0 pwl(0 0 3n 0 3.01n 1)\nr1 a 0 1k\n" + control + ".end\n"
+    found = spice.run(Job(deck, tmp_path / "run", spice.BISECTION_NAMES))
+    ran = trials(tmp_path / "run")
+    assert len(ran) == 2 + spice.steps(-1e-10, 1e-10, 1e-12)
+    assert ran[-1] == -1e-10
+    assert found["ogee_all_pass"] == every
