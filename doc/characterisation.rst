@@ -22,7 +22,7 @@ Corners and conditions
      - 1.08 V
      - 125 C
 
-The corners come from the configuration's locked limits file, and the model sections are the ones that ``signoff`` loads (``mos_tt`` or ``mos_ss`` for the MOS devices, typical resistors and capacitors). Delays are taken at 50 % of the supply and slews from 20 % to 80 %, the PDK's thresholds. Every input edge is a straight ramp, whose full swing lasts the slew divided by 0.6.
+The corners come from the configuration's locked limits file, and the model sections are the ones that ``signoff`` loads (``mos_tt`` or ``mos_ss`` for the MOS devices, typical resistors and capacitors). A run whose netlists hold only MOS devices reads only the model files of those devices, which leaves its figures as they are and saves about a tenth of a second of start-up. Delays are taken at 50 % of the supply and slews from 20 % to 80 %, the PDK's thresholds. Every input edge is a straight ramp, whose full swing lasts the slew divided by 0.6.
 
 Tables
 ------
@@ -49,9 +49,9 @@ Tables
 
 One transient for each clock slew carries a copy of the cell for each load, each copy with its own supply source. Only the two measured clock edges take the slew of the table. The edges that set the state up are 10 ps ramps. A measured edge has a window of the ramp plus 2 ns, and the output must lie within 5 % of its rail at the end of the window, or the run fails.
 
-The delay, slew and energy transients take a largest time step of 5 ps, and every other run 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, dff_tgms_x1's figures at 5 ps lie within 0.8 ps. At 20 ps its output transitions at the smallest loads came out up to 16 % long, and on div2 a rising Q into 2 fF read 26 ps where signoff's arcs check found 17 ps, so the tables no longer run at 20 ps. The constraint searches stay at 20 ps, which puts one hold time of dff_tgms_x1 4.3 ps short of the 2 ps run. A characterisation at 5 ps throughout took 391 s for dff_tgms_x1 alone on two cores, close to the 424 s that the three cells now take together at the mixed steps. The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
+The delay, slew and energy transients take a largest time step of 5 ps, and every other run 20 ps. Against a characterisation at 2 ps steps, which ``--step 2p`` runs, dff_tgms_x1's figures at 5 ps lie within 0.8 ps. At 20 ps its output transitions at the smallest loads came out up to 16 % long, and on div2 a rising Q into 2 fF read 26 ps where signoff's arcs check found 17 ps, so the tables no longer run at 20 ps. The constraint searches stay at 20 ps, which puts one hold time of dff_tgms_x1 4.3 ps short of the 2 ps run. A characterisation at 5 ps throughout took 391 s for dff_tgms_x1 alone on two cores, more than the three cells now take together at the mixed steps (section "Workers and run time"). The pending row miss:characterise:time_step stands for the short hold, which ``tests/test_characterise.py`` measures at the table's slowest slews.
 
-Each constraint point is found by bisection on one copy loaded with 5 fF. One ngspice process runs the whole bisection, moving the data or clock edge for each trial without parsing the circuit again. The bisection runs until the bracket is under 1 ps, and the Liberty figure is the passing end. Before the search the run checks that the bracket's passing end passes and its failing end fails, and it stops with an error where either does not hold.
+Each constraint point is found by bisection on one copy loaded with 5 fF. One ngspice process runs the whole bisection, moving the data or clock edge for each trial without parsing the circuit again. The bisection runs until the bracket is under 1 ps, and the Liberty figure is the passing end. The run first checks that the bracket's passing end passes, and stops with an error where it does not. The failing end runs only where every halving passed, because a failing trial already shows that the bracket holds the boundary, and the run stops with an error where that end passes too. A pulse-width search has a floor, the narrowest pulse that still reaches the rail, which often passes. It runs its failing end first and skips the halving where that end passes.
 
 Setup and hold criterion
 ------------------------
@@ -450,4 +450,8 @@ Workers and run time
 
 Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
 
-The characterisation of the five cells at both CI corners took 1354 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``) on commit 05c7225, against the budget of 25 minutes. The four cells before mux2_ser took 653 s in such a run on commit 97a43ba and 790 s in one on commit f70123e, and the three before prbs_xor 424 s. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. mux2_ser takes 93 runs at each corner and its operating point. In a run of ``make lib`` on six workers, where the time of each run was read from its folder, its seven transients of edges that move Y took 42 % of its run time and its 36 glitch searches at a 2 ps step 36 %. Before the two dynamic cells and the 5 ps delay tables, dff_tgms_x1 alone took 136, 248 and 203 s in three clean-clone runs on one commit, so the machine's spread is large. In an earlier run of 208 s on the drawing of 33 sites, the 36 setup and hold searches took about half of the run time at one corner, the 12 pulse-width searches a fifth and the 7 delay transients a fifth. The split was not measured again on the present cells.
+The characterisation of the five cells at both CI corners took 1354 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``) on commit 05c7225, against the budget of 25 minutes. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. mux2_ser takes 93 runs at each corner and its operating point. In a run of ``make lib`` on six workers, where the time of each run was read from its folder, its seven transients of edges that move Y took 42 % of its run time and its 36 glitch searches at a 2 ps step 36 %.
+
+Three savings leave every figure as it was. A pulse-width search whose narrowest pulse already passes skips its halving, a bisection runs its failing end only where no halving failed, and a run reads only the model files of its devices. The machine's spread between runs is large, so the three cells before prbs_xor were timed on commit 288cc09 and on commit 5c0f299 at the same time, each in a clean clone under ``taskset -c`` on two cores of its own. Two such pairs gave 353 and 311 s, and 321 and 277 s, some 13 % less. In the second run on 5c0f299, the 42 delay transients took 48 % of the run time of the three cells, the 144 setup and hold searches 32 %, the 48 pulse-width searches 8 %, div2's 12 toggle searches 6 % and the remaining runs 6 %. The delay transients run at 5 ps with windows set by the largest load, and every point of them counts.
+
+Three further savings were tried and not taken. The KLU solver took a quarter off a delay transient and gave the same figures there, but it found the matrix of other delay transients and of the leakage runs singular. Running the two largest loads in a transient of their own at 20 ps moved internal energies at 50 and 100 fF by up to 28 % and some slews by 1.3 %, past the 1 % that ``rebuilt`` allows. Searching the pulse width for one data value only would need the other never to be the larger, and the stored searches show D low the larger for some pulses and D high for others, in dff_tgms_x1's low pulse, dff_tspc_x1's high pulse and mux2_ser's low pulse. In the two pulses where one value was never the larger, dff_tgms_x1's high pulse and dff_tspc_x1's low pulse, the searches left out would take less run time than a test that showed it at both CI corners.

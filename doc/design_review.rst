@@ -514,3 +514,51 @@ One reviewer who had no part in the work was given the requirements of the issue
      - low
      - The document now says so, and points to the speed figures.
      - This document and doc/characterisation.rst.
+
+Findings on the characteriser by cell kind
+------------------------------------------
+
+One reviewer who had no part in the work was given the requirements of the issue "Repairs before prbs_xor: the characteriser by cell kind and cheaper, one extraction for the kit comparison, and thirteen untested behaviours" and the change from commit 85b44fa to commit 5c0f299. The reviewer rebuilt Liberty from the stored run outputs with the code before and after the split, reran six searches of mux2_ser and one delay transient of prbs_xor with the new decks, timed four decks of dff_tgms_x1 before and after, applied 23 mutations to a copy of the thirteen new tests, and ran a netlist with a thick-oxide device through a deck that left its model file out. Findings Q1 and Q2 rest on those runs and on counting the elements of the stored netlists, and Q3 to Q5 on reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The comparison with the PDK's cells took whatever netlist of sg13g2_dfrbp_1 or sg13g2_xor2_1 lay in build/extracted.
+       A netlist left from before the change to wire resistance, with capacitors only, would have been compared with RC-extracted cells without a word, as it was in a working tree where ``make extract`` had not run again.
+     - medium
+     - The bench stops where the cells' netlist and a PDK cell's netlist differ in wire resistance.
+       A test holds signoff/kit_cells.toml to the two PDK cells and to central.toml's parasitics setting.
+     - Fixed.
+       ``test_a_kit_netlist_extracted_otherwise_is_refused`` and ``test_kit_cells_are_extracted_like_the_central_cells`` in ``tests/test_study.py``.
+   * - Q2
+     - The savings then committed fell well short of the issue's aim of two thirds of the time.
+       The deck timings gave some 12 to 18 %, and the second named saving, one data value for the pulse-width search, does not hold for every pulse.
+     - medium
+     - The clean-clone timings of doc/characterisation.rst, section "Workers and run time", measure the three cells before and after side by side, and give the share of each kind of run.
+       The closing note of the issue gives why the remaining savings were not taken.
+     - doc/characterisation.rst.
+   * - Q3
+     - doc/characterisation.rst still said that a bisection checks both ends of its bracket before the halving, and that every run loads the model sections that signoff loads.
+     - low
+     - Both passages now say what the runs do.
+     - This document and doc/characterisation.rst.
+   * - Q4
+     - The deck writer chose the model files from the cell's own netlist only.
+       The pair bench of mux2_ser includes the netlist of dff_tgms_x1 through its body, and a device there with a model file of its own would have been left without it.
+       ngspice then stops with an unknown subcircuit, so the failure would be loud.
+     - low
+     - A deck takes further netlists, includes them and reads their devices too, and the pair bench passes the flip-flop's netlist that way.
+     - Fixed.
+       ``test_a_deck_reads_the_model_files_of_every_netlist_it_includes`` in ``tests/test_characterise.py``.
+   * - Q5
+     - doc/study.rst gave the new ratios as the figures of a ``signoff run`` without naming the run.
+     - low
+     - The document names the clean-clone run of ``.ci/run`` on commit c6770ea, whose bench ``versus_kit`` printed them.
+     - doc/study.rst.

@@ -8,7 +8,7 @@ So far the study compares dff_tgms_x1 and dff_tspc_x1 with the PDK's sg13g2_dfrb
 Comparison with the PDK's flip-flop
 -----------------------------------
 
-Both cells are the netlists of ``signoff extract`` with wire resistance, the project's cells from signoff/central.toml and the PDK's from signoff/kit_cells.toml, and sit on the same bench at the same corner. The RESET_B input of sg13g2_dfrbp_1 is tied to its supply and its Q_N output is left open. ``signoff run signoff/central.toml`` runs the comparison as its bench ``versus_kit`` at both CI corners and holds the ratios to the specification's stretch rows. The table gives that run's figures, printed by ``python -m ogee.study versus-kit``.
+Both cells are the netlists of ``signoff extract`` with wire resistance, the project's cells from signoff/central.toml and the PDK's from signoff/kit_cells.toml, and sit on the same bench at the same corner. The bench stops where one netlist carries wire resistance and the other does not. The RESET_B input of sg13g2_dfrbp_1 is tied to its supply and its Q_N output is left open. ``signoff run signoff/central.toml`` runs the comparison as its bench ``versus_kit`` at both CI corners and holds the ratios to the specification's stretch rows. The tables give the figures that this bench printed in the clean-clone run of ``.ci/run`` on commit c6770ea.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The stretch row tspc_delay_vs_kit asks for a total delay ratio of at most 0.5, a
 prbs_xor against the PDK's XOR
 ------------------------------
 
-The same bench ``versus_kit`` runs prbs_xor, with START tied low, beside sg13g2_xor2_1, both extracted by ``signoff extract``. A and B are each driven by the bench's data inverter and Y carries four of its load inverters. The inputs step through all four states and back, one input edge per 1 ns cycle, so that each input moves the output both ways at both levels of the other input once in eight cycles. The sequence runs twice and the second pass is measured. The delay is the largest of the eight, from the input pin at 50 % to Y at 50 %. The energy per output transition is the energy that the cell's supply and both drivers' supplies deliver over the eight cycles, divided by the eight output transitions, with leakage left in as on the flip-flop bench. The area is that of each cell's LEF. The table gives the figures that ``signoff run signoff/central.toml`` printed from its bench ``versus_kit``.
+The same bench ``versus_kit`` runs prbs_xor, with START tied low, beside sg13g2_xor2_1, both extracted by ``signoff extract``. A and B are each driven by the bench's data inverter and Y carries four of its load inverters. The inputs step through all four states and back, one input edge per 1 ns cycle, so that each input moves the output both ways at both levels of the other input once in eight cycles. The sequence runs twice and the second pass is measured. The delay is the largest of the eight, from the input pin at 50 % to Y at 50 %. The energy per output transition is the energy that the cell's supply and both drivers' supplies deliver over the eight cycles, divided by the eight output transitions, with leakage left in as on the flip-flop bench. The area is that of each cell's LEF. The table gives the figures that the bench ``versus_kit`` printed in the same run of ``.ci/run`` on commit c6770ea.
 
 .. list-table::
    :header-rows: 1

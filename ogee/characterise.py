@@ -112,12 +112,16 @@ def instance(name, cell, ports, nets):
     return f"x{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
 
 
-def deck(title, corner, netlist, body, analysis):
+def deck(title, corner, netlist, body, analysis, others=()):
+    """A run of the cell's netlist and any others, which is given the model files of their devices."""
+    netlists = [Path(path).resolve() for path in (netlist, *others)]
     # A netlist that is not there yet gets every model file; ngspice then stops at its .include.
-    netlist = Path(netlist).resolve()
-    devices = spice.devices(netlist) if netlist.is_file() else None
-    return "\n".join([f"* {title}", spice.header(corner, devices=devices).rstrip(), f".include {netlist}",
-                      *body, analysis, ".end"]) + "\n"
+    if all(path.is_file() for path in netlists):
+        devices = set().union(*(spice.devices(path) for path in netlists))
+    else:
+        devices = None
+    return "\n".join([f"* {title}", spice.header(corner, devices=devices).rstrip(),
+                      *(f".include {path}" for path in netlists), *body, analysis, ".end"]) + "\n"
 
 
 def crossing(name, node, level, sense, after):

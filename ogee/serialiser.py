@@ -401,9 +401,7 @@ def pair_job(corner, files, pair, folder, step=PAIR_STEP):
     for share in (0.2, 0.5, 0.8):
         body.append(f".meas tran q{round(share * 100)} when v(d0)={share * vdd:.6g} {edge}=1 td={start:.9g}")
     title = f"{FLOP} launching {pair.level} into D0 of {MUX}, whose CK comes {ps(pair.delay)} later"
-    # the flip-flop's netlist goes in beside mux2_ser's
-    body.insert(0, f".include {Path(files.flop).resolve()}")
-    return Job(deck(title, corner, files.mux, body, f".tran 1p {stop:.9g} 0 {step}"), folder,
+    return Job(deck(title, corner, files.mux, body, f".tran 1p {stop:.9g} 0 {step}", others=[files.flop]), folder,
                ["clock", "flop_clock", "peak", "q20", "q50", "q80"])
 
 

@@ -754,6 +754,11 @@ def signoff_corner(environ):
     return corner, header.resolve(), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"])
 
 
+def resistive(netlist):
+    """Whether a SPICE netlist holds a resistor element."""
+    return any(line.startswith(("R", "r")) for line in Path(netlist).read_text().splitlines())
+
+
 def versus_kit(cells, kit_netlist=KIT_NETLIST, environ=None, count=None, kit_gate_netlist=GATE_KIT_NETLIST,
                lef_folder=LEF_FOLDER, kit_lef=None):
     """The ratios to the kit cells and every cell's figures, as (name, value), at the corner that `signoff` sets.
@@ -779,6 +784,13 @@ def versus_kit(cells, kit_netlist=KIT_NETLIST, environ=None, count=None, kit_gat
     for name in kits:
         if not kit_netlists[name].is_file():
             raise StudyError(f"{kit_netlists[name]} does not exist; `make` writes it with `signoff extract`")
+    # an extraction without wire resistance runs faster, so only like extractions compare
+    if kits and netlist.is_file():
+        wired = resistive(netlist)
+        for name in kits:
+            if resistive(kit_netlists[name]) != wired:
+                raise StudyError(f"{kit_netlists[name]} and the cells' netlist differ in wire resistance; "
+                                 "`make extract` writes both with the same parasitics setting")
     netlists = {**{name: netlist for name in cells}, **{name: kit_netlists[name] for name in kits}}
     gates = [name for name in netlists if against.get(name, name) == GATE_KIT_CELL]
     # every area is read before the runs, so that a missing LEF fails at once

@@ -227,6 +227,20 @@ def test_configuration_refused(tmp_path, text, says):
         characterise.configuration(path)
 
 
+def test_a_deck_reads_the_model_files_of_every_netlist_it_includes(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ends\n")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A Y VDD VSS\nX0 Y A VDD VDD sg13_hv_pmos w=0.84u l=0.45u\n.ends\n")
+    alone = characterise.deck("one netlist", TYPICAL, cell, [], ".op")
+    both = characterise.deck("two netlists", TYPICAL, cell, [], ".op", others=[other])
+    assert "cornerMOSlv.lib" in alone and "cornerMOShv.lib" not in alone
+    assert "cornerMOSlv.lib" in both and "cornerMOShv.lib" in both
+    assert f".include {other.resolve()}" in both
+    # a netlist not written yet leaves every model file in
+    assert "cornerHBT.lib" in characterise.deck("missing", TYPICAL, cell, [], ".op", others=[tmp_path / "none.spice"])
+
+
 def test_the_driver_gives_each_cell_its_own_outputs(tmp_path, monkeypatch):
     # three jobs for the first cell and two for the second, and each run's output named after its job
     sizes = {"first_x1": 3, "second_x1": 2}

@@ -250,6 +250,29 @@ def test_gate_without_a_kit_netlist_fails(tmp_path):
                          kit_gate_netlist=tmp_path / "none.spice")
 
 
+@pytest.mark.parametrize("cell_lines, kit_lines, says", [
+    ("R0 Y y_1 10.5\n", "", "differ in wire resistance"),
+    ("", "R0 A a_1 12.5\n", "differ in wire resistance"),
+    ("R0 Y y_1 10.5\n", "R0 A a_1 12.5\n", "prbs_xor.lef"),
+])
+def test_a_kit_netlist_extracted_otherwise_is_refused(tmp_path, cell_lines, kit_lines, says):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".subckt prbs_xor A B START Y VDD VSS\n{cell_lines}C0 Y 0 1f\n.ends\n")
+    kit_gate = tmp_path / "sg13g2_xor2_1.spice"
+    kit_gate.write_text(f".subckt sg13g2_xor2_1 A B X VDD VSS\n{kit_lines}C0 X 0 1f\n.ends\n")
+    # with resistance on both sides the run gets as far as the cell's LEF
+    with pytest.raises(study.StudyError, match=says):
+        study.versus_kit(["prbs_xor"], environ=signoff_environ(tmp_path, cells), kit_gate_netlist=kit_gate,
+                         lef_folder=tmp_path)
+
+
+def test_kit_cells_are_extracted_like_the_central_cells():
+    central = spice.read_toml(ROOT / "signoff" / "central.toml", "configuration")["library"]
+    kit_cells = spice.read_toml(ROOT / "signoff" / "kit_cells.toml", "configuration")["library"]
+    assert set(kit_cells["cells"]) == {study.KIT_CELL, study.GATE_KIT_CELL}
+    assert kit_cells["parasitics"] == central["parasitics"]
+
+
 def test_gate_without_a_lef_fails(tmp_path):
     with pytest.raises(study.StudyError, match="prbs_xor.lef does not exist"):
         study.versus_kit(["prbs_xor"], environ=signoff_environ(tmp_path, tmp_path / "cells.spice"),
