@@ -39,13 +39,22 @@ publish: lib
 	cp build/lib/$(LIBRARY)_*.lib lib/
 	$(MAKE) verilog
 
-test: views
+# The central routed block, placed and routed by the OpenROAD flow scripts on
+# the kit's platform. The flow's own folder is only read.
+BLOCK_WORK := build/block/central
+
+block: cells
+	rm -rf $(BLOCK_WORK)
+	time $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) OGEE_ROOT=$(CURDIR)
+
+test: views block
 	time $(PY) -m pytest -q tests
 
 # Configurations run in order, and the first that fails stops the run, so no
 # second cell is judged before the central ones pass. The pending list is
 # printed either way.
-signoff: views
+signoff: views block
 	@status=0; \
 	for name in $(CONFIGURATIONS); do \
 	  echo "signoff run signoff/$$name.toml"; \
@@ -60,4 +69,4 @@ check: test signoff
 clean:
 	rm -rf build
 
-.PHONY: all cells extract lib verilog views publish test signoff check clean
+.PHONY: all cells extract lib verilog views publish block test signoff check clean
