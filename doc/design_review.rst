@@ -8,7 +8,7 @@ Rows R1 to R13 come from the plan's design review, whose figures were taken from
 Findings of the plan's design review
 ------------------------------------
 
-The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C", and row R5 the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold".
+The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C", row R5 the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold", and rows R6 and R7 the state at the landing of the issue "The central routed block: every central cell placed and routed by OpenROAD beside the kit's cells".
 A row whose test is not built yet names the issue and the step that will build it.
 Steps are numbered as in the plan's section "Order of work".
 
@@ -84,9 +84,10 @@ Steps are numbered as in the plan's section "Order of work".
      - medium
      - Every output of a spare instance is wired to a block port, and the project's tap-cell script places endcap.
        One full block serves every library configuration.
-     - Not built yet.
-       The routed check of each configuration comes with the routed blocks, the central block in step 5 and the full block in step 8.
-       No issue is filed for them yet.
+     - In part.
+       The central block wires the outputs of its spare dff_tspc_x1 to block ports and holds every central instance until the clock tree step.
+       ``signoff run signoff/central.toml --only routed`` on commit 4f8a5a3 found every row cell in the routed block as now drawn, and ``test_the_block_keeps_every_central_instance_and_no_decap`` in ``tests/test_block.py`` counts the instances.
+       endcap is not drawn yet (``unbuilt:cell:endcap``), and the full block comes with step 8.
    * - R7
      - Wherever a TopMetal1 strap crosses a rail, the block's power grid drops a via stack with 2.2 x 0.44 um pads on Metal2 to Metal5.
        A Metal2 pin that ends 0.105 um from the cell edge, or a Metal4 line across the rail, overlaps such a pad.
@@ -96,7 +97,8 @@ Steps are numbered as in the plan's section "Order of work".
        The Metal4 bias track is drawn only by the demonstrator's tiler, and only over a column where no via stack stands.
      - In part.
        The build refuses a shape drawn into the keep-out (``keepout_faults`` in ``ogee/template.py``, tested by ``tests/test_template.py``).
-       The routed DRC and LVS of the block are not built yet and come with "The central routed block", step 5.
+       In the central block the platform's power grid stands its via stacks on the rails of every central cell, and ``signoff run signoff/central.toml --only routed`` on commit 4f8a5a3 found no DRC violation and 598 devices matching in LVS.
+       The Metal4 bias track comes with the demonstrator's tiler.
    * - R8
      - The negative control for retention fails on a correct TSPC.
        At typical 27 C its QN = 0 node holds for 113 us, longer than the 100 us bench, and at -40 C it never loses data.
@@ -284,8 +286,10 @@ The slice template as built departs from the plan in one way. Each cell also use
      - medium
      - The routed blocks give their own track file on the tech LEF's grid.
        doc/slice.rst no longer claims whole-track loss for the platform's grid.
-     - Not built yet.
-       The routed block comes with step 5 of the plan's order of work and stands under the pending rows ``central:routed`` and ``unbuilt:block:central``.
+     - Fixed.
+       ``block/central/tracks.tcl`` lays Metal2 on the tech LEF's grid, and ``test_metal2_tracks_stand_on_the_tech_lef_grid`` in ``tests/test_block.py`` reads the tracks of the routed block.
+       doc/slice.rst, section "Central routed block", compares the two grids in two runs of the flow on commit 4f8a5a3.
+       Metal3 keeps the platform's 0.48 um, on which the central block routed with no violation.
    * - T2
      - The plan lets the tiler wire data on the template's Metal2 tracks, but the tracks that a cell's own straps take were not published.
        A tiler run on x = 0.96 um over dff_tgms_x1 would short a data net to the inverted clock cn.

@@ -620,3 +620,80 @@ Sizes
      - 2.24
 
 Every length is 0.13 um. The two inverters that drive the select gates are twice the width of the latch's input gate, because s, which they charge through a select gate, carries the output inverter's gates and the diffusion of both select gates. In a scratch sweep of these widths on the schematic, which is not kept, wider inverters shortened the slowest edge from CK to Y at slow_1p08V_125C and wider select gates did not, because their diffusion loads s too. The output inverter has four fingers because with two, in a drawing of 20 sites, ``python -m ogee.serialiser speed`` found that Y reached both rails within 10 % into the demonstrator's load only up to a half-rate clock of 1.90 GHz at slow_1p08V_125C, short of the 2 GHz of the stated rate. doc/characterisation.rst gives the figure of the cell as drawn.
+
+Central routed block
+--------------------
+
+The central block places and routes every central cell beside the PDK's cells in the OpenROAD flow scripts, on the PDK's platform, as a library user would. Its netlist, ``block/central/central.v``, is written by hand in the demonstrator's structure. Two PDK inverters receive the half-rate clock pair, div2 makes the word clock, seven dff_tgms_x1 and four prbs_xor with one START make the PRBS7 generator of four bits per word clock, and two mux2_ser on the word clock, two retiming dff_tgms_x1 and one mux2_ser on the half-rate clock make the 4:1 serialiser. The serial output loops back into a 1:4 deserialiser of dff_tgms_x1 pairs on both half-rate edges, a PDK latch (sg13g2_dlhq_1) and a 2:4 stage on the word clock. dff_tspc_x1 is not in the demonstrator and stands as a spare, with its input and output on block ports. The phases of the retiming stages are the demonstrator's to choose from its own timing run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Use
+   * - clk_p, clk_n
+     - input
+     - the half-rate clock pair
+   * - start
+     - input
+     - START of the four prbs_xor, which fills the generator with ones
+   * - serial
+     - output
+     - the 4:1 serialiser's output, which also feeds the deserialiser
+   * - word[3:0]
+     - output
+     - the deserialised word, word[0] the oldest bit
+   * - spare_d, spare_clk, spare_q
+     - input, input, output
+     - D, CLK and Q of the spare dff_tspc_x1
+
+``make block`` runs the flow into build/block/central with the settings in ``block/central/config.mk``. The netlist skips synthesis, which would remove the spare cell. The project's LEF, GDS and Liberty join the platform's through ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform drops ADDITIONAL_LIBS. The die is 160 um square, with the core's edges on the site grid and the row pitch. Fill is sg13g2_fill_1 and sg13g2_fill_2 only, never the platform's decap cells. The flow's own folder is only read.
+
+``block/central/hold.tcl`` holds every instance of a central cell with set_dont_touch from the floorplan, so that no repair step resizes or removes one. The platform's global_connect skips held instances, so the script joins the supplies before the hold. ``block/central/release.tcl`` ends the hold at the start of the clock tree step, whose first command stops on the clock pin of a held flip-flop. The two clock receivers stay held to the end, because the clock tree step would otherwise replace each by clones beside its sinks. After the release the flow's timing repair buffers some nets and adds hold buffers, and leaves every central instance as it is (``tests/test_block.py``).
+
+``block/central/tracks.tcl`` takes the platform's track script, leaves out its Metal2 line and lays Metal2 on the tech LEF's pitch and offset, 0.48 um from 0, where every pin of a central cell stands. The platform lays Metal2 at 0.42 um. Two runs of the flow on commit 4f8a5a3, one after the other under ``taskset -c 4-7`` with two threads, compared the two grids.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Metal2 grid
+     - Violations after each pass of the detailed router
+     - Pin access (s)
+     - Detailed routing step (s)
+     - Vertical Metal2 pieces off the 0.48 um grid
+   * - 0.48 um, block/central/tracks.tcl
+     - 10, 1, 0
+     - 9
+     - 13.5
+     - 0 of 84
+   * - 0.42 um, the platform's script
+     - 49, 12, 3, 0
+     - 12
+     - 17.0
+     - 107 of 129
+
+Both blocks route with no violation. The whole flow took 79 s on the 0.48 um grid and 87 s on the 0.42 um grid. ``signoff run signoff/central.toml`` judges the block's DRC and LVS through its [routed] table, and ``tests/test_block.py`` holds the Metal2 tracks of the routed block to the tech LEF.
+
+The block is timed with a half-rate clock of 2 ns, four times the demonstrator's period, and the word clock is a generated clock on div2's output. ``python -m ogee.block`` times the routed netlist in OpenSTA with the project's Liberty and the PDK's at each CI corner. The wire parasitics are the flow's one extraction, used at both corners, and the PDK's typical Liberty is at 25 C. On commit 4f8a5a3 it gave these slacks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - Half-rate period (ns)
+     - Worst setup slack (ns)
+     - Worst hold slack (ns)
+   * - typ_1p20V_27C
+     - 2.0
+     - 0.582
+     - 0.045
+   * - slow_1p08V_125C
+     - 2.0
+     - 0.332
+     - 0.065
+
+At slow_1p08V_125C the worst setup path runs from retime_b on the falling edge of clk_n through the last mux2_ser into sample_odd on the falling edge of clk_p, half a period later. The demonstrator's rate of 4 Gb/s is judged by its own timing run.
