@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := dff_tgms_x1 dff_tspc_x1 div2 prbs_xor mux2_ser
-CONFIGURATIONS := central
+CONFIGURATIONS := central demonstrator
 LIBRARY := ogee_central
 TYPICAL := typ_1p20V_27C
 
@@ -39,6 +39,14 @@ publish: lib
 	cp build/lib/$(LIBRARY)_*.lib lib/
 	$(MAKE) verilog
 
+# The structural Verilog of the demonstrator and of the central block, which
+# ogee.netlist writes from their hand-written CDL and which is committed.
+netlists: $(VENV)/ready
+	$(PY) -m ogee.netlist demo/demonstrator.cdl --top demonstrator \
+	  --cells dff_tgms_x1 div2 prbs_xor mux2_ser --out demo/demonstrator.v
+	$(PY) -m ogee.netlist block/central/central.cdl demo/demonstrator.cdl --top central \
+	  --cells $(CELLS) --out block/central/central.v
+
 # The central routed block, placed and routed by the OpenROAD flow scripts on
 # the kit's platform. The flow's own folder is only read.
 BLOCK_WORK := build/block/central
@@ -47,6 +55,12 @@ block: cells
 	rm -rf $(BLOCK_WORK)
 	time $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
 	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) OGEE_ROOT=$(CURDIR)
+
+# the demonstrator's Icarus loopback and its timing at both CI corners
+demo: netlists
+	$(PY) -m ogee.icarus
+	$(PY) -m ogee.timing --corner typ_1p20V_27C
+	$(PY) -m ogee.timing --corner slow_1p08V_125C
 
 test: views block
 	time $(PY) -m pytest -q tests
@@ -69,4 +83,4 @@ check: test signoff
 clean:
 	rm -rf build
 
-.PHONY: all cells extract lib verilog views publish block test signoff check clean
+.PHONY: all cells extract lib verilog views publish netlists block demo test signoff check clean
