@@ -19,9 +19,16 @@ set_propagated_clock [all_clocks]
 set_driving_cell -lib_cell sg13g2_inv_4 -pin Y [get_ports {clk_p clk_n}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports start]
 
-# START changes mid-word, half a word clock after its rising edge
+# START changes mid-word, half a word clock after its rising edge, and the
+# bench samples the words half a word clock after it as well
 set_input_delay $period -clock wclk [get_ports start]
+set_output_delay $period -clock wclk [get_ports {word[*]}]
 set_load 0.005 [get_ports {serial word[*]}]
+
+# The serial line has no clocked receiver outside the demonstrator, whose
+# own loopback times it. The output delay only names its clock.
+set_output_delay 0 -clock clk_p [get_ports serial]
+set_false_path -to [get_ports serial]
 
 # D0 of mux2_ser reaches Y only while CK is low, and D0's setup to the
 # falling CK and the arc from CK to Y time that launch. A path from D0

@@ -8,7 +8,7 @@ Rows R1 to R13 come from the plan's design review, whose figures were taken from
 Findings of the plan's design review
 ------------------------------------
 
-The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C", row R5 the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold", and rows R6 and R7 the state at the landing of the issue "The central routed block: every central cell placed and routed by OpenROAD beside the kit's cells".
+The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C", row R5 the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold", rows R6 and R7 the state at the landing of the issue "The central routed block: every central cell placed and routed by OpenROAD beside the kit's cells", and rows R1 to R3 and R11 the state at the landing of the issue "The demonstrator's netlist, its PRBS7 model, the Icarus loopback and the OpenSTA timing at 4 Gb/s".
 A row whose test is not built yet names the issue and the step that will build it.
 Steps are numbered as in the plan's section "Order of work".
 
@@ -31,23 +31,29 @@ Steps are numbered as in the plan's section "Order of work".
        A specification row requires its setup and hold slack to be zero or more.
      - The drive of div2: ``tests/test_div2.py`` runs the extracted div2 dividing a 2 GHz clock into 45 fF on each output at both CI corners and requires each output to reach both rails with 20 % to 80 % edges under 200 ps.
        At slow_1p08V_125C Q's edges are 154 ps rising and 128 ps falling.
-       The timing bench and the error count come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+       The demonstrator's timing bench (``python -m ogee.timing``, row setup_slack and hold_slack of ``signoff run signoff/demonstrator.toml``) times the crossing with a generated clock on div2, and ``make demo`` on commit 2f5739c found it open at 4 Gb/s: setup -282.8 ps at slow_1p08V_125C into retime_a, and hold -162.6 ps (typical) and -271.5 ps (slow) into capture1 (doc/demonstrator.rst, section "Timing").
+       The rows stand on signoff/pending with those figures, and the change that closes them is a later issue's.
+       The ngspice error count waits for the loopback.
    * - R2
      - The word-clock stage of the deserialiser samples stream A while it changes.
        At typical and fast the sample falls within 12 ps of a change of A, and at slow it falls between A's two edges.
      - high
      - A latch on the opposite phase retimes stream A before the word-clock stage.
        Its phase is chosen by the same timing run as in R1.
-     - Not built yet.
-       The timing bench and the error count come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+     - In part.
+       retime_even, a latch of the PDK open while hclk is low, holds the rising-edge stream through the word clock's edge, and the Icarus loopback (``python -m ogee.icarus``) counts 0 errors in 448 bits at 4 Gb/s with it on commit 2f5739c.
+       The timing run of R1 finds the word-clock stage's hold open at both CI corners, so the latch's phase is not yet chosen by timing.
+       The ngspice error count waits for the loopback.
    * - R3
      - The loopback sampling phase had not been designed.
        When samples are taken on the edges that switch the last mux2_ser, the captured bit moves by one unit interval between the two CI corners, and a counter with a fixed latency fails at one of them.
      - medium
      - The loopback path is a timed path of the demonstrator's timing run, through the select-to-output arcs of mux2_ser, with a slack row of its own.
        The clock phase of the deserialiser is stated.
-     - Not built yet.
-       The timing bench and the error count at both CI corners come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+     - In part.
+       doc/demonstrator.rst states the phase of each sampling flip-flop, and the timing run times the paths from hclk through the last mux2_ser's CK to Y into them, which ``test_the_demonstrator_is_timed_at_the_stated_rate`` in ``tests/test_timing.py`` finds in the report.
+       On commit 2f5739c the path into sample_odd has 0.03 ns of setup slack at typ_1p20V_27C and -0.12 ns at slow_1p08V_125C, under the row setup_slack.
+       The error count at both CI corners waits for the ngspice loopback.
    * - R4
      - Characterisation as first planned, with 7 x 7 constraint tables and transients carrying many copies, would take about 10 hours on 2 cores.
        A single transient with 40 copies took 25.8 s.
@@ -134,8 +140,10 @@ Steps are numbered as in the plan's section "Order of work".
      - One seed file feeds the ngspice .ic, an Icarus deposit at time zero and the Python model, and a missing, garbled or zero seed is refused.
        The error counter fails unless the expected stream holds 64 ones in every 127 bits.
        The start state of div2 is set in .ic, in signoff's start key and in its Verilog model.
-     - Not built yet.
-       The own tests with a zero and a garbled seed come with the demonstrator in steps 6 and 8, for which no issue is filed yet.
+     - In part.
+       ``demo/seed`` feeds the Icarus deposit and the model, and ``tests/test_demo.py`` refuses a missing, empty, garbled, short, long, two-line and zero seed, and holds the counter to 64 ones in every 127 bits.
+       div2 starts in state 0 in its Verilog model.
+       The ngspice .ic comes with the loopback.
    * - R12
      - A locked folder without a pending file counts as an empty locked list.
        The open rows of the first landing would then be refused, and CI would stop.
@@ -237,9 +245,9 @@ The column "Covered by" gives the state at the landing of the issue "mux2_ser: t
      - high
      - The run from all zeros has a start state of its own, which may be zero.
        Every other run keeps refusing a zero seed, and each of the three paths has its own test.
-     - Not built yet.
-       The seed file, the model and the demonstrator's start rows come with the demonstrator in step 6 of the plan's order of work.
-       The pending row ``unbuilt:case:prbs_zero_start`` stands for them.
+     - In part.
+       The Icarus bench's zeros run deposits 0 into every LFSR flip-flop in place of the seed and counts 0 errors in 440 bits after START on commit 2f5739c, and ``test_a_zero_seed_is_refused_before_any_run`` in ``tests/test_icarus.py`` keeps the seed run refusing zero.
+       The ngspice run from all zeros and the rows start_errors and start_bits wait for the loopback, under the pending row ``unbuilt:case:prbs_zero_start``.
    * - S2
      - With START ORed into one new bit only, one to four sampled START words leave four different states, 22, 50, 119 and 123 bits into the sequence.
        The word-clock edge that samples the bench's START edge moves with div2's delay from corner to corner, so the stream runs shifted at one CI corner, where the counter of fixed latency finds 64 errors in 127 bits.
@@ -250,7 +258,8 @@ The column "Covered by" gives the state at the landing of the issue "mux2_ser: t
      - Built for the cell.
        The logic check of ``signoff run signoff/central.toml`` drives the extracted prbs_xor through 21 input steps at typ_1p20V_27C and at slow_1p08V_125C and finds Y as its Verilog model and its Liberty function, ``(A^B)|START``, give it.
        ``tests/test_prbs_start.py`` builds the LFSR of seven flip-flop models and four prbs_xor models in Icarus, starts it from all x and from all zeros, and finds all ones after two, three and four START words, and a different state after one.
-       The demonstrator's start rows at both CI corners come with the demonstrator.
+       In the demonstrator the Icarus bench holds START high for three words with its edges mid-word, and its runs from all zeros and from x count 0 errors in 440 bits each on commit 2f5739c.
+       The start rows at both CI corners wait for the ngspice loopback.
    * - S3
      - Nothing checks the hold of D0 of mux2_ser.
        ``signoff`` simulates a setup or hold only where the Liberty function differs between the two orders of events, and for D0 it does not.
@@ -566,3 +575,51 @@ One reviewer who had no part in the work was given the requirements of the issue
      - low
      - The document names the clean-clone run of ``.ci/run`` on commit c6770ea, whose bench ``versus_kit`` printed them.
      - doc/study.rst.
+
+Findings on the central routed block
+------------------------------------
+
+One reviewer who had no part in the work was given the requirements of the issue "The central routed block: every central cell placed and routed by OpenROAD beside the kit's cells" and the change of commits 4f8a5a3 and ff53c4b. The reviewer ran the flow again on both track grids, timed the block with planted constraints, ran the block's netlist and the routed netlist in Icarus with a START of its own, ran ``signoff run --only routed`` in a clean clone and set PLACE_DENSITY in the flow's environment. B1 to B3 and B5 rest on those runs, and B4 on reading the tests and the flow's logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With the word clock taken out of the block's constraints, the timing run still gave the slacks that doc/slice.rst printed, while the LFSR, the first stage and the 2:4 stage were untimed.
+       A run that timed no path at all would have given a slack of 1e39 ns and passed.
+     - medium
+     - The timing runs of the block and of the demonstrator run check_setup, whose warning on an unclocked register or an unconstrained endpoint fails them, and a slack of 1e30 ns or more is refused.
+       The demonstrator's constraints now give the words an output delay and the serial port a clock.
+     - Fixed.
+       ``test_a_timing_run_that_leaves_a_part_untimed_or_breaks_fails`` and ``test_a_slack_where_no_path_was_timed_is_refused`` in ``tests/test_block.py``, and ``test_a_demonstrator_with_an_unclocked_stage_fails_its_timing`` in ``tests/test_timing.py``.
+   * - B2
+     - No test held the timing run to failing on a warning, an error or a non-zero exit of OpenSTA.
+     - low
+     - Tests plant a port that does not exist and a command that does not exist in a copy of the block's constraints.
+     - Fixed.
+       The first test named in B1.
+   * - B3
+     - The flow's repairs read the platform's copy of the PDK's Liberty, revision 0.1.3, and the timing run reads the PDK's own, revision 0.1.4.
+       Timed with the platform's copy, the block's slacks came out 5 to 8 ps larger.
+     - low
+     - doc/slice.rst states both revisions.
+       The timing run keeps the PDK's own Liberty, which the issue names.
+     - doc/slice.rst, section "Central routed block".
+   * - B4
+     - doc/slice.rst said that the flow leaves every central instance as it is, where the test counts the instances of each cell.
+       The resizer may swap the pins of a cell after the release, which the count would not see.
+       In the reviewer's run every central instance kept its cell and its nets apart from the clock tree's leaves and two hold buffers.
+     - low
+     - The document now says what the test counts.
+     - doc/slice.rst.
+   * - B5
+     - A placement density or a flow variant in the caller's environment reached the flow, and a variant would move the results away from the folder that the timing run and signoff read.
+     - low
+     - ``block/central/config.mk`` sets the platform's density of 0.65 and the variant base.
+     - The flow's settings.

@@ -624,7 +624,7 @@ Every length is 0.13 um. The two inverters that drive the select gates are twice
 Central routed block
 --------------------
 
-The central block places and routes every central cell beside the PDK's cells in the OpenROAD flow scripts, on the PDK's platform, as a library user would. Its netlist, ``block/central/central.v``, is written by hand in the demonstrator's structure. Two PDK inverters receive the half-rate clock pair, div2 makes the word clock, seven dff_tgms_x1 and four prbs_xor with one START make the PRBS7 generator of four bits per word clock, and two mux2_ser on the word clock, two retiming dff_tgms_x1 and one mux2_ser on the half-rate clock make the 4:1 serialiser. The serial output loops back into a 1:4 deserialiser of dff_tgms_x1 pairs on both half-rate edges, a PDK latch (sg13g2_dlhq_1) and a 2:4 stage on the word clock. dff_tspc_x1 is not in the demonstrator and stands as a spare, with its input and output on block ports. The phases of the retiming stages are the demonstrator's to choose from its own timing run.
+The central block places and routes every central cell beside the PDK's cells in the OpenROAD flow scripts, on the PDK's platform, as a library user would. Its schematic, ``block/central/central.cdl``, holds the demonstrator of doc/demonstrator.rst and a spare dff_tspc_x1, which the demonstrator leaves out, with its input and output on block ports. ``make netlists`` writes the block's netlist, ``block/central/central.v``, from it and the demonstrator's schematic, with the demonstrator's instances laid in flat under their own names. The phases of the retiming stages are the demonstrator's to choose from its own timing run.
 
 .. list-table::
    :header-rows: 1
@@ -651,9 +651,9 @@ The central block places and routes every central cell beside the PDK's cells in
 
 ``make block`` runs the flow into build/block/central with the settings in ``block/central/config.mk``. The netlist skips synthesis, which would remove the spare cell. The project's LEF, GDS and Liberty join the platform's through ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform drops ADDITIONAL_LIBS. The die is 160 um square, with the core's edges on the site grid and the row pitch. Fill is sg13g2_fill_1 and sg13g2_fill_2 only, never the platform's decap cells. The flow's own folder is only read.
 
-``block/central/hold.tcl`` holds every instance of a central cell with set_dont_touch from the floorplan, so that no repair step resizes or removes one. The platform's global_connect skips held instances, so the script joins the supplies before the hold. ``block/central/release.tcl`` ends the hold at the start of the clock tree step, whose first command stops on the clock pin of a held flip-flop. The two clock receivers stay held to the end, because the clock tree step would otherwise replace each by clones beside its sinks. After the release the flow's timing repair buffers some nets and adds hold buffers, and leaves every central instance as it is (``tests/test_block.py``).
+``block/central/hold.tcl`` holds every instance of a central cell with set_dont_touch from the floorplan, so that no repair step resizes or removes one. The platform's global_connect skips held instances, so the script joins the supplies before the hold. ``block/central/release.tcl`` ends the hold at the start of the clock tree step, whose first command stops on the clock pin of a held flip-flop. The two clock receivers stay held to the end, because the clock tree step would otherwise replace each by clones beside its sinks. After the release the flow's timing repair buffers some nets and adds hold buffers. The routed block holds as many instances of each central cell as the netlist (``tests/test_block.py``). The flow's settings fix the placement density and the variant, so that the caller's environment does not move them.
 
-``block/central/tracks.tcl`` takes the platform's track script, leaves out its Metal2 line and lays Metal2 on the tech LEF's pitch and offset, 0.48 um from 0, where every pin of a central cell stands. The platform lays Metal2 at 0.42 um. Two runs of the flow on commit 4f8a5a3, one after the other under ``taskset -c 4-7`` with two threads, compared the two grids.
+``block/central/tracks.tcl`` takes the platform's track script, leaves out its Metal2 line and lays Metal2 on the tech LEF's pitch and offset, 0.48 um from 0, where every pin of a central cell stands. The platform lays Metal2 at 0.42 um. Two runs of the flow on commit 15ea115, one after the other under ``taskset -c 4-7`` with two threads, compared the two grids.
 
 .. list-table::
    :header-rows: 1
@@ -665,19 +665,19 @@ The central block places and routes every central cell beside the PDK's cells in
      - Detailed routing step (s)
      - Vertical Metal2 pieces off the 0.48 um grid
    * - 0.48 um, block/central/tracks.tcl
-     - 10, 1, 0
+     - 4, 0
      - 9
-     - 13.5
-     - 0 of 84
+     - 12.8
+     - 0 of 103
    * - 0.42 um, the platform's script
-     - 49, 12, 3, 0
-     - 12
-     - 17.0
-     - 107 of 129
+     - 37, 2, 3, 0
+     - 11
+     - 13.4
+     - 99 of 118
 
-Both blocks route with no violation. The whole flow took 79 s on the 0.48 um grid and 87 s on the 0.42 um grid. ``signoff run signoff/central.toml`` judges the block's DRC and LVS through its [routed] table, and ``tests/test_block.py`` holds the Metal2 tracks of the routed block to the tech LEF.
+Both blocks route with no violation. The run on the 0.48 um grid, ``make block`` with the cells' build, took 77 s, and the flow alone on the 0.42 um grid 77 s. An earlier pair of runs on commit 4f8a5a3, before the demonstrator's deserialiser took its present order and before the constraints left out the paths from D0 through Y, gave 10, 1, 0 and 49, 12, 3, 0 violations. ``signoff run signoff/central.toml`` judges the block's DRC and LVS through its [routed] table, and ``tests/test_block.py`` holds the Metal2 tracks of the routed block to the tech LEF.
 
-The block is timed with a half-rate clock of 2 ns, four times the demonstrator's period, and the word clock is a generated clock on div2's output. ``python -m ogee.block`` times the routed netlist in OpenSTA with the project's Liberty and the PDK's at each CI corner. The wire parasitics are the flow's one extraction, used at both corners, and the PDK's typical Liberty is at 25 C. On commit 4f8a5a3 it gave these slacks.
+The block is timed with a half-rate clock of 2 ns, four times the demonstrator's period, and the word clock is a generated clock on div2's output. ``python -m ogee.block`` times the routed netlist in OpenSTA with the project's Liberty and the PDK's at each CI corner. The wire parasitics are the flow's one extraction, used at both corners, and the PDK's typical Liberty is at 25 C. The timing run reads the PDK's own Liberty, revision 0.1.4, where the flow's repairs read the platform's copy, revision 0.1.3. The run refuses a block in which check_setup finds an unclocked register or an unconstrained endpoint. The constraints leave out the paths from D0 of a mux2_ser through Y, as the demonstrator's do (doc/demonstrator.rst, section "Timing"). On commit 15ea115 it gave these slacks.
 
 .. list-table::
    :header-rows: 1
@@ -689,11 +689,11 @@ The block is timed with a half-rate clock of 2 ns, four times the demonstrator's
      - Worst hold slack (ns)
    * - typ_1p20V_27C
      - 2.0
-     - 0.582
-     - 0.045
+     - 0.625
+     - 0.049
    * - slow_1p08V_125C
      - 2.0
-     - 0.332
-     - 0.065
+     - 0.416
+     - 0.080
 
-At slow_1p08V_125C the worst setup path runs from retime_b on the falling edge of clk_n through the last mux2_ser into sample_odd on the falling edge of clk_p, half a period later. The demonstrator's rate of 4 Gb/s is judged by its own timing run.
+At slow_1p08V_125C the worst setup path runs from the falling edge of hclk through the last mux2_ser's CK to Y onto the port serial, which the constraints time against clk_p. The demonstrator's rate of 4 Gb/s is judged by its own timing run.

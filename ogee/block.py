@@ -19,6 +19,7 @@ KIT_LIBERTY = {"typ_1p20V_27C": "sg13g2_stdcell_typ_1p20V_25C.lib",
                "slow_1p08V_125C": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 # a timing run of a block this size takes well under a second
 TIMEOUT = 120
+UNTIMED = 1e30
 
 _value = re.compile(r"^ogee_(\w+) = (\S+)$", re.M)
 NAMES = ("setup_slack_ns", "hold_slack_ns", "period_ns")
@@ -68,6 +69,8 @@ def script(corner, results=RESULTS, root=ROOT, top="central", clock="clk_p"):
     lines = [f"read_liberty {kit_liberty(corner)}", f"read_liberty {files['Liberty']}",
              f"read_verilog {files['netlist']}", f"link_design {top}", f"read_sdc {files['constraints']}",
              f"read_spef {files['parasitics']}",
+             # an unclocked register or an unconstrained endpoint prints a warning, which fails the run
+             "check_setup -verbose",
              "report_clock_properties",
              "report_checks -path_delay max -format end -group_path_count 5",
              "report_checks -path_delay min -format end -group_path_count 5",
@@ -95,6 +98,10 @@ def read(text, corner, where="sta"):
         raise BlockError(f"{where}: no value printed for {', '.join(missing)}")
     if found["period_ns"] <= 0:
         raise BlockError(f"{where}: the clock period is {found['period_ns']} ns")
+    # OpenSTA gives a slack of 1e39 ns where no path is timed
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        if abs(found[name]) >= UNTIMED:
+            raise BlockError(f"{where}: {name} is {found[name]:g}, so no path was timed")
     return Timing(corner, found["setup_slack_ns"], found["hold_slack_ns"], found["period_ns"])
 
 

@@ -36,6 +36,8 @@ def script(corner, period, structure, root=ROOT):
         f"read_liberty {block.kit_liberty(corner)}", f"read_liberty {files['Liberty']}",
         f"read_verilog {files['netlist']}", "link_design demonstrator",
         f"set half_rate_period {period:.6g}", f"read_sdc {files['constraints']}",
+        # an unclocked register or an unconstrained endpoint prints a warning, which fails the run
+        "check_setup -verbose",
         "report_clock_properties",
         "report_checks -path_delay max -format end -group_path_count 10",
         "report_checks -path_delay min -format end -group_path_count 10",

@@ -62,6 +62,34 @@ def test_the_routed_block_is_timed_at_both_corners(tmp_path):
         assert (tmp_path / corner / "timing.out").read_text().count("Startpoint:") >= 2
 
 
+def planted(tmp_path, edit):
+    results = tmp_path / "results"
+    results.mkdir()
+    for name in ("6_final.v", "6_final.sdc", "6_final.spef"):
+        (results / name).write_text((block.RESULTS / name).read_text())
+    sdc = results / "6_final.sdc"
+    text = sdc.read_text()
+    assert edit(text) != text
+    sdc.write_text(edit(text))
+    return results
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: re.sub(r"create_generated_clock[^\n]*(\\\n[^\n]*)*\n", "", text), "Warning"),
+    (lambda text: text + "set_load 0.01 [get_ports nothere]\n", "Warning"),
+    (lambda text: text + "no_such_command\n", "sta exited"),
+])
+def test_a_timing_run_that_leaves_a_part_untimed_or_breaks_fails(tmp_path, edit, says):
+    results = planted(tmp_path, edit)
+    with pytest.raises(block.BlockError, match=says):
+        block.run("typ_1p20V_27C", results=results, folder=tmp_path / "runs")
+
+
+def test_a_slack_where_no_path_was_timed_is_refused():
+    with pytest.raises(block.BlockError, match="no path was timed"):
+        block.read(PRINTED.replace("0.3324", "1.0000000433293989e+39"), "typ_1p20V_27C")
+
+
 def definition():
     path = block.RESULTS / "6_final.def"
     assert path.is_file(), f"{path} is missing; `make block` writes it"

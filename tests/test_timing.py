@@ -58,6 +58,24 @@ def test_the_demonstrator_is_timed_at_the_stated_rate(tmp_path, corner):
     assert "last/D0 (mux2_ser)" in text
 
 
+def test_a_demonstrator_with_an_unclocked_stage_fails_its_timing(tmp_path):
+    root = tmp_path / "copy"
+    (root / "demo").mkdir(parents=True)
+    (root / "lib").mkdir()
+    for name in ("demonstrator.cdl", "demonstrator.sdc"):
+        (root / "demo" / name).write_text((ROOT / "demo" / name).read_text())
+    (root / "lib" / "ogee_central_typ_1p20V_27C.lib").write_text(
+        (ROOT / "lib" / "ogee_central_typ_1p20V_27C.lib").read_text())
+    sdc = root / "demo" / "demonstrator.sdc"
+    text = sdc.read_text()
+    unclocked = re.sub(r"create_generated_clock .*\\\n.*\n", "", text)
+    assert unclocked != text
+    sdc.write_text(unclocked)
+    verilog = timing.structure(tmp_path / "runs", root / "demo" / "demonstrator.cdl")
+    with pytest.raises(timing.TimingError, match="Warning"):
+        timing.run("typ_1p20V_27C", timing.PERIOD_NS, tmp_path / "runs", root, verilog)
+
+
 def lookup(table, template, slew, load):
     """Bilinear interpolation in a Liberty table indexed by input slew and output load, which takes the indexes
     of its template where it gives none."""

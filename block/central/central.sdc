@@ -21,3 +21,8 @@ set_output_delay 0 -clock wclk [get_ports word*]
 set_output_delay 0 -clock spare_clk [get_ports spare_q]
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.005 [all_outputs]
+
+# D0 of mux2_ser reaches Y only while CK is low, and D0's setup to the
+# falling CK and the arc from CK to Y time that launch. A path from D0
+# through Y would time data that Y does not show, so none is timed.
+set_false_path -through [get_pins {first_a/D0 first_b/D0 last/D0}] -through [get_pins {first_a/Y first_b/Y last/Y}]

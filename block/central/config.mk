@@ -18,6 +18,11 @@ export ADDITIONAL_GDS = $(foreach cell,$(CENTRAL_CELLS),$(OGEE_ROOT)/build/gds/$
 export ADDITIONAL_TYP_LIBS = $(OGEE_ROOT)/lib/ogee_central_typ_1p20V_27C.lib
 export ADDITIONAL_SLOW_LIBS = $(OGEE_ROOT)/lib/ogee_central_slow_1p08V_125C.lib
 
+# Set here so that the caller's environment cannot move them: the
+# platform's placement density, and the variant that names the results' folder.
+export PLACE_DENSITY = 0.65
+export FLOW_VARIANT = base
+
 # core edges on the 0.48 um site grid and the 3.78 um row pitch
 export DIE_AREA = 0 0 160 160
 export CORE_AREA = 17.76 18.9 142.08 139.86
