@@ -653,7 +653,7 @@ The central block places and routes every central cell beside the PDK's cells in
 
 ``block/central/hold.tcl`` holds every instance of a central cell with set_dont_touch from the floorplan, so that no repair step resizes or removes one. The platform's global_connect skips held instances, so the script joins the supplies before the hold. ``block/central/release.tcl`` ends the hold at the start of the clock tree step, whose first command stops on the clock pin of a held flip-flop. The two clock receivers stay held to the end, because the clock tree step would otherwise replace each by clones beside its sinks. After the release the flow's timing repair buffers some nets and adds hold buffers. The routed block holds as many instances of each central cell as the netlist (``tests/test_block.py``). The flow's settings fix the placement density and the variant, so that the caller's environment does not move them.
 
-``block/central/tracks.tcl`` takes the platform's track script, leaves out its Metal2 line and lays Metal2 on the tech LEF's pitch and offset, 0.48 um from 0, where every pin of a central cell stands. The platform lays Metal2 at 0.42 um. Two runs of the flow on commit 15ea115, one after the other under ``taskset -c 4-7`` with two threads, compared the two grids.
+``block/central/tracks.tcl`` takes the platform's track script, leaves out its Metal2 line and lays Metal2 on the tech LEF's pitch and offset, 0.48 um from 0, where every pin of a central cell stands. The platform lays Metal2 at 0.42 um. Two runs of the flow on commit 30617ff, one after the other under ``taskset -c 4-7`` with two threads, compared the two grids.
 
 .. list-table::
    :header-rows: 1
@@ -677,7 +677,7 @@ The central block places and routes every central cell beside the PDK's cells in
 
 Both blocks route with no violation. The run on the 0.48 um grid, ``make block`` with the cells' build, took 77 s, and the flow alone on the 0.42 um grid 77 s. An earlier pair of runs on commit 4f8a5a3, before the demonstrator's deserialiser took its present order and before the constraints left out the paths from D0 through Y, gave 10, 1, 0 and 49, 12, 3, 0 violations. ``signoff run signoff/central.toml`` judges the block's DRC and LVS through its [routed] table, and ``tests/test_block.py`` holds the Metal2 tracks of the routed block to the tech LEF.
 
-The block is timed with a half-rate clock of 2 ns, four times the demonstrator's period, and the word clock is a generated clock on div2's output. ``python -m ogee.block`` times the routed netlist in OpenSTA with the project's Liberty and the PDK's at each CI corner. The wire parasitics are the flow's one extraction, used at both corners, and the PDK's typical Liberty is at 25 C. The timing run reads the PDK's own Liberty, revision 0.1.4, where the flow's repairs read the platform's copy, revision 0.1.3. The run refuses a block in which check_setup finds an unclocked register or an unconstrained endpoint. The constraints leave out the paths from D0 of a mux2_ser through Y, as the demonstrator's do (doc/demonstrator.rst, section "Timing"). On commit 15ea115 it gave these slacks.
+The block is timed with a half-rate clock of 2 ns, four times the demonstrator's period, and the word clock is a generated clock on div2's output. ``python -m ogee.block`` times the routed netlist in OpenSTA with the project's Liberty and the PDK's at each CI corner. The wire parasitics are the flow's one extraction, used at both corners, and the PDK's typical Liberty is at 25 C. The timing run reads the PDK's own Liberty, revision 0.1.4, where the flow's repairs read the platform's copy, revision 0.1.3. The run refuses a block in which check_setup finds an unclocked register or an unconstrained endpoint. The constraints leave out the paths from D0 of a mux2_ser through Y, as the demonstrator's do (doc/demonstrator.rst, section "Timing"). On commit 30617ff it gave these slacks.
 
 .. list-table::
    :header-rows: 1
