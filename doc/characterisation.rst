@@ -450,7 +450,7 @@ Workers and run time
 
 Every run is one ngspice process with one thread, in a folder of its own under ``build/characterise/CELL/CORNER``. The pool holds one worker for each core that ``nproc`` counts. A run that crashes, prints an error or a warning, or leaves a figure unprinted fails the characterisation. A bisection is allowed only the failed measures of its own trials.
 
-The characterisation of the five cells at both CI corners took 1354 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``) on commit 05c7225, against the budget of 25 minutes. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. mux2_ser takes 93 runs at each corner and its operating point. In a run of ``make lib`` on six workers, where the time of each run was read from its folder, its seven transients of edges that move Y took 42 % of its run time and its 36 glitch searches at a 2 ps step 36 %.
+The characterisation of the five cells at both CI corners took 1277 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``) on commit 7b23106, against the budget of 25 minutes, and 1324 s in such a run on commit c6770ea before the savings below. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. mux2_ser takes 93 runs at each corner and its operating point. In a run of ``make lib`` on six workers, where the time of each run was read from its folder, its seven transients of edges that move Y took 42 % of its run time and its 36 glitch searches at a 2 ps step 36 %.
 
 Three savings leave every figure as it was. A pulse-width search whose narrowest pulse already passes skips its halving, a bisection runs its failing end only where no halving failed, and a run reads only the model files of its devices. The machine's spread between runs is large, so the three cells before prbs_xor were timed on commit 288cc09 and on commit 5c0f299 at the same time, each in a clean clone under ``taskset -c`` on two cores of its own. Two such pairs gave 353 and 311 s, and 321 and 277 s, some 13 % less. In the second run on 5c0f299, the 42 delay transients took 48 % of the run time of the three cells, the 144 setup and hold searches 32 %, the 48 pulse-width searches 8 %, div2's 12 toggle searches 6 % and the remaining runs 6 %. The delay transients run at 5 ps with windows set by the largest load, and every point of them counts.
 
