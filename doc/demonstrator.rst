@@ -80,7 +80,7 @@ The last mux2_ser shows D0 while hclk is low and the D1 latched at hclk's rising
      - the bit shown while hclk was high, and the one before it
    * - retime_even
      - open while hclk is low
-     - holds sample_even's bit through the word clock's edge (design-review row R2)
+     - passes sample_even's bit on from hclk's falling edge (design-review row R2)
    * - capture0 to capture3
      - wclk, rising
      - delay_odd, delay_even, sample_odd and retime_even, four bits in serial order
@@ -90,7 +90,7 @@ Seed, model and error counter
 
 ``demo/seed`` holds one line of seven 0s and 1s, the start state of lfsr0 to lfsr6 in that order. It feeds the Icarus bench's deposit at time zero and the model, and later the ngspice run's ``.ic``. A missing, empty or garbled seed is refused, and so is a seed of all zeros, which the polynomial never leaves (design-review row R11). ``ogee/demo.py`` holds the reader, the model of the generator and its words, the reader of the simulator's waveform and the error counter.
 
-The counter samples the deserialised word 500 ps after each rising edge of wclk, half a word after the capture flip-flops move. It compares the word sampled after edge i with bits 4i - 5 to 4i - 2 of the model's stream, bit 0 being the first bit of the start state's word. This latency of five bits is fixed by the structure. Bit n is on the line in the phase of the half-rate clock that starts 500 + 250n ps after the clock starts, and at edge i, which comes 506 + 1000i ps after it, delay_odd, delay_even, sample_odd and retime_even hold bits 4i - 5 to 4i - 2. The counter leaves out the first eight words, counts every bit after them, and counts a sample that holds x or z as four errors. It fails unless the expected stream holds 64 ones in every 127 bits and at least 254 bits were compared, the specification's count.
+The counter samples the deserialised word 500 ps after each rising edge of wclk, half a word after the capture flip-flops move. It compares the word sampled after edge i with bits 4i - 5 to 4i - 2 of the model's stream, bit 0 being the first bit of the start state's word. This latency of five bits holds at the delays of the Verilog models. Bit n is on the line in the phase of the half-rate clock that starts 500 + 250n ps after the clock starts, and at edge i, which comes 506 + 1000i ps after it, delay_odd, delay_even, sample_odd and retime_even hold bits 4i - 5 to 4i - 2. The word clock's edge comes 6 ps after hclk's falling edge there, and capture1 and capture3 take bits that changed 16 to 24 ps before it, so the structure holds this latency only in a narrow window of delays (section "Margin"). The counter leaves out the first eight words, counts every bit after them, and counts a sample that holds x or z as four errors. It fails unless the expected stream holds 64 ones in every 127 bits and at least 254 bits were compared, the specification's count.
 
 A run that START starts is compared from the word after START's last word-clock edge, since the state before it is zero or unknown.
 
@@ -120,12 +120,17 @@ Icarus loopback
      - 0
      - 440
 
-The figures come from ``make demo`` on commit 2f5739c, and ``signoff run signoff/demonstrator.toml`` judges the first as its row icarus_errors on the schematic. The zeros and x runs show in Icarus what design-review rows S1 and S2 ask for, a start from all zeros and from any state by START alone.
+The figures come from ``make demo`` on commit 2f5739c, and ``signoff run signoff/demonstrator.toml`` judges the first as its row icarus_errors on the schematic. The zeros and x runs show in Icarus what design-review rows S1 and S2 ask for, a start from all zeros and from any state by START alone. The bench drives clk_p, clk_n and START directly.
+
+Margin
+------
+
+The count holds only near the models' own delays. With the half-rate phase at 225 to 255 ps all three runs count 0 errors, and from 260 ps they count 54 to 60, as they do with div2 10 ps faster or dff_tgms_x1 20 ps slower (doc/design_review.rst, finding F1). The PDK's Verilog models give the latch and the receivers no delay, and the latch's real delay of some 160 ps makes capture3 take the older bit. ``test_the_loopback_keeps_its_count_with_the_half_rate_phase_moved_by_a_tenth`` in ``tests/test_icarus.py`` runs the phases of 225 and 275 ps and fails at the second, and the pending row ``miss:demonstrator:icarus_margin`` stands for it.
 
 Timing
 ------
 
-``python -m ogee.timing`` writes the same Verilog and times it in OpenSTA with the project's Liberty and the PDK's at each CI corner, using the constraints in ``demo/demonstrator.sdc``. The half-rate clock is 500 ps, wclk is a generated clock on div2's output, and every clock is propagated through the receivers and div2. The bench drives the clock pair through sg13g2_inv_4 and START through sg13g2_buf_4, and START changes half a word after wclk's edge. The netlist has no wires yet, so each net's load is its pins alone.
+``python -m ogee.timing`` writes the same Verilog and times it in OpenSTA with the project's Liberty and the PDK's at each CI corner, using the constraints in ``demo/demonstrator.sdc``. The half-rate clock is 500 ps, wclk is a generated clock on div2's output, and every clock is propagated through the receivers and div2. The constraints take the clock pair as driven through sg13g2_inv_4 and START through sg13g2_buf_4, and START and the words as changing half a word after wclk's edge at div2's output, which comes 310 to 500 ps after the edge at the port. The run refuses a netlist in which check_setup finds an unclocked register or an unconstrained endpoint. The netlist has no wires yet, so each net's load is its pins alone.
 
 D0 of a mux2_ser reaches Y only while CK is low. Its setup to the falling CK and the arc from CK to Y time that launch, so the constraints set no path from D0 through Y. The loopback's sampling paths run from hclk through the last mux2_ser's CK to Y into the sample flip-flops (design-review row R3), and D0's hold to the rising CK of each mux2_ser is timed as a check of its own (row S3).
 
@@ -146,11 +151,13 @@ D0 of a mux2_ser reaches Y only while CK is low. Its setup to the falling CK and
      - -271.5
      - 2.55
 
-The figures come from ``make demo`` on commit 2f5739c. The hold slack does not change with the clock's period, so no rate closes both checks at either corner. The worst setup path at slow_1p08V_125C runs from wclk's rising edge through first_a's CK to Y (285 ps) into retime_a, half a half-rate period later. The worst hold path at both corners runs from delay_even on hclk's rising edge into capture1, whose word clock comes 310 ps (typical) to 500 ps (slow) after the same edge through div2. Both are the crossing between the word clock and the half-rate clock of design-review row R1.
+The figures come from ``make demo`` on commit 2f5739c, and the same constraints with the output delays and the check of commit 30617ff give them again. The hold slack does not change with the clock's period, so no rate closes both checks at either corner, and the highest rate at which setup alone closes is no working rate. The worst setup path at slow_1p08V_125C runs from wclk's rising edge through div2 (443 ps) and first_a's CK to Y (285 ps) into retime_a, one half-rate period after the launching edge at the port, the crossing from the word clock to the half-rate clock of design-review row R1. The worst hold path at both corners runs from delay_even on hclk's rising edge into capture1, whose word clock comes 310 ps (typical) to 500 ps (slow) after the same edge through div2, the deserialiser's crossing of row R2.
 
-A test compares the delays of one reported path with the Liberty tables at the path's slews and loads. On the worst setup path at slow_1p08V_125C, first_a's arc from CK rising to Y falling reads 284.9 ps in the report and 285.1 ps by interpolation in the table, where the table for Y rising gives 215.2 ps (``tests/test_timing.py``).
+The 2:4 stage relies on capture1 and capture3 taking bits launched by the same hclk edge that makes the word clock's edge, which OpenSTA times as a hold against that edge and a setup against the next. The constraints do not state that intent, so the hold slacks above are the price of the present order of capture, and capture3's hold from the latch, which OpenSTA passes by 35 ps at typ_1p20V_27C, is where the real latch takes the older bit (finding F2).
+
+A test compares the delays of one reported path with the Liberty tables at the path's slews and loads, within 1 %. On the worst setup path at slow_1p08V_125C, div2's clock-to-output reads 442.6 ps in the report and 442.5 ps by hand, and first_a's arc from CK rising to Y falling 284.9 ps in the report and 285.1 ps by interpolation in the table, where the table for Y rising gives 215.2 ps (``tests/test_timing.py``). The PDK's receivers in the clock's path and the setup time are not compared.
 
 What waits
 ----------
 
-The tiled layout, the ngspice loopback at the stated and stretch rates, and the ngspice run from all zeros stand on signoff/pending, as do the slack rows with their measured slack and failing path.
+The tiled layout, the ngspice loopback at the stated and stretch rates, and the ngspice run from all zeros stand on signoff/pending, as do the slack rows with their measured slack and failing path and the narrow margin of the Icarus count. Closing the crossings of rows R1 and R2 needs a change of the design, which is a later issue's.

@@ -31,7 +31,7 @@ Steps are numbered as in the plan's section "Order of work".
        A specification row requires its setup and hold slack to be zero or more.
      - The drive of div2: ``tests/test_div2.py`` runs the extracted div2 dividing a 2 GHz clock into 45 fF on each output at both CI corners and requires each output to reach both rails with 20 % to 80 % edges under 200 ps.
        At slow_1p08V_125C Q's edges are 154 ps rising and 128 ps falling.
-       The demonstrator's timing bench (``python -m ogee.timing``, row setup_slack and hold_slack of ``signoff run signoff/demonstrator.toml``) times the crossing with a generated clock on div2, and ``make demo`` on commit 2f5739c found it open at 4 Gb/s: setup -282.8 ps at slow_1p08V_125C into retime_a, and hold -162.6 ps (typical) and -271.5 ps (slow) into capture1 (doc/demonstrator.rst, section "Timing").
+       The demonstrator's timing bench (``python -m ogee.timing``, row setup_slack of ``signoff run signoff/demonstrator.toml``) times the crossing with a generated clock on div2, and ``make demo`` on commit 2f5739c found it open at 4 Gb/s: setup -282.8 ps at slow_1p08V_125C into retime_a (doc/demonstrator.rst, section "Timing").
        The rows stand on signoff/pending with those figures, and the change that closes them is a later issue's.
        The ngspice error count waits for the loopback.
    * - R2
@@ -40,10 +40,10 @@ Steps are numbered as in the plan's section "Order of work".
      - high
      - A latch on the opposite phase retimes stream A before the word-clock stage.
        Its phase is chosen by the same timing run as in R1.
-     - In part.
-       retime_even, a latch of the PDK open while hclk is low, holds the rising-edge stream through the word clock's edge, and the Icarus loopback (``python -m ogee.icarus``) counts 0 errors in 448 bits at 4 Gb/s with it on commit 2f5739c.
-       The timing run of R1 finds the word-clock stage's hold open at both CI corners, so the latch's phase is not yet chosen by timing.
-       The ngspice error count waits for the loopback.
+     - Not closed.
+       retime_even, a latch of the PDK open while hclk is low, stands before the word-clock stage, but the Icarus loopback counts 0 errors with or without it, and its real delay makes capture3 take the older bit (finding F2 below).
+       The timing run finds the word-clock stage's hold open at both CI corners on commit 2f5739c, -162.6 ps (typical) and -271.5 ps (slow) into capture1, under the row hold_slack.
+       The change that closes it is a later issue's, and the ngspice error count waits for the loopback.
    * - R3
      - The loopback sampling phase had not been designed.
        When samples are taken on the edges that switch the last mux2_ser, the captured bit moves by one unit interval between the two CI corners, and a counter with a fixed latency fails at one of them.
@@ -623,3 +623,70 @@ One reviewer who had no part in the work was given the requirements of the issue
      - low
      - ``block/central/config.mk`` sets the platform's density of 0.65 and the variant base.
      - The flow's settings.
+
+Findings on the demonstrator
+----------------------------
+
+One reviewer who had no part in the work was given the requirements of the issue "The demonstrator's netlist, its PRBS7 model, the Icarus loopback and the OpenSTA timing at 4 Gb/s" and the change of commits 2f5739c and 30617ff. The reviewer ran the Icarus bench on copies of the project with cell delays, the half-rate phase and the PDK's models changed, scored the saved waveforms at every latency and offset, ran the timing bench with extra reports, and fed the netlist writer wrong schematics. F1 to F5 and F7 rest on those runs, and F6 and F8 on reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The Icarus loopback's 0 errors rest on a coincidence of delays.
+       The word clock's edge comes 6 ps after hclk's falling edge, and capture1 and capture3 take bits that change 16 to 24 ps before it.
+       div2 10 ps faster, dff_tgms_x1 20 ps slower or a half-rate phase from 260 ps give 53 to 60 errors in 448 bits, and no latency or offset then gives 0.
+     - high
+     - None in this change, which the issue leaves to a later one.
+       doc/demonstrator.rst says that the latency holds only at the models' delays and gives the window.
+     - ``test_the_loopback_keeps_its_count_with_the_half_rate_phase_moved_by_a_tenth`` in ``tests/test_icarus.py``, which fails at 275 ps and stands as the pending row ``miss:demonstrator:icarus_margin``.
+   * - F2
+     - The constraints do not state that capture1 and capture3 take bits launched by the edge that makes the word clock's edge.
+       OpenSTA times capture1 as a hold against that edge, which the design relies on breaking, and passes capture3's hold from the latch by 35 ps at typ_1p20V_27C, where the latch's delay of 163 ps makes the flip-flop take the older bit.
+       The hold rows were put to R1 where they belong to the deserialiser's crossing of R2.
+     - high
+     - The hold row's pending reason and doc/demonstrator.rst now name R2 and say what the slacks mean.
+       The stage's redesign, with its intended edges stated in the constraints, is a later issue's.
+     - The pending rows ``demonstrator:spec:hold_slack*`` and ``miss:demonstrator:icarus_margin``.
+   * - F3
+     - Icarus runs the PDK's latch and inverters with no delay and the central cells with one delay each, from the tables at 80 ps and 10 fF, less exact than the margins that the count depends on.
+     - medium
+     - None in this change.
+       An SDF from OpenSTA annotated onto the bench would give each cell its load's delay, and would count the errors of F2.
+     - The pending row of F1.
+   * - F4
+     - The netlist writer wrote without complaint a net with two drivers, a net read and driven by nothing, a bus with a gap in its indexes, a bus with inputs and outputs and a port named twice.
+     - medium
+     - Each is refused.
+     - Fixed.
+       ``test_a_structure_with_a_net_wired_wrong_is_refused`` and ``test_buses_take_their_own_index_range`` in ``tests/test_netlist.py``.
+   * - F5
+     - The hand calculation compared one arc of 285 ps out of an arrival of 1285 ps, at a tolerance of 3 %, where the arc of the other edge lies 4 % away.
+     - low
+     - The report expands the clock's path, and the test compares div2's clock-to-output and first_a's arc, both within 1 %.
+       The PDK's receivers and the setup time are not compared.
+     - Fixed.
+       ``test_the_worst_setup_path_at_slow_agrees_with_the_liberty_tables`` in ``tests/test_timing.py``.
+   * - F6
+     - doc/demonstrator.rst put retime_a's capture half a half-rate period after its launch, where it is a whole one, and said that the bench drives the clock pair through inverters, which only the constraints assume.
+     - low
+     - Both sentences are mended.
+     - doc/demonstrator.rst.
+   * - F7
+     - START's input delay counts from the word clock at div2's output, which comes 310 to 500 ps after the edge at the port, so START's margin to the word clock differs by corner.
+       Its hold slack stays 598 ps, and nothing fails.
+     - low
+     - doc/demonstrator.rst says from where the delay counts.
+     - doc/demonstrator.rst.
+   * - F8
+     - The count's least number of bits was written into the bench, not read from the specification's row bits_counted, and no test held the count at that row's figure.
+     - low
+     - The bench reads the row, and a test compares 252 and 256 bits with its 254, since a count goes by words of four bits.
+     - Fixed.
+       ``test_the_count_takes_the_rows_least_bits_and_fails_one_word_short`` in ``tests/test_icarus.py``.

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,7 +25,7 @@ LATENCY = 5
 # the capture flip-flops' outputs have settled half a word after the edge
 OFFSET_PS = 500
 SETTLE = 8
-LEAST = 254
+LIMITS = ROOT / "signoff" / "demonstrator.limits.toml"
 # START rises and falls mid-word, this many words after the clock starts
 START_FROM, START_TO = 5, 8
 # a run of 120 words takes under a second
@@ -108,10 +109,10 @@ def expected(mode, seed):
     return bits[begin:], begin
 
 
-def simulate(mode, vvp, folder, seed):
+def simulate(mode, vvp, folder, seed, phase_ps=PHASE_PS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    command = [tool("vvp"), "-n", str(vvp), f"+phase_ps={PHASE_PS}", f"+words={WORDS}", f"+mode={mode}"]
+    command = [tool("vvp"), "-n", str(vvp), f"+phase_ps={phase_ps}", f"+words={WORDS}", f"+mode={mode}"]
     if mode == "seed":
         command.append(f"+seed={''.join(map(str, seed))}")
     try:
@@ -125,22 +126,31 @@ def simulate(mode, vvp, folder, seed):
     return folder / "bench.vcd"
 
 
+def least(limits=LIMITS):
+    """The bits that a count must compare, from the specification's row bits_counted."""
+    rows = [row for row in tomllib.loads(Path(limits).read_text()).get("spec", []) if row.get("name") == "bits_counted"]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), int) or rows[0]["min"] <= 0:
+        raise IcarusError(f"{limits} gives no whole count of bits in its row bits_counted")
+    return rows[0]["min"]
+
+
 def judge(mode, vcd, seed):
     changes = demo.read_vcd(vcd, ["bench.dut.wclk", "bench.word"])
     samples = demo.sample(changes["bench.dut.wclk"], changes["bench.word"], OFFSET_PS)
     bits, begin = expected(mode, seed)
-    errors, counted = demo.count(samples, bits, LATENCY + begin, SETTLE, LEAST)
+    errors, counted = demo.count(samples, bits, LATENCY + begin, SETTLE, least())
     return Count(mode, errors, counted)
 
 
-def bench(folder=FOLDER, root=ROOT, seed_file=SEED, schematic=SCHEMATIC):
-    """The error count of the seed run and of the runs from all zeros and from x that START starts."""
+def bench(folder=FOLDER, root=ROOT, seed_file=SEED, schematic=SCHEMATIC, phase_ps=PHASE_PS):
+    """The error count of the seed run and of the runs from all zeros and from x that START starts, with one
+    phase of the half-rate clock lasting phase_ps."""
     seed = demo.read_seed(seed_file)
     folder = Path(folder)
     vvp = compile_bench(folder, schematic, root)
 
     def one(mode):
-        return judge(mode, simulate(mode, vvp, folder / mode, seed), seed)
+        return judge(mode, simulate(mode, vvp, folder / mode, seed, phase_ps), seed)
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         return list(pool.map(one, ("seed", "zeros", "x")))

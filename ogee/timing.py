@@ -41,7 +41,7 @@ def script(corner, period, structure, root=ROOT):
         "report_clock_properties",
         "report_checks -path_delay max -format end -group_path_count 10",
         "report_checks -path_delay min -format end -group_path_count 10",
-        "report_checks -path_delay max -fields {slew cap input_pins} -digits 4",
+        "report_checks -path_delay max -fields {slew cap input_pins} -digits 4 -format full_clock_expanded",
         "report_checks -path_delay min -fields {slew cap input_pins} -digits 4",
         'puts "ogee_setup_slack_ns = [worst_slack -max]"',
         'puts "ogee_hold_slack_ns = [worst_slack -min]"',

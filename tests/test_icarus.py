@@ -13,7 +13,7 @@ def test_the_loopback_runs_clean_at_4_gbps_from_the_seed_zeros_and_x(tmp_path):
     assert set(counts) == {"seed", "zeros", "x"}
     for count in counts.values():
         assert count.errors == 0
-        assert count.bits >= icarus.LEAST
+        assert count.bits >= icarus.least()
 
 
 def copy_project(tmp_path):
@@ -40,6 +40,24 @@ def test_a_zero_seed_is_refused_before_any_run(tmp_path):
     with pytest.raises(demo.DemoError, match="all zero"):
         icarus.bench(tmp_path / "runs", seed_file=seed)
     assert not (tmp_path / "runs").exists()
+
+
+def test_the_count_takes_the_rows_least_bits_and_fails_one_word_short():
+    assert icarus.least() == 254
+    bits, _ = icarus.expected("seed", (1, 0, 1, 1, 0, 0, 1))
+    words = [tuple(bits[4 * i:4 * i + 4]) for i in range(len(bits) // 4)]
+    # 64 words compare 256 bits, and 63 words 252, one word short of 254
+    assert demo.count(words[:64], bits, 0, 0, icarus.least()) == (0, 256)
+    with pytest.raises(demo.DemoError, match="only 252 bits"):
+        demo.count(words[:63], bits, 0, 0, icarus.least())
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]]\nname = \"bits_counted\"\nmin = 0\n"])
+def test_limits_without_a_count_of_bits_are_refused(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(icarus.IcarusError, match="no whole count"):
+        icarus.least(limits)
 
 
 def test_start_is_high_at_three_edges_in_the_runs_it_starts():
@@ -87,3 +105,20 @@ def test_a_bench_without_its_plusargs_fails(tmp_path):
     vvp = icarus.compile_bench(tmp_path / "build")
     with pytest.raises(icarus.IcarusError, match="the bench failed"):
         icarus.simulate("nomode", vvp, tmp_path / "run", (1, 0, 1, 1, 0, 0, 1))
+
+
+MARGIN = "miss:demonstrator:icarus_margin"
+
+
+def listed(row):
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return any(line.split()[:1] == [row] for line in pending)
+
+
+@pytest.mark.xfail(listed(MARGIN), strict=True, reason=f"a listed miss, {MARGIN} in signoff/pending")
+def test_the_loopback_keeps_its_count_with_the_half_rate_phase_moved_by_a_tenth(tmp_path):
+    # A phase 10 % longer or shorter moves every delay against the clock, as
+    # cells some tens of ps faster or slower would.
+    for phase in (225, 275):
+        counts = icarus.bench(tmp_path / f"{phase}ps", phase_ps=phase)
+        assert [count.errors for count in counts] == [0, 0, 0], f"errors at a phase of {phase} ps"

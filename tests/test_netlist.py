@@ -80,6 +80,19 @@ def test_a_structure_that_does_not_fit_its_cells_is_refused(tmp_path, edit, says
         netlist.verilog(subcircuits, "pair", [], "case.cdl")
 
 
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("Xsecond y m VDD VSS", "Xsecond m a VDD VSS"), "more than one driver"),
+    (lambda text: text.replace("Xsecond y m VDD VSS", "Xsecond y n VDD VSS"), "read and driven by nothing"),
+    (lambda text: text.replace(".SUBCKT pair a y VDD VSS", ".SUBCKT pair a y a VDD VSS"), "names a port twice"),
+    (lambda text: text.replace(".SUBCKT pair a y", ".SUBCKT pair b[0] b[1]").replace("m a VDD", "m b[0] VDD")
+     .replace("Xsecond y m", "Xsecond b[1] m"), "holds both inputs and outputs"),
+])
+def test_a_structure_with_a_net_wired_wrong_is_refused(tmp_path, edit, says):
+    subcircuits = netlist.read_cdl(write(tmp_path, edit(INVERTERS)))
+    with pytest.raises(netlist.NetlistError, match=says):
+        netlist.verilog(subcircuits, "pair", [], "case.cdl")
+
+
 def test_a_subcircuit_is_laid_in_flat_and_a_shared_inner_name_is_refused(tmp_path):
     top = ".SUBCKT top in out VDD VSS\nXinner in mid VDD VSS pair\nXlast out mid VDD VSS sg13g2_inv_1\n.ENDS\n"
     subcircuits = netlist.read_cdl(write(tmp_path, top + INVERTERS))
@@ -93,7 +106,9 @@ def test_a_subcircuit_is_laid_in_flat_and_a_shared_inner_name_is_refused(tmp_pat
 
 
 def test_buses_take_their_own_index_range():
-    scalars, buses = netlist.group(["a", "q[6]", "q[3]", "q[4]", "b"])
+    scalars, buses = netlist.group(["a", "q[6]", "q[3]", "q[5]", "q[4]", "b"])
     assert scalars == ["a", "b"] and buses == {"q": (6, 3)}
     with pytest.raises(netlist.NetlistError, match="both as a bus"):
         netlist.group(["q", "q[1]"])
+    with pytest.raises(netlist.NetlistError, match="gaps"):
+        netlist.group(["y[0]", "y[2]"])

@@ -97,7 +97,7 @@ _step = re.compile(r"^\s*(?:(\d+\.\d+)\s+)?(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\
 
 
 def test_the_worst_setup_path_at_slow_agrees_with_the_liberty_tables(tmp_path):
-    # the path from the word clock through first_a into retime_a, by hand from the committed tables
+    # the path from the word clock through div2 and first_a into retime_a, by hand from the committed tables
     timing.run("slow_1p08V_125C", timing.PERIOD_NS, tmp_path)
     text = (tmp_path / "slow_1p08V_125C" / "500ps" / "timing.out").read_text()
     path = text[text.index("Path Type: max"):]
@@ -106,7 +106,8 @@ def test_the_worst_setup_path_at_slow_agrees_with_the_liberty_tables(tmp_path):
     lib = liberty.read(ROOT / "lib" / "ogee_central_slow_1p08V_125C.lib")
     checked = 0
     for into, out in zip(steps, steps[1:]):
-        if into.group(6) != out.group(6) or out.group(1) is None:
+        # the project's cells only; the PDK's inverters in the clock path are the PDK's figures
+        if into.group(6) != out.group(6) or out.group(1) is None or not lib.find("cell", out.group(8)):
             continue
         cell = lib.one("cell", out.group(8))
         arcs = [group for group in cell.one("pin", out.group(7)).find("timing")
@@ -116,6 +117,7 @@ def test_the_worst_setup_path_at_slow_agrees_with_the_liberty_tables(tmp_path):
         table = arcs[0].one("cell_rise" if out.group(5) == "^" else "cell_fall")
         template = lib.one("lu_table_template", table.name)
         by_hand = lookup(table, template, float(into.group(2)), float(out.group(1)))
-        assert float(out.group(3)) == pytest.approx(by_hand, rel=0.03)
+        assert float(out.group(3)) == pytest.approx(by_hand, rel=0.01)
         checked += 1
-    assert checked >= 1
+    # div2's clock-to-output in the word clock's path and first_a's select to Y
+    assert checked == 2
