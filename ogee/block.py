@@ -105,15 +105,19 @@ def read(text, corner, where="sta"):
     return Timing(corner, found["setup_slack_ns"], found["hold_slack_ns"], found["period_ns"])
 
 
-def run(corner, results=RESULTS, root=ROOT, folder=None):
-    sta = shutil.which("sta")
-    if sta is None:
+def sta(folder, commands):
+    """Runs OpenSTA on the commands in the folder, and gives its printed text and the file that holds it.
+
+    OpenSTA reports a problem as a line that starts with Error or Warning,
+    which fails the run like a non-zero exit."""
+    program = shutil.which("sta")
+    if program is None:
         raise BlockError("sta is not on PATH")
-    folder = Path(folder or WORK / "timing") / corner
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "timing.tcl").write_text(script(corner, results, root))
+    (folder / "timing.tcl").write_text(commands)
     try:
-        done = subprocess.run([sta, "-no_init", "-exit", "timing.tcl"], cwd=folder, capture_output=True,
+        done = subprocess.run([program, "-no_init", "-exit", "timing.tcl"], cwd=folder, capture_output=True,
                               text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise BlockError(f"{folder}: sta did not finish within {TIMEOUT} s") from None
@@ -122,10 +126,14 @@ def run(corner, results=RESULTS, root=ROOT, folder=None):
     where = str(folder / "timing.out")
     if done.returncode != 0:
         raise BlockError(f"{where}: sta exited {done.returncode}")
-    # OpenSTA reports a problem as an error or warning line with a code
     for line in text.splitlines():
         if re.match(r"^(Error|Warning)\b", line):
             raise BlockError(f"{where}: {line.strip()}")
+    return text, where
+
+
+def run(corner, results=RESULTS, root=ROOT, folder=None):
+    text, where = sta(Path(folder or WORK / "timing") / corner, script(corner, results, root))
     return read(text, corner, where)
 
 

@@ -1,8 +1,5 @@
 import argparse
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 from ogee import block, kit, netlist
@@ -56,26 +53,8 @@ def structure(folder, schematic=SCHEMATIC, root=ROOT):
 
 
 def run(corner, period=PERIOD_NS, folder=FOLDER, root=ROOT, verilog=None):
-    sta = shutil.which("sta")
-    if sta is None:
-        raise TimingError("sta is not on PATH")
     verilog = verilog or structure(folder, root=root)
-    folder = Path(folder) / corner / f"{period * 1000:.0f}ps"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "timing.tcl").write_text(script(corner, period, verilog, root))
-    try:
-        done = subprocess.run([sta, "-no_init", "-exit", "timing.tcl"], cwd=folder, capture_output=True, text=True,
-                              timeout=block.TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise TimingError(f"{folder}: sta did not finish within {block.TIMEOUT} s") from None
-    text = done.stdout + done.stderr
-    (folder / "timing.out").write_text(text)
-    where = str(folder / "timing.out")
-    if done.returncode != 0:
-        raise TimingError(f"{where}: sta exited {done.returncode}")
-    for line in text.splitlines():
-        if re.match(r"^(Error|Warning)\b", line):
-            raise TimingError(f"{where}: {line.strip()}")
+    text, where = block.sta(Path(folder) / corner / f"{period * 1000:.0f}ps", script(corner, period, verilog, root))
     found = block.read(text, corner, where)
     if abs(found.period - period) > 1e-9:
         raise TimingError(f"{where}: the clock's period is {found.period} ns, not the {period} ns that was set")

@@ -72,7 +72,7 @@ def test_a_demonstrator_with_an_unclocked_stage_fails_its_timing(tmp_path):
     assert unclocked != text
     sdc.write_text(unclocked)
     verilog = timing.structure(tmp_path / "runs", root / "demo" / "demonstrator.cdl")
-    with pytest.raises(timing.TimingError, match="Warning"):
+    with pytest.raises(block.BlockError, match="Warning"):
         timing.run("typ_1p20V_27C", timing.PERIOD_NS, tmp_path / "runs", root, verilog)
 
 
