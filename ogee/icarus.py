@@ -19,8 +19,9 @@ FOLDER = ROOT / "build" / "demo" / "icarus"
 # one phase of the half-rate clock at 4 Gb/s
 PHASE_PS = 250
 WORDS = 120
-# The word captured at word-clock edge i holds serial bits 4i - 5 to 4i - 2,
-# bit 0 being the first bit of the start state's word (doc/demonstrator.rst).
+# At the models' delays the word captured at word-clock edge i holds serial
+# bits 4i - 5 to 4i - 2, bit 0 being the first bit of the start state's word
+# (doc/demonstrator.rst).
 LATENCY = 5
 # the capture flip-flops' outputs have settled half a word after the edge
 OFFSET_PS = 500
@@ -152,8 +153,9 @@ def bench(folder=FOLDER, root=ROOT, seed_file=SEED, schematic=SCHEMATIC, phase_p
     def one(mode):
         return judge(mode, simulate(mode, vvp, folder / mode, seed, phase_ps), seed)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        return list(pool.map(one, ("seed", "zeros", "x")))
+    modes = ("seed", "zeros", "x")
+    with ThreadPoolExecutor(max_workers=min(len(modes), len(os.sched_getaffinity(0)))) as pool:
+        return list(pool.map(one, modes))
 
 
 def main(argv=None):
