@@ -2,7 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from ogee import spice
+from ogee import running, spice
+from ogee.divider import Divider
+from ogee.liberty import LibertyError
+from ogee.running import Found, RunningError
+from ogee.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "central.limits.toml"
@@ -51,3 +55,115 @@ def test_div2_drives_the_word_clock_net(tmp_path, corner_name):
     assert found["q_rise_50"] > found["qb_fall_50"] and found["q_fall_50"] > found["qb_rise_50"]
     print(f"{corner.name} Q after QB: {(found['q_rise_50'] - found['qb_fall_50']) * 1e12:.0f} ps rising, "
           f"{(found['q_fall_50'] - found['qb_rise_50']) * 1e12:.0f} ps falling")
+
+
+# div2 running from time zero against its Liberty
+
+MISS = "miss:characterise:div2_running"
+TYPICAL_LIB = ROOT / "lib" / "ogee_central_typ_1p20V_27C.lib"
+
+
+def listed(row):
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return any(line.split()[:1] == [row] for line in pending)
+
+
+@pytest.mark.xfail(listed(MISS), strict=True, reason=f"a listed miss, {MISS} in signoff/pending")
+def test_running_divider_meets_its_liberty_at_both_corners(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make, which extracts it"
+    found = running.compare(folder=tmp_path)
+    print(running.report(found))
+    assert len(found) == 2 * len(running.POINTS) * 8
+    assert all(each.met for each in found), [each for each in found if not each.met]
+
+
+def entry(running_ps, written_ps):
+    return Found("typ_1p20V_27C", 0.01, 0.001, "Q", "cell_rise", running_ps * 1e-12, written_ps * 1e-12)
+
+
+@pytest.mark.parametrize("running_ps, met", [(209.9, True), (210.1, False), (190.1, True), (189.9, False)])
+def test_a_running_delay_meets_the_table_within_five_percent(running_ps, met):
+    assert entry(running_ps, 200).met == met
+
+
+@pytest.mark.parametrize("running_ps, met", [(21.9, True), (22.1, False), (18.1, True), (17.9, False)])
+def test_a_short_time_meets_the_table_within_two_picoseconds(running_ps, met):
+    assert entry(running_ps, 20).met == met
+
+
+def test_the_report_marks_only_the_entries_outside():
+    lines = running.report([entry(215, 200), entry(205, 200)]).splitlines()
+    assert lines[1].endswith("outside") and not lines[2].endswith("outside")
+
+
+def test_a_table_entry_is_read_at_its_grid_point():
+    # the first row and column, and the fourth of each
+    assert running.written(TYPICAL_LIB, "div2", "Q", "cell_rise", 0.01, 0.001) == pytest.approx(0.207332e-9, rel=1e-3)
+    assert running.written(TYPICAL_LIB, "div2", "QB", "fall_transition", 0.08, 0.01) > 0
+
+
+@pytest.mark.parametrize("slew, load", [(0.03, 0.001), (0.01, 0.003)])
+def test_a_point_off_the_grid_is_refused(slew, load):
+    with pytest.raises(LibertyError, match="without"):
+        running.written(TYPICAL_LIB, "div2", "Q", "cell_rise", slew, load)
+
+
+def test_a_missing_or_garbled_liberty_is_refused(tmp_path):
+    with pytest.raises(LibertyError, match="does not exist"):
+        running.written(tmp_path / "none.lib", "div2", "Q", "cell_rise", 0.01, 0.001)
+    cut = tmp_path / "cut.lib"
+    cut.write_text(TYPICAL_LIB.read_text()[:5000])
+    with pytest.raises(LibertyError):
+        running.written(cut, "div2", "Q", "cell_rise", 0.01, 0.001)
+
+
+def test_a_pin_without_a_rising_edge_arc_is_refused():
+    with pytest.raises(LibertyError, match="0 rising_edge arcs"):
+        running.written(TYPICAL_LIB, "div2", "CLK", "cell_rise", 0.01, 0.001)
+
+
+def measured(**changes):
+    """What ngspice would print for a divider that toggles cleanly at 1.2 V."""
+    values = {}
+    for tag, start, end in (("q_rise", 0.0, 1.2), ("qb_rise", 1.2, 0.0), ("q_fall", 1.2, 0.0), ("qb_fall", 0.0, 1.2)):
+        at = running.edge(running.MEASURED[tag.split("_")[1]])
+        values.update({f"t_{tag}": at + 200e-12, f"a_{tag}": at + 190e-12, f"b_{tag}": at + 210e-12,
+                       f"v0_{tag}": start, f"v1_{tag}": end})
+    values.update(changes)
+    return values
+
+
+def test_clean_edges_are_read_as_delay_and_slew():
+    corner = spice.corner(running.LIMITS, "typ_1p20V_27C")
+    found = running.read_running(measured(), Divider("div2"), corner, 0.01)
+    assert found[("Q", "cell_rise")] == pytest.approx(200e-12)
+    assert found[("QB", "fall_transition")] == pytest.approx(20e-12)
+    assert len(found) == 8
+
+
+@pytest.mark.parametrize("changes, message", [({"v0_q_rise": 0.2}, "before rising clock edge 2"),
+                                              ({"v1_qb_fall": 1.0}, "after rising clock edge 3"),
+                                              ({"t_q_fall": running.edge(3) - 1e-12}, "not positive")])
+def test_an_output_off_its_rail_or_ahead_of_the_clock_is_refused(changes, message):
+    corner = spice.corner(running.LIMITS, "typ_1p20V_27C")
+    with pytest.raises(RunningError, match=message):
+        running.read_running(measured(**changes), Divider("div2"), corner, 0.01)
+
+
+def test_a_clock_slew_too_slow_for_the_period_is_refused():
+    with pytest.raises(RunningError, match="does not fit"):
+        running.clock_source(1.2, 0.64)
+
+
+def test_a_missing_netlist_or_one_without_the_state_net_is_refused(tmp_path):
+    with pytest.raises(SpiceError, match="does not exist"):
+        running.compare(netlist=tmp_path / "none.spice", folder=tmp_path / "runs")
+    plain = tmp_path / "div2.spice"
+    plain.write_text(".subckt div2 CLK Q QB VDD VSS\nr1 Q state 1k\nr2 state QB 1k\n.ends\n")
+    with pytest.raises(SpiceError, match="has no net qn"):
+        running.compare(netlist=plain, folder=tmp_path / "runs")
+
+
+def test_the_command_fails_where_a_liberty_is_missing(tmp_path, capsys):
+    assert running.main(["--corner", "typ_1p20V_27C", "--lib", str(tmp_path)]) == 2
+    assert "does not exist" in capsys.readouterr().err
