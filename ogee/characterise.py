@@ -286,15 +286,16 @@ class Search:
     floor: float = None
 
 
-def opening(vdd):
-    """A fast rising clock edge that captures the data's first level, and the falling edge after it.
+def opening(vdd, start=0.0):
+    """A fast rising clock edge that captures the data's first level, and the falling edge after it,
+    with the clock low from start.
 
     The edges that only set the state up are fast whatever slew is measured."""
     fast = ramp(SLEWS[0])
     settle = SETTLE["constraint"]
-    first = 0.2e-9 + LEAD + fast / 2
+    first = start + 0.2e-9 + LEAD + fast / 2
     fall = first + fast / 2 + settle
-    clock = [(0, 0), (first - fast / 2, 0), (first + fast / 2, vdd), (fall - fast / 2, vdd), (fall + fast / 2, 0)]
+    clock = [(start, 0), (first - fast / 2, 0), (first + fast / 2, vdd), (fall - fast / 2, vdd), (fall + fast / 2, 0)]
     return clock, fall + fast / 2
 
 

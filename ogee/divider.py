@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 from ogee import spice, storage
 from ogee.characterise import (
-    CAPACITANCE_SLEW, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, Copy, LOADS, NS, PF, PUSHOUT, Result, SETTLE, SETTLED_AT,
-    SLEWS, TMAX, TOLERANCE, Timeline, crossing, deck, finer, instance, internal_nets, levels_at_rest, opening,
-    operating_powers, ramp, sense, settled, supply_powers, write_clock, write_output)
+    CAPACITANCE_SLEW, CONSTRAINT_LOAD, CONSTRAINT_SLEWS, Copy, LEAD, LOADS, NS, PF, PUSHOUT, Result, SETTLE,
+    SETTLED_AT, SLEWS, TMAX, TOLERANCE, Timeline, crossing, deck, finer, instance, internal_nets, levels_at_rest,
+    opening, operating_powers, ramp, sense, settled, supply_powers, write_clock, write_output)
 from ogee.spice import Job, Moving, SpiceError
 
 
@@ -13,7 +13,8 @@ class Divider:
     """A divide-by-two that toggles on the rising clock edge, with true and complement outputs.
 
     It has no reset. state_net is the internal net that is high in state 0,
-    where the output is low, and every deck starts each copy there."""
+    where the output is low, and every deck starts each copy there and clocks
+    it through RUNNING_CYCLES before any measured edge."""
     name: str
     clock: str = "CLK"
     output: str = "Q"
@@ -38,6 +39,26 @@ class Divider:
         return (self.clock, self.output)
 
 
+# Full clock cycles before any measured edge. state_net floats while the
+# clock is low, and in a running divider the precharge of the stage before it
+# lifts it above the supply, where .ic holds it at the supply; the first edge
+# after .ic comes 13 ps (typ_1p20V_27C) to 26 ps (slow_1p08V_125C) early.
+RUNNING_CYCLES = 2
+
+
+def running_start(vdd):
+    """Fast clock cycles from time zero that leave a copy in the state it started in, as clock points,
+    and the time from which the clock is free."""
+    fast = ramp(SLEWS[0])
+    settle = SETTLE["constraint"]
+    points, at = [(0, 0)], 0.2e-9 + LEAD
+    for _ in range(RUNNING_CYCLES):
+        for level in (1, 0):
+            points += [(at, (1 - level) * vdd), (at + fast, level * vdd)]
+            at += fast + settle
+    return points, at
+
+
 def state_check(cell, netlist):
     if cell.state_net.lower() not in {net.lower() for net in internal_nets(netlist, cell.name)}:
         raise SpiceError(f"{netlist}: {cell.name} has no net {cell.state_net}, "
@@ -52,11 +73,15 @@ def divider_arc_job(cell, corner, netlist, ports, slew, folder, step=TMAX):
     """Both clock edges in both states at one clock slew, a copy of the divider for each load.
 
     Each copy has its own clock source, so that the first copy's gives the
-    clock pin's charge at the least load. The first rising edge toggles Q up
-    and the second down."""
+    clock pin's charge at the least load. After RUNNING_CYCLES cycles in the
+    same windows, the next rising edge toggles Q up and the one after it
+    down."""
     vdd = corner.vdd
     full = ramp(slew)
     line = Timeline(vdd, full, {cell.clock: 0})
+    for _ in range(RUNNING_CYCLES):
+        line.add(cell.clock, 1, full + SETTLE["arc"])
+        line.add(cell.clock, 0, full + SETTLE["pin"])
     plan = {"rise": line.add(cell.clock, 1, full + SETTLE["arc"]),
             "clock_fall_q1": line.add(cell.clock, 0, full + SETTLE["pin"]),
             "fall": line.add(cell.clock, 1, full + SETTLE["arc"]),
@@ -199,17 +224,20 @@ def toggle_search(vdd, clock_full, phase):
     """A clock pulse of width `shift`, high or low, measured at 50 %.
 
     The copy from state 0 toggles up on the pulse and the copy from state 1
-    down. Fast edges before the pulse lead each copy to its state, with the
-    clock low before a high pulse and high before a low one."""
+    down. Fast edges before the pulse run both copies and then lead each to
+    its state, with the clock low before a high pulse and high before a low
+    one."""
     settle = SETTLE["constraint"]
     fast = ramp(SLEWS[0])
     wide = clock_full + settle
-    setup, free = opening(vdd)
+    running, begin = running_start(vdd)
+    setup, free = opening(vdd, begin)
+    setup = running + setup
     if phase == "high":
         edge = free + settle + clock_full / 2
         pulse = [(edge - clock_full / 2, 0), (edge + clock_full / 2, vdd),
                  (Moving(edge - clock_full / 2, 1), vdd), (Moving(edge + clock_full / 2, 1), 0)]
-        clocks = {0: [(0, 0)] + pulse, 1: setup + pulse}
+        clocks = {0: running + pulse, 1: setup + pulse}
         origin, after = f"{edge:.9g}", edge - clock_full / 2
         stop = edge + wide + clock_full / 2 + settle
     else:
@@ -218,7 +246,7 @@ def toggle_search(vdd, clock_full, phase):
         fall = rise + fast / 2 + settle + clock_full / 2
         pulse = [(fall - clock_full / 2, vdd), (fall + clock_full / 2, 0),
                  (Moving(fall - clock_full / 2, 1), 0), (Moving(fall + clock_full / 2, 1), vdd)]
-        clocks = {0: setup + again + pulse, 1: [(0, 0)] + again + pulse}
+        clocks = {0: setup + again + pulse, 1: running + again + pulse}
         origin, after = f"({fall:.9g} + $trial)", fall
         stop = fall + wide + clock_full / 2 + settle
     floor = clock_full + TOLERANCE

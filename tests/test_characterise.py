@@ -515,6 +515,25 @@ def test_toggle_searches_lead_each_copy_to_its_state(slew, phase):
         assert points[-1][1] == (1.2 if phase == "low" else 0)
 
 
+def falls_before(points, time):
+    ends = [t.at(0.0) if isinstance(t, spice.Moving) else t for t, _ in points]
+    return sum(1 for k in range(1, len(points)) if points[k][1] < points[k - 1][1] and ends[k] <= time)
+
+
+@pytest.mark.parametrize("phase", ["high", "low"])
+def test_toggle_searches_run_both_copies_two_full_cycles_first(phase):
+    search = divider.toggle_search(1.2, characterise.ramp(0.08), phase)
+    for points in search.clocks.values():
+        assert rises_before(points, search.after) >= 2 and falls_before(points, search.after) >= 2
+
+
+def test_divider_arcs_measure_after_two_full_cycles(tmp_path):
+    job, plan = divider_arcs(tmp_path)
+    clock = [float(v) for v in re.search(r"vclk0 clk0 0 pwl\(([^)]*)\)", job.deck).group(1).split()]
+    points = list(zip(clock[0::2], clock[1::2]))
+    assert rises_before(points, plan["rise"].start) == 2 and falls_before(points, plan["rise"].start) == 2
+
+
 def test_toggle_job_starts_both_copies_in_state_0_and_moves_both_clocks(tmp_path):
     search = divider.toggle_search(1.2, characterise.ramp(0.08), "low")
     job = divider.toggle_job(DIVIDER, TYPICAL, tmp_path / "div2.spice", DIVIDER_PORTS, search, "toggle", tmp_path)

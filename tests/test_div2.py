@@ -60,7 +60,7 @@ def test_div2_drives_the_word_clock_net(tmp_path, corner_name):
 # div2 running from time zero against its Liberty
 
 MISS = "miss:characterise:div2_running"
-TYPICAL_LIB = ROOT / "lib" / "ogee_central_typ_1p20V_27C.lib"
+CASE = ROOT / "tests" / "cases" / "running_divider.lib"
 
 
 def listed(row):
@@ -97,29 +97,42 @@ def test_the_report_marks_only_the_entries_outside():
 
 
 def test_a_table_entry_is_read_at_its_grid_point():
-    # the first row and column, and the fourth of each
-    assert running.written(TYPICAL_LIB, "div2", "Q", "cell_rise", 0.01, 0.001) == pytest.approx(0.207332e-9, rel=1e-3)
-    assert running.written(TYPICAL_LIB, "div2", "QB", "fall_transition", 0.08, 0.01) > 0
+    # slew picks the row and load the column
+    assert running.written(CASE, "div2", "Q", "cell_rise", 0.08, 0.001) == pytest.approx(0.25e-9)
+    assert running.written(CASE, "div2", "Q", "cell_rise", 0.01, 0.01) == pytest.approx(0.21e-9)
+
+
+def test_an_index_of_the_table_itself_comes_before_its_templates():
+    assert running.written(CASE, "div2", "Q", "cell_fall", 0.02, 0.1) == pytest.approx(0.34e-9)
+    with pytest.raises(LibertyError, match="without 0.08"):
+        running.written(CASE, "div2", "Q", "cell_fall", 0.08, 0.1)
 
 
 @pytest.mark.parametrize("slew, load", [(0.03, 0.001), (0.01, 0.003)])
 def test_a_point_off_the_grid_is_refused(slew, load):
     with pytest.raises(LibertyError, match="without"):
-        running.written(TYPICAL_LIB, "div2", "Q", "cell_rise", slew, load)
+        running.written(CASE, "div2", "Q", "cell_rise", slew, load)
+
+
+def test_a_table_whose_template_is_missing_is_refused():
+    with pytest.raises(LibertyError, match="defined 0 times"):
+        running.written(CASE, "div2", "Q", "rise_transition", 0.01, 0.001)
 
 
 def test_a_missing_or_garbled_liberty_is_refused(tmp_path):
     with pytest.raises(LibertyError, match="does not exist"):
         running.written(tmp_path / "none.lib", "div2", "Q", "cell_rise", 0.01, 0.001)
     cut = tmp_path / "cut.lib"
-    cut.write_text(TYPICAL_LIB.read_text()[:5000])
+    cut.write_text(CASE.read_text()[:600])
     with pytest.raises(LibertyError):
         running.written(cut, "div2", "Q", "cell_rise", 0.01, 0.001)
 
 
-def test_a_pin_without_a_rising_edge_arc_is_refused():
+def test_a_pin_without_a_rising_edge_arc_or_a_missing_table_is_refused():
     with pytest.raises(LibertyError, match="0 rising_edge arcs"):
-        running.written(TYPICAL_LIB, "div2", "CLK", "cell_rise", 0.01, 0.001)
+        running.written(CASE, "div2", "CLK", "cell_rise", 0.01, 0.001)
+    with pytest.raises(LibertyError, match="0 fall_transition groups"):
+        running.written(CASE, "div2", "Q", "fall_transition", 0.01, 0.001)
 
 
 def measured(**changes):
