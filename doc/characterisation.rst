@@ -83,9 +83,11 @@ A transient leads one copy of the cell into each of the eight states of CLK, D a
 Divider
 -------
 
-div2 has no data input, so it has no setup or hold. Every copy in every run starts in state 0, with ``.ic`` setting its qn to VDD, and each measured clock edge follows from that start. One transient for each clock slew carries a copy for each load, with both outputs of a copy loaded alike. Its first rising edge takes Q up and QB down and its second the reverse, which gives the delay and slew tables of both outputs. Each rising edge switches both outputs, so its internal energy is written half on each output's table and the clock's rising entry is zero. The clock's falling edge moves neither output, and its energy is the clock pin's falling entry. The pin capacitance of CLK is the charge of its source over each edge of the least load's copy.
+div2 has no data input, so it has no setup or hold. Every copy in every run starts in state 0, with ``.ic`` setting its qn to VDD, and is clocked through two full cycles before any measured edge. qn floats while CLK is low, and in a running divider the precharge of y lifts it above VDD before each edge that takes Q up, so the first edge after ``.ic`` is not one that the divider repeats. One transient for each clock slew carries a copy for each load, with both outputs of a copy loaded alike. After the two cycles, which run at the measured slew in the same windows, the next rising edge takes Q up and QB down and the one after it the reverse, which gives the delay and slew tables of both outputs. Each rising edge switches both outputs, so its internal energy is written half on each output's table and the clock's rising entry is zero. The clock's falling edge moves neither output, and its energy is the clock pin's falling entry. The pin capacitance of CLK is the charge of its source over each edge of the least load's copy.
 
-The minimum pulse widths come from a bisection on two copies, one toggling up from state 0 and one down from state 1. A trial passes where both copies toggle, with clock-to-output within 5 % of its value after a wide pulse. The leakage states are CLK low or high with each state, reached by the rising edges that lead to it.
+The minimum pulse widths come from a bisection on two copies, one toggling up from state 0 and one down from state 1, each clocked through two full cycles of fast edges first. A trial passes where both copies toggle, with clock-to-output within 5 % of its value after a wide pulse. The leakage states are CLK low or high with each state, reached by the rising edges that lead to it.
+
+``python -m ogee.running`` checks the tables against a divider that runs from time zero. It clocks the extracted div2 at a period of 2 ns and 50 % duty, and measures every output's delay and slew at the third and fourth rising edges, at 10 ps and 1 fF and at 80 ps and 10 fF, with both outputs loaded alike. Each must lie within 5 % of the committed table's value or 2 ps, whichever is larger, at both CI corners. ``tests/test_div2.py`` runs it in CI. On commit dc9c57e every entry lay within 0.7 ps of its table. signoff's arcs check starts div2 from its ``start`` state, and at the points it chose its ngspice delay of a rising Q lay 14 ps (typical) and 19 ps (slow) below the table, within its 5 %.
 
 Combinational cells
 -------------------

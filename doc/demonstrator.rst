@@ -125,12 +125,12 @@ The figures come from ``make demo`` on commit 2f5739c, and ``signoff run signoff
 Margin
 ------
 
-The count holds only near the models' own delays. With the half-rate phase at 225 to 255 ps all three runs count 0 errors, and from 260 ps they count 54 to 60, as they do with div2 10 ps faster or dff_tgms_x1 20 ps slower (doc/design_review.rst, finding F1). The PDK's Verilog models give the latch and the receivers no delay, and the latch's real delay of some 160 ps makes capture3 take the older bit. ``test_the_loopback_keeps_its_count_with_the_half_rate_phase_moved_by_a_tenth`` in ``tests/test_icarus.py`` runs the phases of 225 and 275 ps and fails at the second, and the pending row ``miss:demonstrator:icarus_margin`` stands for it.
+The count holds only near the models' own delays. At the half-rate phase of 250 ps the word clock's edge comes 19 ps after hclk's falling edge, where retime_even passes the bit that capture3 takes, and 29 to 37 ps after the bit that capture1 takes changes. With the half-rate phase at 225 to 265 ps all three runs count 0 errors, and from 270 ps they count 54 to 60, as they do with div2 20 ps faster or dff_tgms_x1 30 ps slower (doc/design_review.rst, finding F1). The PDK's Verilog models give the latch and the receivers no delay, and the latch's real delay of some 160 ps makes capture3 take the older bit. ``test_the_loopback_keeps_its_count_with_the_half_rate_phase_moved_by_a_tenth`` in ``tests/test_icarus.py`` runs the phases of 225 and 275 ps and fails at the second, and the pending row ``miss:demonstrator:icarus_margin`` stands for it.
 
 Timing
 ------
 
-``python -m ogee.timing`` writes the same Verilog and times it in OpenSTA with the project's Liberty and the PDK's at each CI corner, using the constraints in ``demo/demonstrator.sdc``. The half-rate clock is 500 ps, wclk is a generated clock on div2's output, and every clock is propagated through the receivers and div2. The constraints take the clock pair as driven through sg13g2_inv_4 and START through sg13g2_buf_4, and START and the words as changing half a word after wclk's edge at div2's output, which comes 310 to 500 ps after the edge at the port. The run refuses a netlist in which check_setup finds an unclocked register or an unconstrained endpoint. The netlist has no wires yet, so each net's load is its pins alone.
+``python -m ogee.timing`` writes the same Verilog and times it in OpenSTA with the project's Liberty and the PDK's at each CI corner, using the constraints in ``demo/demonstrator.sdc``. The half-rate clock is 500 ps, wclk is a generated clock on div2's output, and every clock is propagated through the receivers and div2. The constraints take the clock pair as driven through sg13g2_inv_4 and START through sg13g2_buf_4, and START and the words as changing half a word after wclk's edge at div2's output, which comes 325 to 526 ps after the edge at the port. The run refuses a netlist in which check_setup finds an unclocked register or an unconstrained endpoint. The netlist has no wires yet, so each net's load is its pins alone.
 
 D0 of a mux2_ser reaches Y only while CK is low. Its setup to the falling CK and the arc from CK to Y time that launch, so the constraints set no path from D0 through Y. The loopback's sampling paths run from hclk through the last mux2_ser's CK to Y into the sample flip-flops (design-review row R3), and D0's hold to the rising CK of each mux2_ser is timed as a check of its own (row S3).
 
@@ -143,19 +143,19 @@ D0 of a mux2_ser reaches Y only while CK is low. Its setup to the falling CK and
      - Worst hold slack (ps)
      - Highest serial rate at which setup closes (Gb/s)
    * - typ_1p20V_27C
-     - 19.4
-     - -162.6
-     - 4.16
+     - 5.3
+     - -176.6
+     - 4.04
    * - slow_1p08V_125C
-     - -282.8
-     - -271.5
-     - 2.55
+     - -309.0
+     - -297.7
+     - 2.47
 
-The figures come from ``make demo`` on commit 2f5739c, and the same constraints with the output delays and the check of commit 30617ff give them again. The hold slack does not change with the clock's period, so no rate closes both checks at either corner, and the highest rate at which setup alone closes is no working rate. The worst setup path at slow_1p08V_125C runs from wclk's rising edge through div2 (443 ps) and first_a's CK to Y (285 ps) into retime_a, one half-rate period after the launching edge at the port, the crossing from the word clock to the half-rate clock of design-review row R1. The worst hold path at both corners runs from delay_even on hclk's rising edge into capture1, whose word clock comes 310 ps (typical) to 500 ps (slow) after the same edge through div2, the deserialiser's crossing of row R2.
+The figures come from ``make demo`` on commit dc9c57e. The hold slack does not change with the clock's period, so no rate closes both checks at either corner, and the highest rate at which setup alone closes is no working rate. The worst setup path at slow_1p08V_125C runs from wclk's rising edge through div2 (469 ps) and first_a's CK to Y (285 ps) into retime_a, one half-rate period after the launching edge at the port, the crossing from the word clock to the half-rate clock of design-review row R1. The worst hold path at both corners runs from delay_even on hclk's rising edge into capture1, whose word clock comes 325 ps (typical) to 526 ps (slow) after the same edge through div2, the deserialiser's crossing of row R2.
 
-The 2:4 stage relies on capture1 and capture3 taking bits launched by the same hclk edge that makes the word clock's edge, which OpenSTA times as a hold against that edge and a setup against the next. The constraints do not state that intent, so the hold slacks above are the price of the present order of capture, and capture3's hold from the latch, which OpenSTA passes by 35 ps at typ_1p20V_27C, is where the real latch takes the older bit (finding F2).
+The 2:4 stage relies on capture1 and capture3 taking bits launched by the same hclk edge that makes the word clock's edge, which OpenSTA times as a hold against that edge and a setup against the next. The constraints do not state that intent, so the hold slacks above are the price of the present order of capture, and capture3's hold from the latch, which OpenSTA passes by 21 ps at typ_1p20V_27C, is where the real latch takes the older bit (finding F2).
 
-A test compares the delays of one reported path with the Liberty tables at the path's slews and loads, within 1 %. On the worst setup path at slow_1p08V_125C, div2's clock-to-output reads 442.6 ps in the report and 442.5 ps by hand, and first_a's arc from CK rising to Y falling 284.9 ps in the report and 285.1 ps by interpolation in the table, where the table for Y rising gives 215.2 ps (``tests/test_timing.py``). The PDK's receivers in the clock's path and the setup time are not compared.
+A test compares the delays of one reported path with the Liberty tables at the path's slews and loads, within 1 %. On the worst setup path at slow_1p08V_125C, div2's clock-to-output reads 468.9 ps in the report and 468.8 ps by hand, and first_a's arc from CK rising to Y falling 284.9 ps in the report and 285.1 ps by interpolation in the table, where the table for Y rising gives 215.2 ps (``tests/test_timing.py``). The PDK's receivers in the clock's path and the setup time are not compared.
 
 What waits
 ----------

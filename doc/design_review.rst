@@ -31,8 +31,8 @@ Steps are numbered as in the plan's section "Order of work".
        A specification row requires its setup and hold slack to be zero or more.
      - The drive of div2: ``tests/test_div2.py`` runs the extracted div2 dividing a 2 GHz clock into 45 fF on each output at both CI corners and requires each output to reach both rails with 20 % to 80 % edges under 200 ps.
        At slow_1p08V_125C Q's edges are 154 ps rising and 128 ps falling.
-       The demonstrator's timing bench (``python -m ogee.timing``, row setup_slack of ``signoff run signoff/demonstrator.toml``) times the crossing with a generated clock on div2, and ``make demo`` on commit 2f5739c found it open at 4 Gb/s: setup -282.8 ps at slow_1p08V_125C into retime_a (doc/demonstrator.rst, section "Timing").
-       The rows stand on signoff/pending with those figures, and the change that closes them is a later issue's.
+       The demonstrator's timing bench (``python -m ogee.timing``, row setup_slack of ``signoff run signoff/demonstrator.toml``) times the crossing with a generated clock on div2 and finds it open at 4 Gb/s at slow_1p08V_125C into retime_a (doc/demonstrator.rst, section "Timing").
+       The rows stand on signoff/pending with their figures, and the change that closes them is a later issue's.
        The ngspice error count waits for the loopback.
    * - R2
      - The word-clock stage of the deserialiser samples stream A while it changes.
@@ -42,7 +42,7 @@ Steps are numbered as in the plan's section "Order of work".
        Its phase is chosen by the same timing run as in R1.
      - Not closed.
        retime_even, a latch of the PDK open while hclk is low, stands before the word-clock stage, but the Icarus loopback counts 0 errors with or without it, and its real delay makes capture3 take the older bit (finding F2 below).
-       The timing run finds the word-clock stage's hold open at both CI corners on commit 2f5739c, -162.6 ps (typical) and -271.5 ps (slow) into capture1, under the row hold_slack.
+       The timing run finds the word-clock stage's hold open into capture1 at both CI corners, under the row hold_slack (doc/demonstrator.rst, section "Timing").
        The change that closes it is a later issue's, and the ngspice error count waits for the loopback.
    * - R3
      - The loopback sampling phase had not been designed.
@@ -690,3 +690,23 @@ One reviewer who had no part in the work was given the requirements of the issue
      - The bench reads the row, and a test compares 252 and 256 bits with its 254, since a count goes by words of four bits.
      - Fixed.
        ``test_the_count_takes_the_rows_least_bits_and_fails_one_word_short`` in ``tests/test_icarus.py``.
+
+Findings filed as issues
+------------------------
+
+Each row below was filed as an issue against work that had landed, and names the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - div2's Liberty took rising Q and falling QB at the first edge after ``.ic``, 13 ps (typical) to 26 ps (slow) before a running divider's.
+     - medium
+     - Two full clock cycles precede every measured edge.
+     - ``tests/test_div2.py``.

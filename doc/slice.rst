@@ -677,7 +677,7 @@ The central block places and routes every central cell beside the PDK's cells in
 
 Both blocks route with no violation. The run on the 0.48 um grid, ``make block`` with the cells' build, took 77 s, and the flow alone on the 0.42 um grid 77 s. An earlier pair of runs on commit 4f8a5a3, before the demonstrator's deserialiser took its present order and before the constraints left out the paths from D0 through Y, gave 10, 1, 0 and 49, 12, 3, 0 violations. ``signoff run signoff/central.toml`` judges the block's DRC and LVS through its [routed] table, and ``tests/test_block.py`` holds the Metal2 tracks of the routed block to the tech LEF.
 
-The block is timed with a half-rate clock of 2 ns, four times the demonstrator's period, and the word clock is a generated clock on div2's output. ``python -m ogee.block`` times the routed netlist in OpenSTA with the project's Liberty and the PDK's at each CI corner. The wire parasitics are the flow's one extraction, used at both corners, and the PDK's typical Liberty is at 25 C. The timing run reads the PDK's own Liberty, revision 0.1.4, where the flow's repairs read the platform's copy, revision 0.1.3. The run refuses a block in which check_setup finds an unclocked register or an unconstrained endpoint. The constraints leave out the paths from D0 of a mux2_ser through Y, as the demonstrator's do (doc/demonstrator.rst, section "Timing"). On commit 30617ff it gave these slacks.
+The block is timed with a half-rate clock of 2 ns, four times the demonstrator's period, and the word clock is a generated clock on div2's output. ``python -m ogee.block`` times the routed netlist in OpenSTA with the project's Liberty and the PDK's at each CI corner. The wire parasitics are the flow's one extraction, used at both corners, and the PDK's typical Liberty is at 25 C. The timing run reads the PDK's own Liberty, revision 0.1.4, where the flow's repairs read the platform's copy, revision 0.1.3. The run refuses a block in which check_setup finds an unclocked register or an unconstrained endpoint. The constraints leave out the paths from D0 of a mux2_ser through Y, as the demonstrator's do (doc/demonstrator.rst, section "Timing"). On commit dc9c57e it gave these slacks.
 
 .. list-table::
    :header-rows: 1
@@ -690,10 +690,10 @@ The block is timed with a half-rate clock of 2 ns, four times the demonstrator's
    * - typ_1p20V_27C
      - 2.0
      - 0.625
-     - 0.049
+     - 0.039
    * - slow_1p08V_125C
      - 2.0
      - 0.416
-     - 0.080
+     - 0.075
 
 At slow_1p08V_125C the worst setup path runs from the falling edge of hclk through the last mux2_ser's CK to Y onto the port serial, which the constraints time against clk_p. The demonstrator's rate of 4 Gb/s is judged by its own timing run.

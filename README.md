@@ -29,7 +29,7 @@ make
 make check
 ```
 
-`make` draws every cell into build/ and writes its LEF into lef/, extracts each cell with `signoff extract`, characterises it into build/lib/ and writes the specify blocks of the Verilog models from the committed Liberty in lib/. `make check` does the same, places and routes the central block with `make block` into build/block/central, runs the tests, runs `signoff run` on each configuration in order, and prints signoff/pending. `python -m ogee.block` times the routed block in OpenSTA at both CI corners. `make demo` writes the demonstrator's Verilog from its schematic, counts its loopback errors in Icarus at 4 Gb/s and times it in OpenSTA at both CI corners, as doc/demonstrator.rst describes. After a change that moves the Liberty, `make publish` copies build/lib/ into lib/ and rewrites the specify blocks. `python -m ogee.resize CELL NAME=WIDTH ... --dir FOLDER` draws a cell at other sizes, extracts it and runs it on the study bench, which is how the sizes in doc/slice.rst were chosen. In the clean-clone run of `.ci/run` on commit 7b23106, characterising the five cells at both CI corners took 21 minutes on two cores, and the whole of `make check` 29, before the routed block and the demonstrator joined it.
+`make` draws every cell into build/ and writes its LEF into lef/, extracts each cell with `signoff extract`, characterises it into build/lib/ and writes the specify blocks of the Verilog models from the committed Liberty in lib/. `make check` does the same, places and routes the central block with `make block` into build/block/central, runs the tests, runs `signoff run` on each configuration in order, and prints signoff/pending. `python -m ogee.block` times the routed block in OpenSTA at both CI corners. `python -m ogee.running` compares div2's delays and slews in a running divider with its committed Liberty. `make demo` writes the demonstrator's Verilog from its schematic, counts its loopback errors in Icarus at 4 Gb/s and times it in OpenSTA at both CI corners, as doc/demonstrator.rst describes. After a change that moves the Liberty, `make publish` copies build/lib/ into lib/ and rewrites the specify blocks. `python -m ogee.resize CELL NAME=WIDTH ... --dir FOLDER` draws a cell at other sizes, extracts it and runs it on the study bench, which is how the sizes in doc/slice.rst were chosen. In the clean-clone run of `.ci/run` on commit 7b23106, characterising the five cells at both CI corners took 21 minutes on two cores, and the whole of `make check` 29, before the routed block and the demonstrator joined it.
 
 ## Layout of the repository
 
