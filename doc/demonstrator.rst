@@ -125,7 +125,7 @@ The figures come from ``make demo`` on commit 2f5739c, and ``signoff run signoff
 Margin
 ------
 
-The count holds only near the models' own delays. At the half-rate phase of 250 ps the word clock's edge comes 19 ps after hclk's falling edge, where retime_even passes the bit that capture3 takes, and 29 to 37 ps after the bit that capture1 takes changes. With the half-rate phase at 225 to 265 ps all three runs count 0 errors, and from 270 ps they count 54 to 60, as they do with div2 20 ps faster or dff_tgms_x1 30 ps slower (doc/design_review.rst, finding F1). The PDK's Verilog models give the latch and the receivers no delay, and the latch's real delay of some 160 ps makes capture3 take the older bit. ``test_the_loopback_keeps_its_count_with_the_half_rate_phase_moved_by_a_tenth`` in ``tests/test_icarus.py`` runs the phases of 225 and 275 ps and fails at the second, and the pending row ``miss:demonstrator:icarus_margin`` stands for it.
+The count holds only near the models' own delays. In a copy of the bench that records every net, at the half-rate phase of 250 ps, the word clock's edge comes 19 ps after hclk's falling edge, where retime_even passes the bit that capture3 takes, and 29 to 37 ps after the bit that capture1 takes changes. On commit dc9c57e, ``ogee.icarus.bench`` run at half-rate phases from 200 to 300 ps in steps of 5 ps counted 0 errors in all three runs from 225 to 265 ps and 54 to 60 from 270 ps. The same bench on copies of the models with div2's delays 20 ps shorter, or dff_tgms_x1's 30 ps longer, also counted 54 to 60, where 18 ps and 25 ps still gave 0 (doc/design_review.rst, finding F1). The PDK's Verilog models give the latch and the receivers no delay, and the latch's real delay of some 160 ps makes capture3 take the older bit. ``test_the_loopback_keeps_its_count_with_the_half_rate_phase_moved_by_a_tenth`` in ``tests/test_icarus.py`` runs the phases of 225 and 275 ps and fails at the second, and the pending row ``miss:demonstrator:icarus_margin`` stands for it.
 
 Timing
 ------
