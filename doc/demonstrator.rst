@@ -3,7 +3,7 @@ Demonstrator
 
 The demonstrator is a serial link built from the central cells. A PRBS7 generator makes four bits for each word clock, a 4:1 serialiser puts them on one line at twice the half-rate clock, and a 1:4 deserialiser in loopback turns the line back into words. Its schematic, ``demo/demonstrator.cdl``, is written by hand. ``make netlists`` writes ``demo/demonstrator.v`` from it with ``python -m ogee.netlist``, and writes the central routed block's netlist from the same schematic and ``block/central/central.cdl``, so that the structure is written once. Both Verilog files are committed and say that they are generated.
 
-This document covers the netlist, its model, the Icarus loopback and the OpenSTA timing. The tiled layout and the ngspice loopback come later.
+This document covers the netlist, its model, the Icarus loopback and the OpenSTA timing. The tiled layout and the ngspice loopback bench come later.
 
 Structure
 ---------
@@ -160,4 +160,6 @@ A test compares the delays of one reported path with the Liberty tables at the p
 What waits
 ----------
 
-The tiled layout, the ngspice loopback at the stated and stretch rates, and the ngspice run from all zeros stand on signoff/pending, as do the slack rows with their measured slack and failing path and the narrow margin of the Icarus count. Closing the crossings of rows R1 and R2 needs a change of the design, which is a later issue's.
+The demonstrator fails its loopback rows on transistors. In an ngspice transient of the schematic with every cell extracted, the words count errors at typ_1p20V_27C, slow_1p08V_125C and ff 1.32 V -40 C, because capture3 takes the older bit through the latch's delay (row R2), and at slow_1p08V_125C the serial line fails as well (row R1).
+
+The loopback bench that judges those rows, the tiled layout and the ngspice run from all zeros are not built yet. They stand on signoff/pending with the slack rows and the narrow margin of the Icarus count. Closing the crossings of rows R1 and R2 needs a change of the design, which is a later issue's.

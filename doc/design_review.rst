@@ -8,7 +8,7 @@ Rows R1 to R13 come from the plan's design review, whose figures were taken from
 Findings of the plan's design review
 ------------------------------------
 
-The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C", row R5 the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold", rows R6 and R7 the state at the landing of the issue "The central routed block: every central cell placed and routed by OpenROAD beside the kit's cells", and rows R1 to R3 and R11 the state at the landing of the issue "The demonstrator's netlist, its PRBS7 model, the Icarus loopback and the OpenSTA timing at 4 Gb/s".
+The column "Covered by" gives the state at the landing of the issue "dff_tspc_x1 and div2, drawn compact, with their retention at 125 C", row R5 the state at the landing of the issue "mux2_ser: the 2:1 serialiser slice with its retiming latch and its D0 hold", rows R6 and R7 the state at the landing of the issue "The central routed block: every central cell placed and routed by OpenROAD beside the kit's cells", and rows R1 to R3 and R11 the state at the landing of the issue "Documents: the demonstrator's loopback rows read as unmeasured, but the demonstrator already fails them on transistors".
 A row whose test is not built yet names the issue and the step that will build it.
 Steps are numbered as in the plan's section "Order of work".
 
@@ -33,7 +33,7 @@ Steps are numbered as in the plan's section "Order of work".
        At slow_1p08V_125C Q's edges are 154 ps rising and 128 ps falling.
        The demonstrator's timing bench (``python -m ogee.timing``, row setup_slack of ``signoff run signoff/demonstrator.toml``) times the crossing with a generated clock on div2 and finds it open at 4 Gb/s at slow_1p08V_125C into retime_a (doc/demonstrator.rst, section "Timing").
        The rows stand on signoff/pending with their figures, and the change that closes them is a later issue's.
-       The ngspice error count waits for the loopback.
+       On transistors the serial line fails at slow_1p08V_125C, in an ngspice transient of the schematic with every cell extracted.
    * - R2
      - The word-clock stage of the deserialiser samples stream A while it changes.
        At typical and fast the sample falls within 12 ps of a change of A, and at slow it falls between A's two edges.
@@ -43,7 +43,8 @@ Steps are numbered as in the plan's section "Order of work".
      - Not closed.
        retime_even, a latch of the PDK open while hclk is low, stands before the word-clock stage, but the Icarus loopback counts 0 errors with or without it, and its real delay makes capture3 take the older bit (finding F2 below).
        The timing run finds the word-clock stage's hold open into capture1 at both CI corners, under the row hold_slack (doc/demonstrator.rst, section "Timing").
-       The change that closes it is a later issue's, and the ngspice error count waits for the loopback.
+       The change that closes it is a later issue's.
+       On transistors capture3 takes the older bit at typ_1p20V_27C, slow_1p08V_125C and ff 1.32 V -40 C, in an ngspice transient of the schematic with every cell extracted.
    * - R3
      - The loopback sampling phase had not been designed.
        When samples are taken on the edges that switch the last mux2_ser, the captured bit moves by one unit interval between the two CI corners, and a counter with a fixed latency fails at one of them.
