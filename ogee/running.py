@@ -32,8 +32,8 @@ FLOOR = 2e-12
 # an output counts as at its rail within this share of the supply
 SETTLED = 0.1
 
-# each output's edge at the rising clock that takes Q up or down
-ARCS = (("Q", "rise", "rise"), ("QB", "fall", "rise"), ("Q", "fall", "fall"), ("QB", "rise", "fall"))
+# each output's node and edge at the rising clock that takes Q up or down
+ARCS = (("q", "rise", "rise"), ("qb", "fall", "rise"), ("q", "fall", "fall"), ("qb", "rise", "fall"))
 
 
 class RunningError(RuntimeError):
@@ -72,7 +72,7 @@ def edge(k):
 
 
 def running_job(cell, corner, netlist, slew_ns, load_pf, folder):
-    """The divider clocked from time zero, its output edges measured at rising clock edges two and three."""
+    """The divider clocked from time zero, its output edges measured at the third and fourth rising clock edges."""
     vdd = corner.vdd
     ports = spice.subcircuit_ports(netlist, cell.name)
     state_check(cell, netlist)
@@ -81,18 +81,17 @@ def running_job(cell, corner, netlist, slew_ns, load_pf, folder):
             f"cq q 0 {load_pf:g}p", f"cqb qb 0 {load_pf:g}p", initial(cell, 0, vdd), ".save v(clk) v(q) v(qb)"]
     names = []
     full = ramp(slew_ns)
-    for direction, k in MEASURED.items():
+    for node, sense, direction in ARCS:
+        k = MEASURED[direction]
         before, after = edge(k) - full / 2, edge(k) + PERIOD / 2 - full / 2
-        for pin, node in ((cell.output, "q"), (cell.complement, "qb")):
-            sense = direction if pin == cell.output else ("fall" if direction == "rise" else "rise")
-            first, last = (0.2, 0.8) if sense == "rise" else (0.8, 0.2)
-            tag = f"{node}_{direction}"
-            body += [f".meas tran t_{tag} when v({node})={vdd / 2:.6g} {sense}=1 td={before:.6g}",
-                     f".meas tran a_{tag} when v({node})={first * vdd:.6g} {sense}=1 td={before:.6g}",
-                     f".meas tran b_{tag} when v({node})={last * vdd:.6g} {sense}=1 td={before:.6g}",
-                     f".meas tran v0_{tag} find v({node}) at={before:.6g}",
-                     f".meas tran v1_{tag} find v({node}) at={after:.6g}"]
-            names += [f"t_{tag}", f"a_{tag}", f"b_{tag}", f"v0_{tag}", f"v1_{tag}"]
+        first, last = (0.2, 0.8) if sense == "rise" else (0.8, 0.2)
+        tag = f"{node}_{direction}"
+        body += [f".meas tran t_{tag} when v({node})={vdd / 2:.6g} {sense}=1 td={before:.6g}",
+                 f".meas tran a_{tag} when v({node})={first * vdd:.6g} {sense}=1 td={before:.6g}",
+                 f".meas tran b_{tag} when v({node})={last * vdd:.6g} {sense}=1 td={before:.6g}",
+                 f".meas tran v0_{tag} find v({node}) at={before:.6g}",
+                 f".meas tran v1_{tag} find v({node}) at={after:.6g}"]
+        names += [f"t_{tag}", f"a_{tag}", f"b_{tag}", f"v0_{tag}", f"v1_{tag}"]
     title = f"{cell.name} running from time zero, clock slew {slew_ns} ns, {load_pf} pF on each output"
     return Job(deck(title, corner, netlist, body, f".tran 1p {STOP:.6g} 0 1p"), folder, names)
 
@@ -101,15 +100,16 @@ def read_running(values, cell, corner, slew_ns):
     """Delay and 20 % to 80 % slew in s of each output's edge, by (pin, table)."""
     vdd = corner.vdd
     found = {}
-    for pin, sense, direction in ARCS:
-        tag = f"{'q' if pin == cell.output else 'qb'}_{direction}"
+    pins = {"q": cell.output, "qb": cell.complement}
+    for node, sense, direction in ARCS:
+        pin, tag = pins[node], f"{node}_{direction}"
         start, end = (0, 1) if sense == "rise" else (1, 0)
         for moment, level in (("v0", start), ("v1", end)):
             value = values[f"{moment}_{tag}"]
             if abs(value - level * vdd) > SETTLED * vdd:
                 raise RunningError(f"{cell.name} at {corner.name}, clock slew {slew_ns} ns: {pin} is at "
-                                   f"{value:.3f} V {'before' if moment == 'v0' else 'after'} rising clock edge "
-                                   f"{MEASURED[direction]}, not at {level * vdd:.2f} V")
+                                   f"{value:.3f} V {'before' if moment == 'v0' else 'after'} the rising clock edge "
+                                   f"at {edge(MEASURED[direction]) / NS:g} ns, not at {level * vdd:.2f} V")
         delay = values[f"t_{tag}"] - edge(MEASURED[direction])
         slew = values[f"b_{tag}"] - values[f"a_{tag}"]
         if not (delay > 0 and slew > 0):
@@ -122,8 +122,9 @@ def read_running(values, cell, corner, slew_ns):
 
 def grid_entry(library, group, table, index, value):
     """The position of value in a table's index, from the table or its template."""
-    owner = table if f"index_{index}" in table.attributes else None
-    if owner is None:
+    if f"index_{index}" in table.attributes:
+        owner = table
+    else:
         templates = library.find("lu_table_template", table.name)
         if len(templates) != 1:
             raise LibertyError(f"{group}: template {table.name} of {table.kind} is defined {len(templates)} times")

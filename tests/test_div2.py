@@ -154,8 +154,8 @@ def test_clean_edges_are_read_as_delay_and_slew():
     assert len(found) == 8
 
 
-@pytest.mark.parametrize("changes, message", [({"v0_q_rise": 0.2}, "before rising clock edge 2"),
-                                              ({"v1_qb_fall": 1.0}, "after rising clock edge 3"),
+@pytest.mark.parametrize("changes, message", [({"v0_q_rise": 0.2}, "before the rising clock edge at 5 ns"),
+                                              ({"v1_qb_fall": 1.0}, "after the rising clock edge at 7 ns"),
                                               ({"t_q_fall": running.edge(3) - 1e-12}, "not positive")])
 def test_an_output_off_its_rail_or_ahead_of_the_clock_is_refused(changes, message):
     corner = spice.corner(running.LIMITS, "typ_1p20V_27C")
