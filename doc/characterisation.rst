@@ -87,7 +87,7 @@ div2 has no data input, so it has no setup or hold. Every copy in every run star
 
 The minimum pulse widths come from a bisection on two copies, one toggling up from state 0 and one down from state 1, each clocked through two full cycles of fast edges first. A trial passes where both copies toggle, with clock-to-output within 5 % of its value after a wide pulse. The leakage states are CLK low or high with each state, reached by the rising edges that lead to it.
 
-``python -m ogee.running`` checks the tables against a divider that runs from time zero. It clocks the extracted div2 at a period of 2 ns and 50 % duty, and measures every output's delay and slew at the third and fourth rising edges, at 10 ps and 1 fF and at 80 ps and 10 fF, with both outputs loaded alike. Each must lie within 5 % of the committed table's value or 2 ps, whichever is larger, at both CI corners. ``tests/test_div2.py`` runs it in CI. On commit dc9c57e every entry lay within 0.7 ps of its table. signoff's arcs check starts div2 from its ``start`` state, and at the points it chose its ngspice delay of a rising Q lay 14 ps (typical) and 19 ps (slow) below the table, within its 5 %.
+``python -m ogee.running`` checks the tables against a divider that runs from time zero. It clocks the extracted div2 at a period of 2 ns and 50 % duty, and measures every output's delay and slew at the third and fourth rising edges, at 10 ps and 1 fF and at 80 ps and 10 fF, with both outputs loaded alike. Each must lie within 5 % of the committed table's value or 2 ps, whichever is larger, at both CI corners. ``tests/test_div2.py`` runs it in CI. On commit dc9c57e every entry lay within 0.7 ps of its table. signoff's arcs check starts div2 from its ``start`` state. In ``signoff run signoff/central.toml`` on the same commit, its ngspice delay of a rising Q at the points it chose lay 14 ps (typical) and 19 ps (slow) below the table, within its 5 %.
 
 Combinational cells
 -------------------
