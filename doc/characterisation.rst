@@ -454,7 +454,7 @@ Every run is one ngspice process with one thread, in a folder of its own under `
 
 The characterisation of the five cells at both CI corners took 1277 s under ``taskset -c 0,1`` in a clean-clone run of ``.ci/run`` (``make lib``) on commit 7b23106, against the budget of 25 minutes, and 1324 s in such a run on commit c6770ea before the savings below. Each flip-flop takes 63 runs at each corner and div2 14, and each adds one operating-point run at each corner. prbs_xor takes 15 runs at each corner, its operating point and two transients for each input slew, and its seven transients of edges that move the output, with their long windows, take most of its time. mux2_ser takes 93 runs at each corner and its operating point. In a run of ``make lib`` on six workers, where the time of each run was read from its folder, its seven transients of edges that move Y took 42 % of its run time and its 36 glitch searches at a 2 ps step 36 %.
 
-div2's two running cycles lengthen its transients. Timed at the same time on one machine, each in a clone of its own under ``taskset -c`` on two cores of its own, the five cells took 1555 s on commit 210da7f and 1610 s on commit 6166e90, and div2's runs took 200 and 345 s of run time. Both are over the budget of 25 minutes on that machine, where the clean-clone run of ``.ci/run`` on commit 8accbe0 spent 2056 s in ``make lib``.
+div2's two running cycles lengthen its transients. In the clean-clone run of ``.ci/run`` on commit 87138dd under ``taskset -c 0,1``, the characterisation took 1470 s, within the budget, and an earlier such run on commit 8accbe0 on the same machine took 2056 s. Timed at the same time, each in a clone of its own under ``taskset -c`` on two cores of its own, the five cells took 1555 s on commit 210da7f and 1610 s on commit 6166e90, and div2's runs took 200 and 345 s of run time.
 
 Three savings leave every figure as it was. A pulse-width search whose narrowest pulse already passes skips its halving, a bisection runs its failing end only where no halving failed, and a run reads only the model files of its devices. The machine's spread between runs is large, so the three cells before prbs_xor were timed on commit 288cc09 and on commit 5c0f299 at the same time, each in a clean clone under ``taskset -c`` on two cores of its own. Two such pairs gave 353 and 311 s, and 321 and 277 s, some 13 % less. In the second run on 5c0f299, the 42 delay transients took 48 % of the run time of the three cells, the 144 setup and hold searches 32 %, the 48 pulse-width searches 8 %, div2's 12 toggle searches 6 % and the remaining runs 6 %. The delay transients run at 5 ps with windows set by the largest load, and every point of them counts.
 
