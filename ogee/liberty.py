@@ -172,6 +172,18 @@ def parse(text):
     return libraries[0]
 
 
+def table_index(library, table, k):
+    """index_k of a table, from the table itself or else from its one template."""
+    if f"index_{k}" in table.attributes:
+        owner = table
+    else:
+        templates = library.find("lu_table_template", table.name)
+        if len(templates) != 1:
+            raise LibertyError(f"template {table.name} of {table.kind} is defined {len(templates)} times")
+        owner = templates[0]
+    return owner.numbers(f"index_{k}")[0]
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():

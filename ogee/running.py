@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogee import liberty, spice
+from ogee import block, liberty, spice
 from ogee.characterise import NS, deck, instance, ramp
 from ogee.divider import Divider, initial, state_check
 from ogee.liberty import LibertyError
@@ -122,24 +122,19 @@ def read_running(values, cell, corner, slew_ns):
 
 def grid_entry(library, group, table, index, value):
     """The position of value in a table's index, from the table or its template."""
-    if f"index_{index}" in table.attributes:
-        owner = table
-    else:
-        templates = library.find("lu_table_template", table.name)
-        if len(templates) != 1:
-            raise LibertyError(f"{group}: template {table.name} of {table.kind} is defined {len(templates)} times")
-        owner = templates[0]
-    entries = owner.numbers(f"index_{index}")[0]
+    try:
+        entries = liberty.table_index(library, table, index)
+    except LibertyError as error:
+        raise LibertyError(f"{group}: {error}") from None
     matches = [k for k, entry in enumerate(entries) if abs(entry - value) <= 1e-9 * max(1.0, abs(value))]
     if len(matches) != 1:
         raise LibertyError(f"{group}: index_{index} of {table.kind} is {entries}, without {value} as one entry")
     return matches[0]
 
 
-def written(path, cell_name, pin, table_name, slew_ns, load_pf, clock="CLK"):
-    """A table entry in s of a rising-edge arc, at a point of its grid."""
-    library = liberty.read(path)
-    group = f"{path}: {cell_name} pin {pin}"
+def written(library, where, cell_name, pin, table_name, slew_ns, load_pf, clock="CLK"):
+    """A table entry in s of a rising-edge arc of a read library, at a point of its grid."""
+    group = f"{where}: {cell_name} pin {pin}"
     timings = [timing for timing in library.one("cell", cell_name).one("pin", pin).find("timing")
                if timing.attributes.get("timing_type") == "rising_edge"
                and timing.attributes.get("related_pin") == clock]
@@ -154,10 +149,6 @@ def written(path, cell_name, pin, table_name, slew_ns, load_pf, clock="CLK"):
     return values[row][column] * NS
 
 
-def library_path(corner_name, folder=ROOT / "lib"):
-    return Path(folder) / f"ogee_central_{corner_name}.lib"
-
-
 def compare(corner_names=CORNERS, netlist=NETLIST, lib_folder=ROOT / "lib", folder=ROOT / "build" / "running",
             cell=Divider("div2"), limits=LIMITS, count=None):
     """Every arc at every point and corner, running against the table, in that order."""
@@ -168,13 +159,13 @@ def compare(corner_names=CORNERS, netlist=NETLIST, lib_folder=ROOT / "lib", fold
     cases = [(corner, slew, load) for corner in corners for slew, load in POINTS]
     jobs = [running_job(cell, corner, netlist, slew, load, Path(folder) / corner.name / f"{slew}ns_{load}pF")
             for corner, slew, load in cases]
+    paths = {corner.name: Path(lib_folder) / f"{block.LIBRARY}_{corner.name}.lib" for corner in corners}
+    libraries = {name: liberty.read(path) for name, path in paths.items()}
     found = []
     for (corner, slew, load), values in zip(cases, spice.run_all(jobs, count=count)):
-        measured = read_running(values, cell, corner, slew)
-        path = library_path(corner.name, lib_folder)
-        for (pin, table), value in measured.items():
-            found.append(Found(corner.name, slew, load, pin, table, value,
-                               written(path, cell.name, pin, table, slew, load, cell.clock)))
+        for (pin, table), value in read_running(values, cell, corner, slew).items():
+            entry = written(libraries[corner.name], paths[corner.name], cell.name, pin, table, slew, load, cell.clock)
+            found.append(Found(corner.name, slew, load, pin, table, value, entry))
     return found
 
 

@@ -129,11 +129,7 @@ def indexes(library, table):
     variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
     if variables != ("constrained_pin_transition", "related_pin_transition"):
         raise LibertyError(f"template {table.name} has the variables {variables}, not D0's slew then CK's")
-    found = []
-    for k in (1, 2):
-        owner = table if f"index_{k}" in table.attributes else template
-        found.append(owner.numbers(f"index_{k}")[0])
-    return found
+    return [liberty.table_index(library, table, k) for k in (1, 2)]
 
 
 def hold_tables(path, cell=MUX, pin="D0", clock="CK"):

@@ -9,6 +9,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 
+def listed(row):
+    """Whether signoff/pending holds a row with this key."""
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return any(line.split()[:1] == [row] for line in pending)
+
+
 @pytest.fixture(scope="session")
 def layers():
     from ogee import kit

@@ -9,6 +9,7 @@ from ogee.characterise import CONSTRAINT_SLEWS, LOADS, Timeline
 from ogee.divider import Divider
 from ogee.flip_flop import FlipFlop
 from ogee.spice import SpiceError
+from conftest import listed
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = spice.Corner("typ_1p20V_27C", "tt", 1.2, 27.0)
@@ -319,11 +320,6 @@ def test_library_reads_back(dont_use):
 
 
 MISS = "miss:characterise:time_step"
-
-
-def listed(row):
-    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
-    return any(line.split()[:1] == [row] for line in pending)
 
 
 @pytest.mark.xfail(listed(MISS), strict=True, reason=f"a listed miss, {MISS} in signoff/pending")

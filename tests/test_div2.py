@@ -2,11 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from ogee import running, spice
+from ogee import liberty, running, spice
 from ogee.divider import Divider
 from ogee.liberty import LibertyError
 from ogee.running import Found, RunningError
 from ogee.spice import SpiceError
+from conftest import listed
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "central.limits.toml"
@@ -63,11 +64,6 @@ MISS = "miss:characterise:div2_running"
 CASE = ROOT / "tests" / "cases" / "running_divider.lib"
 
 
-def listed(row):
-    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
-    return any(line.split()[:1] == [row] for line in pending)
-
-
 @pytest.mark.xfail(listed(MISS), strict=True, reason=f"a listed miss, {MISS} in signoff/pending")
 def test_running_divider_meets_its_liberty_at_both_corners(tmp_path):
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make, which extracts it"
@@ -75,6 +71,10 @@ def test_running_divider_meets_its_liberty_at_both_corners(tmp_path):
     print(running.report(found))
     assert len(found) == 2 * len(running.POINTS) * 8
     assert all(each.met for each in found), [each for each in found if not each.met]
+
+
+def table_entry(*point):
+    return running.written(liberty.read(CASE), CASE, "div2", *point)
 
 
 def entry(running_ps, written_ps):
@@ -98,41 +98,48 @@ def test_the_report_marks_only_the_entries_outside():
 
 def test_a_table_entry_is_read_at_its_grid_point():
     # slew picks the row and load the column
-    assert running.written(CASE, "div2", "Q", "cell_rise", 0.08, 0.001) == pytest.approx(0.25e-9)
-    assert running.written(CASE, "div2", "Q", "cell_rise", 0.01, 0.01) == pytest.approx(0.21e-9)
+    assert table_entry("Q", "cell_rise", 0.08, 0.001) == pytest.approx(0.25e-9)
+    assert table_entry("Q", "cell_rise", 0.01, 0.01) == pytest.approx(0.21e-9)
 
 
 def test_an_index_of_the_table_itself_comes_before_its_templates():
-    assert running.written(CASE, "div2", "Q", "cell_fall", 0.02, 0.1) == pytest.approx(0.34e-9)
+    assert table_entry("Q", "cell_fall", 0.02, 0.1) == pytest.approx(0.34e-9)
     with pytest.raises(LibertyError, match="without 0.08"):
-        running.written(CASE, "div2", "Q", "cell_fall", 0.08, 0.1)
+        table_entry("Q", "cell_fall", 0.08, 0.1)
 
 
 @pytest.mark.parametrize("slew, load", [(0.03, 0.001), (0.01, 0.003)])
 def test_a_point_off_the_grid_is_refused(slew, load):
     with pytest.raises(LibertyError, match="without"):
-        running.written(CASE, "div2", "Q", "cell_rise", slew, load)
+        table_entry("Q", "cell_rise", slew, load)
 
 
 def test_a_table_whose_template_is_missing_is_refused():
     with pytest.raises(LibertyError, match="defined 0 times"):
-        running.written(CASE, "div2", "Q", "rise_transition", 0.01, 0.001)
+        table_entry("Q", "rise_transition", 0.01, 0.001)
+
+
+def stand_in(tmp_path):
+    """A netlist with div2's ports and state net that no run reaches, for cases that fail before ngspice."""
+    path = tmp_path / "div2.spice"
+    path.write_text(".subckt div2 CLK Q QB VDD VSS\nr1 Q qn 1k\nr2 qn QB 1k\n.ends\n")
+    return path
 
 
 def test_a_missing_or_garbled_liberty_is_refused(tmp_path):
-    with pytest.raises(LibertyError, match="does not exist"):
-        running.written(tmp_path / "none.lib", "div2", "Q", "cell_rise", 0.01, 0.001)
-    cut = tmp_path / "cut.lib"
-    cut.write_text(CASE.read_text()[:600])
-    with pytest.raises(LibertyError):
-        running.written(cut, "div2", "Q", "cell_rise", 0.01, 0.001)
+    with pytest.raises(LibertyError, match="Liberty file .* does not exist"):
+        running.compare(["typ_1p20V_27C"], netlist=stand_in(tmp_path), lib_folder=tmp_path, folder=tmp_path / "runs")
+    (tmp_path / "ogee_central_typ_1p20V_27C.lib").write_text(CASE.read_text()[:600])
+    with pytest.raises(LibertyError, match="ogee_central_typ_1p20V_27C.lib: "):
+        running.compare(["typ_1p20V_27C"], netlist=stand_in(tmp_path), lib_folder=tmp_path, folder=tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
 
 
 def test_a_pin_without_a_rising_edge_arc_or_a_missing_table_is_refused():
     with pytest.raises(LibertyError, match="0 rising_edge arcs"):
-        running.written(CASE, "div2", "CLK", "cell_rise", 0.01, 0.001)
+        table_entry("CLK", "cell_rise", 0.01, 0.001)
     with pytest.raises(LibertyError, match="0 fall_transition groups"):
-        running.written(CASE, "div2", "Q", "fall_transition", 0.01, 0.001)
+        table_entry("Q", "fall_transition", 0.01, 0.001)
 
 
 def measured(**changes):
@@ -179,4 +186,4 @@ def test_a_missing_netlist_or_one_without_the_state_net_is_refused(tmp_path):
 
 def test_the_command_fails_where_a_liberty_is_missing(tmp_path, capsys):
     assert running.main(["--corner", "typ_1p20V_27C", "--lib", str(tmp_path)]) == 2
-    assert "does not exist" in capsys.readouterr().err
+    assert "Liberty file" in capsys.readouterr().err

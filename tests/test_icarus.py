@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from ogee import demo, icarus
+from conftest import listed
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -108,11 +109,6 @@ def test_a_bench_without_its_plusargs_fails(tmp_path):
 
 
 MARGIN = "miss:demonstrator:icarus_margin"
-
-
-def listed(row):
-    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
-    return any(line.split()[:1] == [row] for line in pending)
 
 
 @pytest.mark.xfail(listed(MARGIN), strict=True, reason=f"a listed miss, {MARGIN} in signoff/pending")
